@@ -1,0 +1,91 @@
+Design review findings
+======================
+
+The architecture was reviewed before design work by reading and hand calculation.
+The table keeps each finding with its failing case, its severity, the fix taken
+into the design, and the test or run that covers it. Where the covering run
+belongs to later work, the table names that work and the finding stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Gain at 1 GHz was budgeted with 0.9 dB of coil loss. The lines are
+       40 ps long, so at 1 GHz the coil loss is 0.02 dB and both ranges would
+       land high, the low range above 6 dB at the fast HBT corners.
+     - high
+     - S21 at 1 GHz is budgeted as 20*log10(n*gm*Z0/2) less 0.2 dB of coupling
+       loss. The degeneration is sized from the npn13G2 tables for an
+       effective transconductance of 38 mS, and the low-range current ratio
+       is set from a transistor run of the whole amplifier.
+     - Rows function_typical, gain_high and gain_low in signoff run of
+       signoff/gielink.toml; ``make typ`` prints both ranges.
+   * - 2
+     - Gain spread from the rppd terminations (44.7 to 55.6 ohm) adds to the
+       transistor spread at the crossing of passives against transistors.
+     - high
+     - The emitter is degenerated with rsil, which follows the same res corner
+       as the terminations.
+     - Open: the crossing runs outside CI belong to the corner work.
+   * - 3
+     - High-range gain is least at the cold corner, where the HBT emitter
+       resistance grows.
+     - medium
+     - Tables at -20 C as well as 27 C. The common-emitter stage uses two
+       Nx = 8 devices, so the HBT emitter resistance is a small share of 1/gm.
+     - Row gain_high at the cold corner runs in CI; closing it belongs to the
+       corner work.
+   * - 4
+     - Mismatch. Every npn13G2 instance draws a 10% area spread, so single
+       devices give a gain sigma of 0.3 to 0.6 dB.
+     - high
+     - The replica is four repeated instances and each common-emitter stage
+       two, never m, each with its own emitter resistor.
+     - Rows gain_high_mismatch and gain_low_mismatch (30 fixed-seed samples
+       each) run in CI.
+   * - 5
+     - Headroom. With vcas 0.5 V below vcc the common-emitter device keeps
+       only 0.07 V of collector-base voltage at cold and 2.375 V.
+     - medium
+     - vcas comes from a VBE-referenced stack in gl_bias, so the
+       common-emitter device keeps its collector-base voltage and the cascode
+       device takes the supply spread. A resistor from vcc into the stack
+       and a second leg that lifts vcas in the low range hold the cascode
+       VCE under 1.45 V at the fast corner.
+     - headroom bench with the rows headroom_vcb (at least 0 V) and
+       headroom_vce (at most 1.45 V), both ranges, every corner, with -10 dBm
+       out at 2 GHz.
+   * - 6
+     - Self-heating in the bias. The replica runs at a lower VCE than the
+       cells, so the cells carry more current than mirrored.
+     - medium
+     - The replica devices run at the cells' current density with a scaled
+       emitter resistor, and the mirror ratio is set from runs with
+       self-heating on. There is no follower, so no loop needs stability or
+       start-up rows.
+     - supply bench prints each cell's collector current (icell1_ma to
+       icell4_ma) with the supply current.
+   * - 7
+     - CI time. A 30-level compression sweep at 2 to 5 ps steps would take 15
+       to 38 minutes a corner.
+     - medium
+     - The compression bench runs eight input levels (-25 dBm, then -13 to
+       -1 dBm in 2 dB steps), each settled 30 ns (three coupling time
+       constants) at a 10 ps maximum step, and takes the fundamental from the
+       last whole periods of the final 10 ns.
+     - CI wall time printed by .ci/run.
+   * - 8
+     - Coupling corner at the fast corner rises from 20 to 25 MHz, which
+       droops a seven-bit run by more than 5%.
+     - low
+     - The coupling capacitor is 2.47 pF into 5 kohm. It is larger than
+       2 pF because the input resistance of the common-emitter pair shunts
+       the base resistor, and the corner sits near 16 MHz at typical.
+     - Row eye_high runs at every corner in CI; closing it at fast belongs to
+       the corner work.

@@ -1,0 +1,88 @@
+Design failures
+===============
+
+Each failure met while the first transistor-level cut was built is kept here
+with its cause and the fix that was taken.
+
+Coupling corner too high
+------------------------
+
+With the planned 2 pF coupling capacitor the cell's base network had a time
+constant of 8.1 ns instead of 10 ns. The input resistance of the
+common-emitter pair shunts the 5 kohm base resistor. The capacitor was raised
+to 2.47 pF, which restores a time constant near 10 ns at typical.
+
+Effective transconductance off target
+-------------------------------------
+
+The first emitter resistor was sized by hand and gave 36.4 mS per cell
+against the 38 mS needed for the high-range gain. The resistor was resized
+from the npn13G2 tables and the cell tap run to 21.3 ohm of rsil per device.
+
+Replica resistor did not track the cell
+---------------------------------------
+
+The replica's emitter resistor was first one rsil scaled by length. Contact
+resistance does not scale with length, so the replica current was off from
+the cells. The replica now uses eight series copies of the cell's own rsil
+resistor, and ``bias_dc.sp`` prints the replica tracking.
+
+Stale replica after a cell change
+---------------------------------
+
+After the cell's emitter resistor was changed, the replica still held the old
+value and the cell currents moved by several percent. The replica was updated,
+and the bias testbench prints ``replica_tracking`` so that a later mismatch is
+seen at once.
+
+Operating point with zero currents
+----------------------------------
+
+The supply testbench returned NaN when it started from an operating point
+with zero current, where the self-heating network of the npn13G2 model
+stalls. The supply and the RANGE drive are now ramped from zero over
+100 ns, and the supply current is averaged after the circuit has settled.
+
+Low-range gain short
+--------------------
+
+A low-range current ratio of 0.25 gave 3.67 dB at typical. The ratio was set
+to 0.2625 from a run of the whole amplifier, which gives 4.0 dB.
+
+Cascode VCE above 1.45 V
+------------------------
+
+With vcas from the VBE stack alone, the cascode device saw 1.51 V of VCE at
+the fast corner in the low range, 1.48 V at hot low and 1.46 V at fast high.
+The stack alone does not follow the supply. A resistor from vcc into the
+stack now lifts vcas with the supply, and a second leg switched on in the low
+range lifts vcas further where the collector current is smallest.
+
+Waveform reader rejected repeated time points
+---------------------------------------------
+
+ngspice writes a repeated time value at some breakpoints, which the strict
+reader took for a garbled file. Rows of equal time are now merged into the
+last of them, and a file whose time goes backwards still fails.
+
+Compression levels did not bracket the fast corner
+--------------------------------------------------
+
+With levels 3 dB apart up to -6 dBm the gain never fell by 1 dB at the fast
+corner, so the row had no figure, and interpolation over 3 dB steps was
+coarse. The levels are now -25 dBm for the small-signal gain and then -13 to
+-1 dBm in 2 dB steps.
+
+Headroom deck parse error
+-------------------------
+
+A loop over the four cells in the control block built node names such as
+``$k.m``, which ngspice did not expand inside ``v()``. The measurements are
+written out for each cell.
+
+rppd noise check with one row
+-----------------------------
+
+The first check that rppd makes thermal noise read a single frequency, which
+the reader rejects as too short to be a sweep. The deck now sweeps several
+points.
