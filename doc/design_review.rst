@@ -79,13 +79,15 @@ belongs to later work, the table names that work and the finding stays open.
        -1 dBm in 2 dB steps), each settled 30 ns (three coupling time
        constants) at a 10 ps maximum step, and takes the fundamental from the
        last whole periods of the final 10 ns.
-     - CI wall time printed by .ci/run.
+     - CI wall time printed by .ci/run: 102 s on a clean clone of commit
+       7718bbc on 2026-12-22.
    * - 8
      - Coupling corner at the fast corner rises from 20 to 25 MHz, which
        droops a seven-bit run by more than 5%.
      - low
      - The coupling capacitor is 2.47 pF into 5 kohm. It is larger than
        2 pF because the input resistance of the common-emitter pair shunts
-       the base resistor, and the corner sits near 16 MHz at typical.
+       the base resistor, and the corner sits near 16 MHz at typical by
+       the estimate in Design failures, section "Coupling corner too high".
      - Row eye_high runs at every corner in CI; closing it at fast belongs to
        the corner work.

@@ -2,22 +2,29 @@ Design failures
 ===============
 
 Each failure met while the first transistor-level cut was built is kept here
-with its cause and the fix that was taken.
+with its cause and the fix that was taken. Apart from the coupling estimate
+below, the figures in these notes come from runs of the project's benches and table scripts, at typical unless
+a note names a corner, on the circuit as it stood before each fix. Those
+intermediate states were not committed, so the runs can't be repeated from
+this repository. The figures of the circuit as committed are in the
+README's results, which name their runs.
 
 Coupling corner too high
 ------------------------
 
-With the planned 2 pF coupling capacitor the cell's base network had a time
-constant of 8.1 ns instead of 10 ns. The input resistance of the
-common-emitter pair shunts the 5 kohm base resistor. The capacitor was raised
-to 2.47 pF, which restores a time constant near 10 ns at typical.
+With the planned 2 pF coupling capacitor the cell's base network fell short
+of the planned 10 ns time constant, because the input resistance of the
+common-emitter pair shunts the 5 kohm base resistor: 8.1 ns by the estimate
+made then, whose run was not recorded. The capacitor was raised to 2.47 pF,
+which gives a time constant near 10 ns at typical by the same estimate.
 
 Effective transconductance off target
 -------------------------------------
 
-The first emitter resistor was sized by hand and gave 36.4 mS per cell
-against the 38 mS needed for the high-range gain. The resistor was resized
-from the npn13G2 tables and the cell tap run to 21.3 ohm of rsil per device.
+The first emitter resistor was sized by hand and gave 36.4 mS per cell in
+the cell tap run (``tables/cell_taps.sp``) against the 38 mS needed for the
+high-range gain. The resistor was resized from the npn13G2 tables and the
+cell tap run to 21.3 ohm of rsil per device.
 
 Replica resistor did not track the cell
 ---------------------------------------
@@ -46,14 +53,16 @@ stalls. The supply and the RANGE drive are now ramped from zero over
 Low-range gain short
 --------------------
 
-A low-range current ratio of 0.25 gave 3.67 dB at typical. The ratio was set
-to 0.2625 from a run of the whole amplifier, which gives 4.0 dB.
+A low-range current ratio of 0.25 gave 3.67 dB at typical in the sparams
+bench. The ratio was set to 0.2625 from a run of the whole amplifier, which
+gives 4.0 dB (``make typ``).
 
 Cascode VCE above 1.45 V
 ------------------------
 
-With vcas from the VBE stack alone, the cascode device saw 1.51 V of VCE at
-the fast corner in the low range, 1.48 V at hot low and 1.46 V at fast high.
+With vcas from the VBE stack alone, the headroom bench showed 1.51 V of VCE
+on the cascode device at the fast corner in the low range, 1.48 V at hot low
+and 1.46 V at fast high.
 The stack alone does not follow the supply. A resistor from vcc into the
 stack now lifts vcas with the supply, and a second leg switched on in the low
 range lifts vcas further where the collector current is smallest.

@@ -34,10 +34,13 @@ lumped models with a Q of 15 at 10 GHz and sit outside gl_core.
 
 Every figure below is on the schematic netlist, untrimmed. The worst figure
 is the least favourable over the corners typical, slow, fast, cold and hot
-and comes from `signoff run signoff/gielink.toml` of 2026-12-22. The typical
-S-parameter and eye figures come from `make typ` of 2026-12-22, the noise and
-compression figures from the same signoff run at typical, and the supply and
-cell currents from the supply testbench at typical in each range.
+and comes from the `signoff run signoff/gielink.toml` that `.ci/run` made on
+a clean clone of commit 7718bbc on 2026-12-22 (signoff 1.6c). The typical
+S-parameter and eye figures come from `make typ` on the same commit on
+2026-12-22, the typical noise and compression figures from that signoff run,
+and the supply and cell currents from
+`python3 tools/kitspice.py benches/supply.sp --dir DIR --param range_high=1`
+(and `range_high=0`) at typical on the same commit on 2026-12-22.
 
 | Row | Limit | Typical, high | Typical, low | Worst (corner) |
 |---|---|---|---|---|
@@ -49,7 +52,7 @@ cell currents from the supply testbench at typical in each range.
 | S22, 0.1 to 12 GHz | at most -8 dB | -22.2 dB | -22.2 dB | -18.5 dB (slow) |
 | Rollett K, 0.1 to 60 GHz | above 1 | 11.1 | 45.6 | 8.96 (hot, high) |
 | PRBS7 eye opening, high range | at least 55% | 94.9% | | 87.7% (slow) |
-| Supply current, high range | at most 14 mA | 9.74 mA | 2.88 mA | typical only |
+| Supply current (the limit holds for the high range) | at most 14 mA | 9.74 mA | 2.88 mA | typical only |
 | S21 with mismatch, high range, 30 samples | at least 9 dB | | | 11.05 dB |
 | S21 with mismatch, low range, 30 samples | 2 to 6 dB | | | 3.26 to 4.54 dB |
 | Noise figure at 5 GHz, high range (stretch) | at most 6 dB | 3.93 dB | | 4.71 dB (slow) |
@@ -67,7 +70,8 @@ both ranges.
 ![PRBS7 eye at 20 Gb/s, high range, typical](doc/plots/eye.png)
 
 The plots in doc/plots are copied from the output of `make typ` of
-2026-12-22, which writes them with `python3 -m gielink.plots`.
+2026-12-22 (on the circuits of commit 7718bbc), which writes them with
+`python3 -m gielink.plots`.
 
 ## Commands
 
