@@ -1,29 +1,34 @@
 gielink-ladder prbs7 eye at 20 gb/s
 .include ../ip/gielink.spice
+.include supply_grid.inc
 .include prbs7_20g.inc
 .param vdd=2.5 iref=100u range_high=1
 
 * 40 mvpp at the matched input port, so the emf swings +/-40 mv
 .param amp=0.04
 
-vcc vcc 0 {vdd}
-iiref 0 iref dc {iref}
-vrange rdrive 0 {range_high*vdd}
+vsupply supply 0 {vdd}
+iiref vss iref dc {iref}
+vrange rdrive vss {range_high*vdd}
 rrange rdrive range 1k
 
-xprbs p1 0 prbs7_20g
+xprbs p1 vss prbs7_20g
 rp1 p1 in 50
 rp2 vcc out 50
 
-xdut in out vcc 0 iref range gielink
+xdut in out vcc vss iref range gielink
+
+* start guess for the bias, since a mismatch draw at hot can leave the first
+* operating point singular while self-heating is still off
+.nodeset v(xdut.xcore.vb)=0.95 v(xdut.xcore.vcas)=1.9
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(p1) v(out)
+save v(p1) v(out) v(vcc) v(vss)
 tran 1p 21.1n 0 2p
-linearize v(out) v(p1)
-wrdata eye.txt v(out) v(p1)
+linearize v(out) v(p1) v(vcc) v(vss)
+wrdata eye.txt v(out,vcc) v(p1,vss)
 .endc
 .end

@@ -1,20 +1,25 @@
 gielink-ladder noise figure
 .include ../ip/gielink.spice
+.include supply_grid.inc
 .param vdd=2.5 iref=100u range_high=1
 
-vcc vcc 0 {vdd}
-iiref 0 iref dc {iref}
-vrange rdrive 0 {range_high*vdd}
+vsupply supply 0 {vdd}
+iiref vss iref dc {iref}
+vrange rdrive vss {range_high*vdd}
 rrange rdrive range 1k
 
 * 50 ohm source, its noise is the reference
-vp1 p1 0 dc 0 ac 1
+vp1 p1 vss dc 0 ac 1
 rp1 p1 in 50
 
 * the load's own noise belongs to the next stage
 rp2 vcc out 50 noisy=0
 
-xdut in out vcc 0 iref range gielink
+xdut in out vcc vss iref range gielink
+
+* start guess for the bias, since a mismatch draw at hot can leave the first
+* operating point singular while self-heating is still off
+.nodeset v(xdut.xcore.vb)=0.95 v(xdut.xcore.vcas)=1.9
 
 .control
 set num_threads=1

@@ -1,30 +1,31 @@
 gielink-ladder supply current
 .include ../ip/gielink.spice
+.include supply_grid.inc
 .param vdd=2.5 iref=100u range_high=1
 
 * supply ramp from zero, since an operating point at zero current stalls self-heating
-vcc vcc 0 pwl(0 0 100n {vdd})
-iiref 0 iref dc {iref}
-vrange rdrive 0 pwl(0 0 100n {range_high*vdd})
+vsupply supply 0 pwl(0 0 100n {vdd})
+iiref vss iref dc {iref}
+vrange rdrive vss pwl(0 0 100n {range_high*vdd})
 rrange rdrive range 1k
 
 * idle ports, 50 ohm each
-rp1 in 0 50
+rp1 in vss 50
 rp2 vcc out 50
 
-xdut in out vcc 0 iref range gielink
+xdut in out vcc vss iref range gielink
 
 .control
 set num_threads=1
-save vcc#branch @q.xdut.xcore.x1.xqc.qnpn13g2[ic] @q.xdut.xcore.x2.xqc.qnpn13g2[ic] @q.xdut.xcore.x3.xqc.qnpn13g2[ic] @q.xdut.xcore.x4.xqc.qnpn13g2[ic]
+save vsupply#branch @q.xdut.xcore.x1.xqcb.qnpn13g2[ic] @q.xdut.xcore.x2.xqcb.qnpn13g2[ic] @q.xdut.xcore.x3.xqcb.qnpn13g2[ic] @q.xdut.xcore.x4.xqcb.qnpn13g2[ic]
 tran 0.2n 400n 0 0.5n
 
 * averages once settled
-meas tran idd_avg avg vcc#branch from=300n to=400n
-meas tran ic1 avg @q.xdut.xcore.x1.xqc.qnpn13g2[ic] from=300n to=400n
-meas tran ic2 avg @q.xdut.xcore.x2.xqc.qnpn13g2[ic] from=300n to=400n
-meas tran ic3 avg @q.xdut.xcore.x3.xqc.qnpn13g2[ic] from=300n to=400n
-meas tran ic4 avg @q.xdut.xcore.x4.xqc.qnpn13g2[ic] from=300n to=400n
+meas tran idd_avg avg vsupply#branch from=300n to=400n
+meas tran ic1 avg @q.xdut.xcore.x1.xqcb.qnpn13g2[ic] from=300n to=400n
+meas tran ic2 avg @q.xdut.xcore.x2.xqcb.qnpn13g2[ic] from=300n to=400n
+meas tran ic3 avg @q.xdut.xcore.x3.xqcb.qnpn13g2[ic] from=300n to=400n
+meas tran ic4 avg @q.xdut.xcore.x4.xqcb.qnpn13g2[ic] from=300n to=400n
 let idd = -1000*idd_avg
 let icell1 = 1000*ic1
 let icell2 = 1000*ic2

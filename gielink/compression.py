@@ -1,8 +1,9 @@
 """Output 1 dB compression from the transient power sweep of benches/compression.sp.
 
 Each level NN = 00, 01, ... is one file compression_NN.txt with the vectors
-time, v(p1) and v(out), where p1 is the EMF node of the 50-ohm source and
-the output is loaded by 50 ohms.  The amplitude of a 2 GHz fundamental is
+time, v(p1,vss) and v(out,vcc), where p1 is the EMF node of the 50-ohm source
+and the output is loaded by 50 ohms, each against the chip's rail that it
+returns to.  The amplitude of a 2 GHz fundamental is
 
     A = 2 |mean(x(t) exp(-j 2 pi f t))|
 
@@ -31,7 +32,7 @@ from . import FigureError, command, parser, report, run_folder, spicedata, worst
 FREQUENCY = 2e9
 WINDOW = 10e-9
 RESISTANCE = 50.0
-VECTORS = ("time", "v(p1)", "v(out)")
+VECTORS = ("time", "v(p1,vss)", "v(out,vcc)")
 NAME = re.compile(r"^compression_(\d\d)\.txt$")
 POINTS_PER_PERIOD = 128
 

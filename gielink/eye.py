@@ -1,8 +1,8 @@
 """Vertical eye opening of the PRBS7 run of benches/eye.sp.
 
 The bench drives the input from the source in benches/prbs7_20g.inc and
-writes eye.txt with the vectors time, v(out) and v(p1), where p1 is the
-source node.  Timing and bits come from gielink.prbs.
+writes eye.txt with the vectors time, v(out,vcc) and v(p1,vss), where p1 is
+the source node and each is taken against the chip's rail that it returns to.  Timing and bits come from gielink.prbs.
 
 The output is sampled once a unit interval at a phase phi:
 
@@ -39,7 +39,7 @@ import numpy as np
 from . import FigureError, command, parser, prbs, report, run_folder, spicedata
 
 FILE = "eye.txt"
-VECTORS = ("time", "v(out)", "v(p1)")
+VECTORS = ("time", "v(out,vcc)", "v(p1,vss)")
 PHASES = 100
 SETTLED_RUN = 4
 

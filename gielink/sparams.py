@@ -1,7 +1,9 @@
 """S-parameters of the amplifier from two AC runs of benches/sparams.sp.
 
 Each port is fed from its own source node through 50 ohms: p1 to in, and p2
-to out.  Run 1 (sparams_drive1.txt) drives p1 with p2 at AC ground, and run 2
+to out.  Port 1 returns to the chip's vss and port 2 to the chip's vcc, so
+every port voltage is taken against that rail (v(in) below is v(in,vss), and
+v(out) is v(out,vcc)).  Run 1 (sparams_drive1.txt) drives p1 with p2 at AC ground, and run 2
 (sparams_drive2.txt) drives p2.  With the port voltages and the currents into
 the amplifier
 
@@ -32,7 +34,7 @@ from . import FigureError, command, named, parser, report, run_folder, spicedata
 PORT_RESISTANCE = 50.0
 Z0 = 50.0
 RUNS = ("sparams_drive1.txt", "sparams_drive2.txt")
-VECTORS = ("frequency", "v(p1)", "v(in)", "v(p2)", "v(out)")
+VECTORS = ("frequency", "v(p1,vss)", "v(in,vss)", "v(p2,vcc)", "v(out,vcc)")
 
 GAIN_FREQUENCY = 1e9
 MATCH_BAND = (0.1e9, 12e9)

@@ -9,18 +9,23 @@ xcouple bi b cap_cmim w=40.5e-6 l=40.5e-6
 * 5.0 kohm, copied by the bias block for its base-current compensation
 xbias vb bi vss rppd w=2e-6 l=38.4e-6
 
-* common-emitter pair
-* two instances so that each draws its own area mismatch
-xqa m bi ea vss npn13G2 Nx=8
-xqb m bi eb vss npn13G2 Nx=8
-* 21.3 ohm each, sets gm_eff to 38 mS at 2.2 mA and 15.6 mS at 0.55 mA
-xdega ea vss vss rsil w=3e-6 l=7.9e-6
-xdegb eb vss vss rsil w=3e-6 l=7.9e-6
+* common-emitter quad
+* four instances, because every instance draws a 10% area mismatch whatever its nx
+xqa m bi ea vss npn13G2 Nx=4
+xqb m bi eb vss npn13G2 Nx=4
+xqc m bi ec vss npn13G2 Nx=4
+xqd m bi ed vss npn13G2 Nx=4
+* 42.6 ohm each sets gm_eff to 38 ms at 2.2 ma. rppd rather than rsil, because it
+* follows the terminations over the res corner and has a small tempco
+xdega ea vss vss rppd w=20e-6 l=3.01e-6
+xdegb eb vss vss rppd w=20e-6 l=3.01e-6
+xdegc ec vss vss rppd w=20e-6 l=3.01e-6
+xdegd ed vss vss rppd w=20e-6 l=3.01e-6
 
 * common-base device
 * Nx=2 runs at 1.1 mA per emitter, near 90% of peak fT, and adds 5.6 fF to the
 * collector tap
-xqc c cb m vss npn13G2 Nx=2
+xqcb c cb m vss npn13G2 Nx=2
 
 * cascode base
 * 330 ohm isolates the four cells from one another on the shared vcas line

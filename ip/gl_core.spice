@@ -31,20 +31,16 @@ xcc4 c4 vss cap_cmim w=11.03e-6 l=11.03e-6
 xrtb bt vss vss rppd w=20e-6 l=3.58e-6
 xrtc ct vcc vss rppd w=20e-6 l=3.58e-6
 
-* supply decoupling
-xcdec vcc vss cap_cmim w=40e-6 l=40e-6
+* supply decoupling, one damped unit beside each cell
+* 4 x 6.5 pf with 12 ohm each gives 26 pf and 3 ohm against the 0.2 nh loop of the
+* supply grid (sqrt(l/c) = 2.8 ohm), so the loop resonance near 2.2 ghz stays flat
+xcd1 vcc vd1 cap_cmim w=65.8e-6 l=65.8e-6
+xrd1 vd1 vss vss rsil w=6e-6 l=9e-6
+xcd2 vcc vd2 cap_cmim w=65.8e-6 l=65.8e-6
+xrd2 vd2 vss vss rsil w=6e-6 l=9e-6
+xcd3 vcc vd3 cap_cmim w=65.8e-6 l=65.8e-6
+xrd3 vd3 vss vss rsil w=6e-6 l=9e-6
+xcd4 vcc vd4 cap_cmim w=65.8e-6 l=65.8e-6
+xrd4 vd4 vss vss rsil w=6e-6 l=9e-6
 
-* estimated wiring
-cwb1 b1 vss 10f
-cwb2 b2 vss 10f
-cwb3 b3 vss 10f
-cwb4 b4 vss 10f
-cwc1 c1 vss 10f
-cwc2 c2 vss 10f
-cwc3 c3 vss 10f
-cwc4 c4 vss 10f
-cwbt bt vss 5f
-cwct ct vss 5f
-cwvb vb vss 20f
-cwvcas vcas vss 20f
 .ends gl_core

@@ -85,8 +85,8 @@ def write_pad(folder, frequency=PAD_FREQUENCY):
         p1 = np.full(len(frequency), emf if driven == 1 else 0, dtype=complex)
         p2 = np.full(len(frequency), emf if driven == 2 else 0, dtype=complex)
         write_wrdata(os.path.join(folder, f"sparams_drive{driven}.txt"), [
-            ("frequency", frequency), ("v(p1)", p1), ("v(in)", emf * port_in),
-            ("v(p2)", p2), ("v(out)", emf * port_out)])
+            ("frequency", frequency), ("v(p1,vss)", p1), ("v(in,vss)", emf * port_in),
+            ("v(p2,vcc)", p2), ("v(out,vcc)", emf * port_out)])
 
 
 def write_noise(folder, extra_temperature, simulation_celsius):
@@ -121,7 +121,7 @@ def write_eye(path, amplitude, polarity, delay, tail=0.2, offset=2.3, step=1e-12
         output += sign * (triangle(x) + tail * triangle(x - 1))
     output = offset + polarity * amplitude * output
     output[(time > 4e-9) & (time < 4.3e-9)] += 0.5
-    write_wrdata(path, [("time", time), ("v(out)", output), ("v(p1)", source)])
+    write_wrdata(path, [("time", time), ("v(out,vcc)", output), ("v(p1,vss)", source)])
 
 
 def cubic_output(port_amplitude, gain, third):
@@ -137,7 +137,7 @@ def write_compression(folder, emfs, gain=-4.0, third=-60.0, frequency=2e9, lengt
         port = source / 2
         output = 2.4 + gain * port - third * port ** 3
         write_wrdata(os.path.join(folder, f"compression_{index:02d}.txt"),
-                     [("time", time), ("v(p1)", source), ("v(out)", output)])
+                     [("time", time), ("v(p1,vss)", source), ("v(out,vcc)", output)])
 
 
 def folder(name):
