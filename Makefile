@@ -1,24 +1,71 @@
 PYTHON ?= python3
-RUN := $(PYTHON) tools/kitspice.py
+JOBS ?= 4
+SIM := signoff sim
 TYP := build/typ
+CORNERS := build/corners
+CROSSINGS := build/crossings
+CONFIG := signoff/gielink.toml
+CROSSING_CONFIG := tools/crossings.toml
+SAMPLES := 30
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: typ tables test pytest signoff clean
+.PHONY: typ corners crossings tables test pytest signoff clean gds core
 
-typ: $(TYP)/gielink_high.s2p $(TYP)/gielink_low.s2p $(TYP)/eye/eye.txt
-	$(PYTHON) -m gielink.plots --sparams $(TYP)/gielink_high.s2p $(TYP)/gielink_low.s2p --eye $(TYP)/eye/eye.txt --out $(TYP)
+typ:
+	rm -rf $(TYP)
+	$(SIM) $(CONFIG) sparams eye --corner typical --samples 0 -j $(JOBS) --out $(TYP)/sim
+	cp $(TYP)/sim/spec/sparams/typical_range_high_1/gielink.s2p $(TYP)/gielink_high.s2p
+	cp $(TYP)/sim/spec/sparams/typical_range_high_0/gielink.s2p $(TYP)/gielink_low.s2p
+	$(PYTHON) -m gielink.plots --sparams $(TYP)/gielink_high.s2p $(TYP)/gielink_low.s2p \
+		--eye $(TYP)/sim/spec/eye/typical_range_high_1/eye.txt --out $(TYP)
 
-$(TYP)/gielink_%.s2p: benches/sparams.sp ip/*.spice
-	$(RUN) $< --dir $(TYP)/sparams_$* --param range_high=$(if $(filter high,$*),1,0) > /dev/null
-	@echo "range $*:"
-	$(PYTHON) -m gielink.sparams --dir $(TYP)/sparams_$* --touchstone gielink_$*.s2p
-	cp $(TYP)/sparams_$*/gielink_$*.s2p $@
+# signoff sim exits 1 on a missed row as well as on a failed run. Its status is
+# kept until the table is written, and the table fails by itself on a run
+# folder that is missing or incomplete.
+corners:
+	rm -rf $(CORNERS)
+	@status=0; \
+	corners=$$($(PYTHON) -m gielink.corners --config $(CONFIG) --list) || exit 1; \
+	$(SIM) $(CONFIG) sparams eye noise compression headroom --corner $$corners --samples 0 \
+		-j $(JOBS) --out $(CORNERS)/benches || status=1; \
+	$(SIM) $(CONFIG) supply --corner $$corners --at range_high=0,1 --samples 0 \
+		-j $(JOBS) --out $(CORNERS)/supply || status=1; \
+	$(SIM) $(CONFIG) sparams --corner typical --samples $(SAMPLES) -j $(JOBS) --out $(CORNERS)/mismatch || status=1; \
+	for corner in $$(echo $$corners | tr , ' '); do \
+		cp $(CORNERS)/benches/spec/sparams/$${corner}_range_high_1/gielink.s2p $(CORNERS)/$${corner}_high.s2p || exit 1; \
+		cp $(CORNERS)/benches/spec/sparams/$${corner}_range_high_0/gielink.s2p $(CORNERS)/$${corner}_low.s2p || exit 1; \
+	done; \
+	$(PYTHON) -m gielink.corners --config $(CONFIG) --out $(CORNERS) --name corners \
+		--title "gielink-ladder at the locked corners" \
+		--mismatch $(CORNERS)/mismatch --mismatch-corners typical --samples $(SAMPLES) \
+		$(CORNERS)/benches $(CORNERS)/supply || exit 1; \
+	if [ $$status != 0 ]; then echo "make corners: signoff sim exited non-zero, see its rows above"; fi; \
+	exit $$status
 
-$(TYP)/eye/eye.txt: benches/eye.sp benches/prbs7_20g.inc ip/*.spice
-	$(RUN) $< --dir $(TYP)/eye --param range_high=1 > /dev/null
-	@echo "range high:"
-	$(PYTHON) -m gielink.eye --dir $(TYP)/eye
+# every corner of the crossing configuration, typical and the locked corners included
+crossings:
+	rm -rf $(CROSSINGS)
+	@status=0; \
+	$(SIM) $(CROSSING_CONFIG) cell_taps bias_dc --at range_high=0,1 --samples 0 \
+		-j $(JOBS) --out $(CROSSINGS)/blocks || status=1; \
+	$(SIM) $(CROSSING_CONFIG) sparams headroom --samples 0 -j $(JOBS) --out $(CROSSINGS)/amplifier || status=1; \
+	worst=$$($(PYTHON) -m gielink.corners --config $(CROSSING_CONFIG) --pick gain_high,gain_low \
+		$(CROSSINGS)/amplifier) || exit 1; \
+	$(SIM) $(CROSSING_CONFIG) sparams --corner $$worst --samples $(SAMPLES) -j $(JOBS) \
+		--out $(CROSSINGS)/mismatch || status=1; \
+	$(PYTHON) -m gielink.corners --config $(CROSSING_CONFIG) --out $(CROSSINGS) --name crossings \
+		--title "gielink-ladder at the crossings of the corners" --pick gain_high,gain_low \
+		--mismatch $(CROSSINGS)/mismatch --samples $(SAMPLES) \
+		$(CROSSINGS)/blocks $(CROSSINGS)/amplifier || exit 1; \
+	if [ $$status != 0 ]; then echo "make crossings: signoff sim exited non-zero, see its rows above"; fi; \
+	exit $$status
+
+gds:
+	$(PYTHON) layout/gl_core.py
+
+core: gds
+	signoff run signoff/gl_core.toml
 
 tables:
 	$(PYTHON) tables/npn13g2_ft.py

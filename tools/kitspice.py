@@ -3,6 +3,13 @@
 
 The deck keeps its own title line and relative includes.  The kit's corner
 libraries and the OSDI start-up file are put in front of it in a run folder.
+
+Every bench of the amplifier runs through signoff sim.  This runner is kept
+for the decks that signoff can't serve: the device and cell tables of make
+tables, which run typical models at -20 C (a temperature that no corner of
+the configuration pairs with typical models) and print columns that their own
+scripts read rather than figures, and the poly resistor noise test, which
+runs from pytest without a configuration.
 """
 import argparse
 import os

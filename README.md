@@ -77,7 +77,9 @@ The plots in doc/plots are copied from the output of `make typ` of
 
 | Command | Action |
 |---|---|
-| `make typ` | Both ranges at typical: S-parameters with Touchstone files, the 20 Gb/s PRBS7 eye and PNG plots of S21, S11, S22, K and the eye under build/typ |
+| `make typ` | Both ranges at typical through `signoff sim`: S-parameters with Touchstone files, the 20 Gb/s PRBS7 eye and PNG plots of S21, S11, S22, K and the eye under build/typ |
+| `make corners` | S-parameters, eye, supply, noise, compression and headroom at every locked corner, then 30 mismatch samples of S21 in both ranges at typical, with Touchstone files and the table corners.md (and .csv) under build/corners |
+| `make crossings` | The cell tap, bias, S-parameter and headroom testbenches at every corner of tools/crossings.toml, then 30 mismatch samples of S21 at the corner of least high-range S21 and at the one whose low-range S21 lies nearest an end of its window, with the table crossings.md (and .csv) under build/crossings. CI does not run it |
 | `make test` | pytest on the product Python, then `signoff run` on every configuration in signoff/ |
 | `make tables` | Regenerates the npn13G2 fT and gm tables and the cell tap capacitances under tables/ |
 
