@@ -77,7 +77,7 @@ pytest:
 signoff:
 	@set -e; for config in $(SIGNOFF_CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
-test: pytest signoff
+test: pytest gds signoff
 
 clean:
 	rm -rf build

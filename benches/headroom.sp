@@ -24,40 +24,32 @@ set num_threads=1
 tran 5p 6n 2n 5p
 
 * worst over the last 4 ns of every cell device
+* inner nets use the drawn core's flat names (x1_m for x1.m), because signoff maps
+* schematic probes only on an instance of the drawn cell itself, not one level down.
+* the common-emitter vce is taken to vss, so it includes the 23 mv emitter drop
+* and reads slightly high; the drawn emitter nets carry no schematic names
 let vcb_min = 10
 let vce_max = -10
 * cell 1
-let vcb_min = min(vcb_min, vecmin(v(xdut.xcore.x1.m) - v(xdut.xcore.x1.bi)))
-let vcb_min = min(vcb_min, vecmin(v(xdut.c1) - v(xdut.xcore.x1.cb)))
-let vce_max = max(vce_max, vecmax(v(xdut.xcore.x1.m) - v(xdut.xcore.x1.ea)))
-let vce_max = max(vce_max, vecmax(v(xdut.xcore.x1.m) - v(xdut.xcore.x1.eb)))
-let vce_max = max(vce_max, vecmax(v(xdut.xcore.x1.m) - v(xdut.xcore.x1.ec)))
-let vce_max = max(vce_max, vecmax(v(xdut.xcore.x1.m) - v(xdut.xcore.x1.ed)))
-let vce_max = max(vce_max, vecmax(v(xdut.c1) - v(xdut.xcore.x1.m)))
+let vcb_min = min(vcb_min, vecmin(v(xdut.xcore.x1_m) - v(xdut.xcore.x1_bi)))
+let vcb_min = min(vcb_min, vecmin(v(xdut.c1) - v(xdut.xcore.x1_cb)))
+let vce_max = max(vce_max, vecmax(v(xdut.xcore.x1_m) - v(vss)))
+let vce_max = max(vce_max, vecmax(v(xdut.c1) - v(xdut.xcore.x1_m)))
 * cell 2
-let vcb_min = min(vcb_min, vecmin(v(xdut.xcore.x2.m) - v(xdut.xcore.x2.bi)))
-let vcb_min = min(vcb_min, vecmin(v(xdut.c2) - v(xdut.xcore.x2.cb)))
-let vce_max = max(vce_max, vecmax(v(xdut.xcore.x2.m) - v(xdut.xcore.x2.ea)))
-let vce_max = max(vce_max, vecmax(v(xdut.xcore.x2.m) - v(xdut.xcore.x2.eb)))
-let vce_max = max(vce_max, vecmax(v(xdut.xcore.x2.m) - v(xdut.xcore.x2.ec)))
-let vce_max = max(vce_max, vecmax(v(xdut.xcore.x2.m) - v(xdut.xcore.x2.ed)))
-let vce_max = max(vce_max, vecmax(v(xdut.c2) - v(xdut.xcore.x2.m)))
+let vcb_min = min(vcb_min, vecmin(v(xdut.xcore.x2_m) - v(xdut.xcore.x2_bi)))
+let vcb_min = min(vcb_min, vecmin(v(xdut.c2) - v(xdut.xcore.x2_cb)))
+let vce_max = max(vce_max, vecmax(v(xdut.xcore.x2_m) - v(vss)))
+let vce_max = max(vce_max, vecmax(v(xdut.c2) - v(xdut.xcore.x2_m)))
 * cell 3
-let vcb_min = min(vcb_min, vecmin(v(xdut.xcore.x3.m) - v(xdut.xcore.x3.bi)))
-let vcb_min = min(vcb_min, vecmin(v(xdut.c3) - v(xdut.xcore.x3.cb)))
-let vce_max = max(vce_max, vecmax(v(xdut.xcore.x3.m) - v(xdut.xcore.x3.ea)))
-let vce_max = max(vce_max, vecmax(v(xdut.xcore.x3.m) - v(xdut.xcore.x3.eb)))
-let vce_max = max(vce_max, vecmax(v(xdut.xcore.x3.m) - v(xdut.xcore.x3.ec)))
-let vce_max = max(vce_max, vecmax(v(xdut.xcore.x3.m) - v(xdut.xcore.x3.ed)))
-let vce_max = max(vce_max, vecmax(v(xdut.c3) - v(xdut.xcore.x3.m)))
+let vcb_min = min(vcb_min, vecmin(v(xdut.xcore.x3_m) - v(xdut.xcore.x3_bi)))
+let vcb_min = min(vcb_min, vecmin(v(xdut.c3) - v(xdut.xcore.x3_cb)))
+let vce_max = max(vce_max, vecmax(v(xdut.xcore.x3_m) - v(vss)))
+let vce_max = max(vce_max, vecmax(v(xdut.c3) - v(xdut.xcore.x3_m)))
 * cell 4
-let vcb_min = min(vcb_min, vecmin(v(xdut.xcore.x4.m) - v(xdut.xcore.x4.bi)))
-let vcb_min = min(vcb_min, vecmin(v(xdut.c4) - v(xdut.xcore.x4.cb)))
-let vce_max = max(vce_max, vecmax(v(xdut.xcore.x4.m) - v(xdut.xcore.x4.ea)))
-let vce_max = max(vce_max, vecmax(v(xdut.xcore.x4.m) - v(xdut.xcore.x4.eb)))
-let vce_max = max(vce_max, vecmax(v(xdut.xcore.x4.m) - v(xdut.xcore.x4.ec)))
-let vce_max = max(vce_max, vecmax(v(xdut.xcore.x4.m) - v(xdut.xcore.x4.ed)))
-let vce_max = max(vce_max, vecmax(v(xdut.c4) - v(xdut.xcore.x4.m)))
+let vcb_min = min(vcb_min, vecmin(v(xdut.xcore.x4_m) - v(xdut.xcore.x4_bi)))
+let vcb_min = min(vcb_min, vecmin(v(xdut.c4) - v(xdut.xcore.x4_cb)))
+let vce_max = max(vce_max, vecmax(v(xdut.xcore.x4_m) - v(vss)))
+let vce_max = max(vce_max, vecmax(v(xdut.c4) - v(xdut.xcore.x4_m)))
 let out_swing = vecmax(v(out,vcc)) - vecmin(v(out,vcc))
 echo "vcb_min_v = $&vcb_min"
 echo "vce_max_v = $&vce_max"

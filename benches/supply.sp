@@ -17,15 +17,22 @@ xdut in out vcc vss iref range gielink
 
 .control
 set num_threads=1
-save vsupply#branch @q.xdut.xcore.x1.xqcb.qnpn13g2[ic] @q.xdut.xcore.x2.xqcb.qnpn13g2[ic] @q.xdut.xcore.x3.xqcb.qnpn13g2[ic] @q.xdut.xcore.x4.xqcb.qnpn13g2[ic]
+* each cell's collector current is the difference of the collector-line coil
+* currents on either side of its tap, because the drawn core keeps no device names
+save vsupply#branch l.xdut.xlc0.lcoil#branch l.xdut.xlc1.lcoil#branch l.xdut.xlc2.lcoil#branch l.xdut.xlc3.lcoil#branch l.xdut.xlc4.lcoil#branch
 tran 0.2n 400n 0 0.5n
 
 * averages once settled
 meas tran idd_avg avg vsupply#branch from=300n to=400n
-meas tran ic1 avg @q.xdut.xcore.x1.xqcb.qnpn13g2[ic] from=300n to=400n
-meas tran ic2 avg @q.xdut.xcore.x2.xqcb.qnpn13g2[ic] from=300n to=400n
-meas tran ic3 avg @q.xdut.xcore.x3.xqcb.qnpn13g2[ic] from=300n to=400n
-meas tran ic4 avg @q.xdut.xcore.x4.xqcb.qnpn13g2[ic] from=300n to=400n
+meas tran il0 avg l.xdut.xlc0.lcoil#branch from=300n to=400n
+meas tran il1 avg l.xdut.xlc1.lcoil#branch from=300n to=400n
+meas tran il2 avg l.xdut.xlc2.lcoil#branch from=300n to=400n
+meas tran il3 avg l.xdut.xlc3.lcoil#branch from=300n to=400n
+meas tran il4 avg l.xdut.xlc4.lcoil#branch from=300n to=400n
+let ic1 = il0 - il1
+let ic2 = il1 - il2
+let ic3 = il2 - il3
+let ic4 = il3 - il4
 let idd = -1000*idd_avg
 let icell1 = 1000*ic1
 let icell2 = 1000*ic2

@@ -13,18 +13,19 @@ x4 b4 c4 vb vcas vss gl_cascode
 xbias vcc vss iref range vb vcas gl_bias
 
 * base line capacitors
-* 90 ff: 200 ff per tap (l/z0^2) less 100 ff of cell input and 10 ff of wiring
-xcb1 b1 vss cap_cmim w=7.69e-6 l=7.69e-6
-xcb2 b2 vss cap_cmim w=7.69e-6 l=7.69e-6
-xcb3 b3 vss cap_cmim w=7.69e-6 l=7.69e-6
-xcb4 b4 vss cap_cmim w=7.69e-6 l=7.69e-6
+* 59 ff: 200 ff per tap (l/z0^2) less 101 ff of cell input and 40 ff of drawn
+* wiring, most of it the coupling capacitor's bottom plate and the cell's base node
+xcb1 b1 vss cap_cmim w=6.21e-6 l=6.21e-6
+xcb2 b2 vss cap_cmim w=6.21e-6 l=6.21e-6
+xcb3 b3 vss cap_cmim w=6.21e-6 l=6.21e-6
+xcb4 b4 vss cap_cmim w=6.21e-6 l=6.21e-6
 
 * collector line capacitors
-* 184 ff: 200 ff less 6 ff of cascode output and 10 ff of wiring
-xcc1 c1 vss cap_cmim w=11.03e-6 l=11.03e-6
-xcc2 c2 vss cap_cmim w=11.03e-6 l=11.03e-6
-xcc3 c3 vss cap_cmim w=11.03e-6 l=11.03e-6
-xcc4 c4 vss cap_cmim w=11.03e-6 l=11.03e-6
+* 187 ff: 200 ff less 6 ff of cascode output and 7 ff of drawn wiring
+xcc1 c1 vss cap_cmim w=11.13e-6 l=11.13e-6
+xcc2 c2 vss cap_cmim w=11.13e-6 l=11.13e-6
+xcc3 c3 vss cap_cmim w=11.13e-6 l=11.13e-6
+xcc4 c4 vss cap_cmim w=11.13e-6 l=11.13e-6
 
 * terminations, 50 ohm at typical
 * wide rppd for the 4.4 ma of dc in the back termination

@@ -1,0 +1,999 @@
+import hashlib
+import json
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+DEVICES = ROOT / "build/gds/devices"
+OUTPUT = ROOT / "build/gds/gl_core.gds"
+
+# metal stack, lowest first
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+LAYER = {"m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126, "tm2": 134}
+# via below each metal: layer, size, space, enclosure below, enclosure above
+VIA = {
+    "m2": (19, 0.19, 0.29, 0.05, 0.05),
+    "m3": (29, 0.19, 0.29, 0.05, 0.05),
+    "m4": (49, 0.19, 0.29, 0.05, 0.05),
+    "m5": (66, 0.19, 0.29, 0.05, 0.05),
+    "tm1": (125, 0.42, 0.54, 0.1, 0.42),
+    "tm2": (133, 0.9, 1.1, 0.5, 0.5),
+}
+
+
+# netlists
+
+def value(text, scope):
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        return eval(text[1:-1], {}, dict(scope))
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text)
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def read_subckts(path):
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    subckts, current = {}, None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = {"ports": words[2:], "scope": {}, "devices": {}}
+            subckts[words[1]] = current
+        elif keyword == ".ends":
+            current = None
+        elif current is None:
+            continue
+        elif keyword == ".param":
+            for name, text in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[6:]):
+                current["scope"][name] = value(text, current["scope"])
+        elif keyword[0] == "x":
+            nodes = [word for word in words[1:] if "=" not in word]
+            params = {name.lower(): value(text, current["scope"])
+                      for name, text in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line)}
+            current["devices"][words[0].lower()] = {
+                "nodes": nodes[:-1], "model": nodes[-1], "params": params}
+    return subckts
+
+
+def netlist():
+    subckts = {}
+    for name in ["gl_cascode", "gl_bias", "gl_core"]:
+        subckts.update(read_subckts(ROOT / "ip" / f"{name}.spice"))
+    return subckts
+
+
+# kit devices
+
+def microns(number):
+    return f"{round(number * 1e6, 3):g}u"
+
+
+def pcell_request(device, **override):
+    model, params = device["model"], device["params"]
+    if model == "npn13G2":
+        request = ("npn13G2", {"Nx": int(params.get("nx", 1))})
+    elif model in ("rppd", "rsil"):
+        request = (model, {"w": microns(params["w"]), "l": microns(params["l"]), "b": 0})
+    elif model == "cap_cmim":
+        request = ("cmim", {"w": microns(params["w"]), "l": microns(params["l"])})
+    elif model in ("sg13_hv_nmos", "sg13_hv_pmos"):
+        request = ({"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}[model],
+                   {"w": microns(params["w"]), "l": microns(params["l"]),
+                    "ng": str(int(params.get("ng", 1)))})
+    else:
+        raise ValueError(f"no pcell for {model}")
+    request[1].update(override)
+    return request
+
+
+class Library:
+    """Kit PCells, each generated once into its own GDS and read back with gdstk."""
+
+    def __init__(self):
+        self.cells = {}
+
+    def cell(self, pcell, params):
+        text = pcell + json.dumps(params, sort_keys=True)
+        key = f"{pcell}_{hashlib.sha1(text.encode()).hexdigest()[:10]}"
+        if key not in self.cells:
+            path = DEVICES / f"{key}.gds"
+            if not path.exists():
+                DEVICES.mkdir(parents=True, exist_ok=True)
+                request = DEVICES / f"{key}.json"
+                request.write_text(json.dumps([{"name": key, "pcell": pcell, "params": params,
+                                                "path": str(path)}]))
+                python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+                subprocess.run([python, str(ROOT / "layout/pcells.py"), str(request)], check=True)
+            # the pcell's texts stay in, since the kit's deck recognises npn13G2 by them
+            cell = gdstk.read_gds(str(path)).top_level()[0]
+            cell.name = key
+            self.cells[key] = Device(cell, pcell)
+        return self.cells[key]
+
+
+def box_of(polygon):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    return (round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4))
+
+
+class Device:
+    def __init__(self, cell, pcell):
+        self.cell = cell
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        self.bbox = (x0, y0, x1, y1)
+        shapes = {}
+        for polygon in cell.polygons:
+            shapes.setdefault((polygon.layer, polygon.datatype), []).append(box_of(polygon))
+        self.pins = {}
+        if pcell == "npn13G2":
+            base, collector = sorted(shapes[(8, 2)], key=lambda b: b[1])
+            self.pins = {"c": [("m1", collector)], "b": [("m1", base)],
+                         "e": [("m2", shapes[(10, 0)][0])]}
+        elif pcell in ("rppd", "rsil"):
+            low, high = sorted(shapes[(8, 2)], key=lambda b: b[1])
+            self.pins = {"a": [("m1", low)], "b": [("m1", high)]}
+        elif pcell == "cmim":
+            self.pins = {"top": [("tm1", shapes[(126, 0)][0])],
+                         "bottom": [("m5", shapes[(67, 0)][0])],
+                         "mim": [("mim", shapes[(36, 0)][0])]}
+        elif pcell in ("nmosHV", "pmosHV"):
+            strips = sorted(shapes[(8, 0)], key=lambda b: b[0])
+            gates = sorted(shapes[(5, 0)], key=lambda b: b[0])
+            self.pins = {f"sd{i}": [("m1", b)] for i, b in enumerate(strips)}
+            self.pins.update({f"g{i}": [("poly", b)] for i, b in enumerate(gates)})
+        elif pcell in ("ptap1", "ntap1"):
+            self.pins = {"m1": [("m1", max(shapes[(8, 0)], key=lambda b: b[2] - b[0]))]}
+
+
+def transform(point, rotation, mirror, origin):
+    x, y = point
+    if mirror:
+        y = -y
+    for _ in range(rotation // 90 % 4):
+        x, y = -y, x
+    return x + origin[0], y + origin[1]
+
+
+def transform_box(box, rotation, mirror, origin):
+    (ax, ay) = transform(box[:2], rotation, mirror, origin)
+    (bx, by) = transform(box[2:], rotation, mirror, origin)
+    return (min(ax, bx), min(ay, by), max(ax, bx), max(ay, by))
+
+
+class Placed:
+    def __init__(self, device, parent, x, y, rotation=0, mirror=False):
+        raw = transform_box(device.bbox, rotation, mirror, (0, 0))
+        origin = (x - raw[0], y - raw[1])
+        parent.add(gdstk.Reference(device.cell, origin, rotation=rotation * 3.141592653589793 / 180,
+                                   x_reflection=mirror))
+        self.bbox = transform_box(device.bbox, rotation, mirror, origin)
+        self.pins = {name: [(level, transform_box(b, rotation, mirror, origin)) for level, b in shapes]
+                     for name, shapes in device.pins.items()}
+
+    def pin(self, name):
+        return self.pins[name][0][1]
+
+
+# drawing
+
+def snap(number):
+    return round(round(number / 0.005) * 0.005, 3)
+
+
+def rect(cell, level, box):
+    x0, y0, x1, y1 = (snap(v) for v in box)
+    layer = LAYER.get(level, level) if isinstance(level, str) else level
+    datatype = 0
+    if isinstance(layer, tuple):
+        layer, datatype = layer
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+
+
+def vias(cell, box, upper):
+    layer, size, space, below, above = VIA[upper]
+    margin = max(below, above)
+    x0, y0, x1, y1 = box[0] + margin, box[1] + margin, box[2] - margin, box[3] - margin
+    columns = int((x1 - x0 - size + 1e-6) // (size + space)) + 1
+    rows = int((y1 - y0 - size + 1e-6) // (size + space)) + 1
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no room for a via below {upper} in {box}")
+    pitch = size + space
+    left = (x0 + x1 - (columns - 1) * pitch - size) / 2
+    bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
+    for i in range(columns):
+        for j in range(rows):
+            x, y = snap(left + i * pitch), snap(bottom + j * pitch)
+            cell.add(gdstk.rectangle((x, y), (x + size, y + size), layer=layer))
+
+
+def stack(cell, box, lower, upper):
+    """Pads on every metal from lower to upper over box, joined by via arrays."""
+    first, last = METALS.index(lower), METALS.index(upper)
+    for level in METALS[first:last + 1]:
+        rect(cell, level, box)
+    for level in METALS[first + 1:last + 1]:
+        vias(cell, box, level)
+
+
+def hull(*boxes):
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+            max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def center(box):
+    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+
+def label(cell, level, box, text):
+    x, y = center(box)
+    cell.add(gdstk.Label(text, (x, y), layer=LAYER[level], texttype=25))
+
+
+class Block:
+    def __init__(self, cell, ports):
+        self.cell = cell
+        self.ports = ports
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        self.bbox = (x0, y0, x1, y1)
+
+
+# gain cell
+
+def draw_cascode(library, subckts):
+    spec = subckts["gl_cascode"]["devices"]
+    cell = gdstk.Cell("gl_cascode")
+    ports = {}
+
+    def device(name, **override):
+        return library.cell(*pcell_request(spec[name], **override))
+
+    quad = [name for name, d in spec.items() if d["model"] == "npn13G2" and d["nodes"][0] == "m"]
+    cascode = next(name for name, d in spec.items() if d["model"] == "npn13G2" and d["nodes"][0] == "c")
+    degeneration = {name: next(r for r, d in spec.items() if d["model"] == "rppd"
+                               and spec[name]["nodes"][2] in d["nodes"][:2] and "vss" in d["nodes"][:2])
+                    for name in quad}
+    ptap = library.cell("ptap1", {"w": "1u", "l": "3u"})
+
+    # quad row, base strips down, collectors up
+    npn = device(quad[0])
+    pitch = npn.bbox[2] - npn.bbox[0]
+    resistor = device(degeneration[quad[0]])
+    standing = resistor.bbox[2] - resistor.bbox[0]
+    bias = device("xbias")
+    bias_width = bias.bbox[2] - bias.bbox[0]
+    left = bias_width + 1.2
+    width = left + pitch * len(quad) + 0.6
+
+    coupling = device("xcouple")
+    cap_width = coupling.bbox[2] - coupling.bbox[0]
+    cap_x = left + (pitch * len(quad) - cap_width) / 2
+    placed_cap = Placed(coupling, cell, cap_x, 3.4)
+    mim = placed_cap.pin("mim")
+    plate = placed_cap.pin("bottom")
+
+    # base tap: bottom plate carried down to a topmetal1 tab on the cell edge
+    tab = (center(mim)[0] - 7, 0.0, center(mim)[0] + 7, 2.3)
+    rect(cell, "m5", (tab[0], 0.4, tab[2], plate[1] + 0.1))
+    rect(cell, "tm1", tab)
+    vias(cell, (tab[0], 0.4, tab[2], 2.3), "tm1")
+    ports["b"] = ("tm1", tab)
+
+    # top plate out through a topvia1 pad above the capacitor, riser clear of the resistors
+    top = placed_cap.pin("top")
+    riser_x = left + 8.5
+    pad = (riser_x - 1.5, plate[3] + 0.9, riser_x + 6.5, plate[3] + 3.9)
+    rect(cell, "tm1", (pad[0], top[3] - 1.0, pad[2], pad[3]))
+    rect(cell, "m5", pad)
+    vias(cell, pad, "tm1")
+    stack(cell, (pad[0], pad[1], pad[0] + 2.0, pad[3]), "m4", "m5")
+
+    # vss rail under the resistors, tied to the substrate
+    rail = (0.0, pad[3] + 0.8, width, pad[3] + 3.0)
+    for level in ("m1", "m2", "m3"):
+        rect(cell, level, rail)
+    for level in ("m2", "m3"):
+        vias(cell, rail, level)
+    for i in range(int(width // 8)):
+        Placed(ptap, cell, 2.0 + 8 * i, rail[1] + 0.4, rotation=90)
+    ports["vss"] = ("m3", rail)
+
+    # degeneration resistors standing under their devices
+    resistor_y = rail[3] + 0.8
+    npn_y = resistor_y + standing + 3.0
+    bi_bus = (left - 0.6, npn_y - 2.1, width - 0.3, npn_y - 1.1)
+    rect(cell, "m3", bi_bus)
+    rect(cell, "m4", (pad[0], pad[1], pad[0] + 2.0, bi_bus[3]))
+    stack(cell, (pad[0], bi_bus[1], pad[0] + 2.0, bi_bus[3]), "m3", "m4")
+    collectors = []
+    for i, name in enumerate(quad):
+        x = left + i * pitch
+        q = Placed(device(name), cell, x, npn_y)
+        r = Placed(device(degeneration[name]), cell, x + 1.0, resistor_y, rotation=90)
+        low, high = sorted([r.pin("a"), r.pin("b")], key=lambda b: b[0])
+        emitter = q.pin("e")
+        e_x = center(emitter)[0]
+        # emitter down to the left contact of its resistor
+        rect(cell, "m2", (e_x - 0.5, low[3] - 1.2, e_x + 0.5, emitter[1] + 0.2))
+        rect(cell, "m2", (low[0], low[3] - 1.2, e_x + 0.5, low[3] - 0.2))
+        vias(cell, (low[0], low[3] - 1.2, low[2], low[3] - 0.2), "m2")
+        # far contact down to the rail
+        rect(cell, "m1", (high[0], rail[3] - 0.1, high[2], high[1] + 0.5))
+        # base strip out to the left, up to the bi bus
+        base = q.pin("b")
+        rect(cell, "m1", (base[0] - 1.4, base[1] - 0.08, base[0] + 0.1, base[3]))
+        via_box = (base[0] - 1.4, base[1] - 0.08, base[0] - 0.6, base[3] + 0.16)
+        stack(cell, via_box, "m1", "m3")
+        rect(cell, "m3", (via_box[0], bi_bus[1], via_box[2], via_box[3]))
+        collector = q.pin("c")
+        collectors.append(collector)
+        rect(cell, "m2", collector)
+        vias(cell, (collector[0] + 0.3, collector[1], collector[2] - 0.3, collector[3]), "m2")
+        vias(cell, (collector[0] + 0.3, collector[1], collector[2] - 0.3, collector[3]), "m3")
+    m_bus = hull(*collectors)
+    m_bus = (m_bus[0], m_bus[1], m_bus[2], m_bus[3] + 0.6)
+    rect(cell, "m3", m_bus)
+
+    # bias resistor up the left side, vb at the top
+    rb = Placed(bias, cell, 0.4, bi_bus[1] - 0.2)
+    low, high = rb.pin("a"), rb.pin("b")
+    stack(cell, (low[0], low[1] - 0.1, low[2], low[3] + 0.1), "m1", "m3")
+    rect(cell, "m3", (low[0], bi_bus[1], bi_bus[0] + 1.0, bi_bus[3]))
+    rect(cell, "m3", (low[0], low[1] - 0.1, low[2], bi_bus[3]))
+
+    # common-base device above the quad
+    cb_device = device(cascode)
+    cb_width = cb_device.bbox[2] - cb_device.bbox[0]
+    cb_x = left + pitch - cb_width / 2
+    cb_y = m_bus[3] + 3.6
+    qc = Placed(cb_device, cell, cb_x, cb_y)
+    emitter = qc.pin("e")
+    e_x = center(emitter)[0]
+    rect(cell, "m3", (e_x - 0.6, m_bus[1], e_x + 0.6, emitter[3]))
+    vias(cell, (e_x - 0.6, emitter[1], e_x + 0.6, emitter[3]), "m3")
+    collector = qc.pin("c")
+    base = qc.pin("b")
+
+    # cascode base: isolation resistor from vcas and the decoupling capacitor
+    isolate = Placed(device("xisolate"), cell, base[2] + 3.0, base[1] - 0.6, rotation=90)
+    near, far = sorted([isolate.pin("a"), isolate.pin("b")], key=lambda b: b[0])
+    rect(cell, "m1", (base[0], base[1] - 0.1, near[2], base[3]))
+    cb_pad = (base[2] + 0.6, base[3] - 1.9, base[2] + 2.4, base[3] - 0.1)
+    stack(cell, (cb_pad[0], base[1] - 0.1, cb_pad[2], base[3]), "m1", "m2")
+    stack(cell, cb_pad, "m2", "tm1")
+    decoupling = device("xdecouple")
+    decouple = Placed(decoupling, cell, width - (decoupling.bbox[2] - decoupling.bbox[0]) - 0.4,
+                      base[3] - 2.0 - 0.6 - 1.5)
+    d_top = decouple.pin("top")
+    d_plate = decouple.pin("bottom")
+    rect(cell, "tm1", (cb_pad[0], cb_pad[1], d_top[0] + 1.0, cb_pad[3]))
+    vcas_pad = far
+    stack(cell, vcas_pad, "m1", "m4")
+
+    # decoupling plate down the right edge to the rail
+    strap = (width - 2.4, rail[1], width, d_plate[1] + 1.0)
+    rect(cell, "m5", strap)
+    stack(cell, (strap[0], rail[1], strap[2], rail[3]), "m3", "m5")
+
+    # collector up to the topmetal1 tap
+    c_x = center(collector)[0]
+    rect(cell, "m2", collector)
+    vias(cell, collector, "m2")
+    riser = (c_x - 0.9, collector[1], c_x + 0.9, collector[3] + 4.0)
+    rect(cell, "m2", riser)
+    c_pad = (riser[0], riser[3] - 1.8, riser[2], riser[3])
+    stack(cell, c_pad, "m2", "tm1")
+
+    ports["vcas"] = ("m4", vcas_pad)
+    ports["strap"] = ("m5", strap)
+    ports["vb"] = ("m1", high)
+    ports["c"] = ("tm1", c_pad)
+    return Block(cell, ports)
+
+
+# bias block
+
+class Trunks:
+    """Vertical metal3 trunks at the left of the bias block, one a net."""
+
+    def __init__(self, cell, nets, x0=0.6, pitch=1.5, width=0.8):
+        self.cell = cell
+        self.x = {net: x0 + i * pitch for i, net in enumerate(nets)}
+        self.width = width
+        self.span = {}
+        self.right = x0 + len(nets) * pitch
+
+    def join(self, net, y, x_to, level="m2", height=0.6):
+        """A horizontal run from the trunk of net to x_to at height y."""
+        x = self.x[net]
+        run = (min(x - self.width / 2, x_to), y - height / 2, max(x + self.width / 2, x_to), y + height / 2)
+        rect(self.cell, level, run)
+        tap = (x - self.width / 2, y - height / 2, x + self.width / 2, y + height / 2)
+        if level == "m2":
+            vias(self.cell, tap, "m3")
+        else:
+            vias(self.cell, tap, "m4")
+        low, high = self.span.get(net, (y, y))
+        self.span[net] = (min(low, y - height / 2), max(high, y + height / 2))
+        return run
+
+    def draw(self):
+        for net, (low, high) in self.span.items():
+            x = self.x[net]
+            rect(self.cell, "m3", (x - self.width / 2, low, x + self.width / 2, high))
+
+
+def gate_contacts(cell, placed):
+    """Poly bar, contacts and metal1 bar over the gate ends above the active."""
+    gates = [placed.pin(f"g{i}") for i in range(len([k for k in placed.pins if k.startswith("g")]))]
+    strips = [placed.pin(k) for k in sorted((k for k in placed.pins if k.startswith("sd")),
+                                             key=lambda k: int(k[2:]))]
+    top = strips[0][3]
+    rect(cell, (5, 0), (gates[0][0], gates[0][3] - 0.1, gates[-1][2], top + 0.5))
+    contacts = []
+    for gate in gates:
+        count = max(1, int((gate[2] - gate[0] - 0.14 - 0.16) // 0.34) + 1)
+        span = (count - 1) * 0.34 + 0.16
+        start = (gate[0] + gate[2] - span) / 2
+        for i in range(count):
+            x = snap(start + i * 0.34)
+            contacts.append(x)
+            rect(cell, (6, 0), (x, top + 0.26, x + 0.16, top + 0.42))
+    bar = (contacts[0] - 0.05, top + 0.21, contacts[-1] + 0.21, top + 0.47)
+    rect(cell, "m1", bar)
+    return bar, strips
+
+
+BUS = 1.0
+
+
+def mos_row(cell, units, x, y, below, above, tap=None, gap=0.6, well=False, tap_every=5):
+    """Transistors in a row, bottoms aligned at y.
+
+    units: (device, strip nets, gate net). Every strip drops in metal1 to its own
+    metal2 bus under the row, every gate rises to its own metal2 bus above it.
+    A tie every few units keeps each active within 20 um of one (LU.a, LU.b).
+    """
+    placed = []
+    taps = []
+    start = x
+    for index, (device, nets, gate) in enumerate(units):
+        if tap is not None and index % tap_every == 0:
+            taps.append(x + (0.6 if well else 0.2))
+            x += 2.4 if well else 1.6
+        unit = Placed(device, cell, x, y)
+        placed.append((unit, nets, gate))
+        x = unit.bbox[2] + gap
+    if tap is not None:
+        taps.append(x + (0.6 if well else 0.2) - gap)
+        x += (2.4 if well else 1.6) - gap
+    right = x - gap + 0.6
+    left = start
+    active_bottom = min(u.pin("sd0")[1] for u, _, _ in placed)
+    lower = {net: (left, active_bottom - 1.75 - i * BUS, right, active_bottom - 1.15 - i * BUS)
+             for i, net in enumerate(below)}
+    bars = []
+    for unit, nets, gate in placed:
+        bar, strips = gate_contacts(cell, unit)
+        bars.append((unit, bar, gate))
+        for strip, net in zip(strips, nets):
+            x_mid = (strip[0] + strip[2]) / 2
+            bus = lower[net]
+            rect(cell, "m1", (x_mid - 0.145, bus[1], x_mid + 0.145, strip[1] + 0.2))
+            vias(cell, (x_mid - 0.145, bus[1], x_mid + 0.145, bus[3]), "m2")
+    top = max(bar[3] for _, bar, _ in bars)
+    upper = {net: (left, top + 0.65 + i * BUS, right, top + 1.25 + i * BUS)
+             for i, net in enumerate(above)}
+    for unit, bar, gate in bars:
+        bus = upper[gate]
+        x_mid = (bar[0] + bar[2]) / 2
+        rect(cell, "m1", (x_mid - 0.15, bar[1], x_mid + 0.15, bus[3]))
+        vias(cell, (x_mid - 0.15, bus[1], x_mid + 0.15, bus[3]), "m2")
+    units_box = hull(*(u.bbox for u, _, _ in placed))
+    for tap_x in taps:
+        net, device = tap
+        t = Placed(device, cell, tap_x, active_bottom + 0.5)
+        metal = t.pin("m1")
+        bus = lower[net]
+        rect(cell, "m1", (metal[0], bus[1], metal[2], metal[3]))
+        vias(cell, (metal[0], bus[1], metal[2], bus[3]), "m2")
+        units_box = hull(units_box, t.bbox)
+    if well:
+        rect(cell, (31, 0), (units_box[0] - 0.5, units_box[1], units_box[2] + 0.5, top + 0.4))
+    rect(cell, (44, 0), (units_box[0] - 0.5, units_box[1], units_box[2] + 0.5, max(units_box[3], top + 0.4)))
+    buses = []
+    for net, bus in list(lower.items()) + list(upper.items()):
+        rect(cell, "m2", bus)
+        buses.append((net, bus))
+    box = hull(units_box, *(b for _, b in buses))
+    return buses, box
+
+
+def interleave(counts):
+    """Units of several devices spread evenly along one sequence."""
+    total = sum(counts.values())
+    placed = {name: 0 for name in counts}
+    order = []
+    for step in range(total):
+        name = max(counts, key=lambda n: (counts[n] * (step + 1) / total - placed[n], counts[n]))
+        placed[name] += 1
+        order.append(name)
+    return order
+
+
+def draw_bias(library, subckts):
+    spec = subckts["gl_bias"]["devices"]
+    cell = gdstk.Cell("gl_bias")
+    nets = ["vb", "vcas", "vcc", "vss", "pg", "pgh", "pgl", "iref", "range", "rangeb"]
+    trunks = Trunks(cell, nets)
+    x0 = trunks.right + 1.5
+
+    def device(name, **override):
+        return library.cell(*pcell_request(spec[name], **override))
+
+    # two-finger units, which LVS merges back into the schematic's device
+    def units_of(name):
+        d = spec[name]
+        fingers = int(d["params"].get("ng", 1))
+        per_unit = 2 if fingers % 2 == 0 else 1
+        width = round(d["params"]["w"] / fingers * 1e6, 2) * 1e-6 * per_unit
+        dev = library.cell(*pcell_request(d, w=microns(width), ng=str(per_unit)))
+        drain, gate, source = d["nodes"][:3]
+        strips = [source, drain, source] if per_unit == 2 else [drain, source]
+        return [(dev, strips, gate)] * (fingers // per_unit)
+
+    def resistor_chain(start):
+        chain, net = [], start
+        for _ in range(len(spec)):
+            if net == "vss":
+                break
+            name = next(r for r, d in spec.items() if d["model"] in ("rppd", "rsil")
+                        and net in d["nodes"][:2] and r not in chain)
+            chain.append(name)
+            a, b = spec[name]["nodes"][:2]
+            net = b if a == net else a
+        return chain
+
+    def pad_on(contact, lower, upper, grow=0.0):
+        box = (contact[0], contact[1] - grow, contact[2], contact[3] + grow)
+        stack(cell, box, lower, upper)
+        return box
+
+    ptap = library.cell("ptap1", {"w": "1u", "l": "1u"})
+    ntap = library.cell("ntap1", {"w": "1u", "l": "1u"})
+
+    # replica: npn row between two rows of degeneration chains
+    replica = [n for n, d in spec.items() if d["model"] == "npn13G2" and d["nodes"][0] == "vb"]
+    chains = {name: resistor_chain(spec[name]["nodes"][2]) for name in replica}
+    link = device(chains[replica[0]][0])
+    link_w = link.bbox[2] - link.bbox[0]
+    link_h = link.bbox[3] - link.bbox[1]
+    column = link_w + 0.6
+    columns = (len(replica) + 1) // 2
+    replica_right = x0 + columns * column
+    rail_low = (x0, -1.6, replica_right, 1.2)
+    for level in ("m1", "m2"):
+        rect(cell, level, rail_low)
+    vias(cell, rail_low, "m2")
+    for i in range(int((replica_right - x0) // 10)):
+        Placed(ptap, cell, x0 + 1 + 10 * i, -1.45)
+    trunks.join("vss", -0.2, x0 + 1.0, height=2.4)
+    depth = len(chains[replica[0]]) * (link_h + 0.4) - 0.4
+    npn = device(replica[0])
+    npn_h = npn.bbox[3] - npn.bbox[1]
+    npn_y = 0.9 + depth + 2.6
+    upper_y = npn_y + npn_h + 2.6
+    rail_high = (x0, upper_y + depth - 0.3, replica_right, upper_y + depth + 1.8)
+    for level in ("m1", "m2"):
+        rect(cell, level, rail_high)
+    vias(cell, rail_high, "m2")
+    trunks.join("vss", (rail_high[1] + rail_high[3]) / 2, x0 + 1.0, height=2.1)
+    pitch = column / 2
+    npn_w = npn.bbox[2] - npn.bbox[0]
+    rb_level = vb_level = None
+    for index, name in enumerate(replica):
+        k = index // 2
+        q = Placed(device(name), cell, x0 + k * column + (index % 2) * pitch + (pitch - npn_w) / 2, npn_y)
+        emitter, base, collector = q.pin("e"), q.pin("b"), q.pin("c")
+        e_x = center(emitter)[0]
+        rect(cell, "m1", (base[0] - 1.6, base[1], base[0] + 0.1, base[3]))
+        b_pad = pad_on((base[0] - 1.6, base[1] - 0.05, base[0] - 0.8, base[3] + 0.05), "m1", "m3")
+        rect(cell, "m1", (collector[2] - 0.1, collector[1], collector[2] + 1.6, collector[3]))
+        c_pad = pad_on((collector[2] + 0.8, collector[1] - 0.05, collector[2] + 1.6, collector[3] + 0.05), "m1", "m3")
+        rb_level, vb_level = b_pad, c_pad
+        links = []
+        for j, resistor in enumerate(chains[name]):
+            if index % 2 == 0:
+                y = 0.9 + depth - (j + 1) * link_h - j * 0.4
+            else:
+                y = upper_y + j * (link_h + 0.4)
+            links.append(Placed(device(resistor), cell, x0 + k * column + 0.3, y))
+        for first, second in zip(links, links[1:]):
+            a = max([first.pin("a"), first.pin("b")], key=lambda b: b[1]) if index % 2 else \
+                min([first.pin("a"), first.pin("b")], key=lambda b: b[1])
+            b = min([second.pin("a"), second.pin("b")], key=lambda b: b[1]) if index % 2 else \
+                max([second.pin("a"), second.pin("b")], key=lambda b: b[1])
+            rect(cell, "m1", hull(a, b))
+        ends = sorted([links[0].pin("a"), links[0].pin("b")], key=lambda b: b[1])
+        near = ends[0] if index % 2 else ends[1]
+        if index % 2:
+            rect(cell, "m2", (e_x - 0.6, emitter[1], e_x + 0.6, near[3]))
+        else:
+            rect(cell, "m2", (e_x - 0.6, near[1], e_x + 0.6, emitter[3]))
+        vias(cell, (e_x - 0.6, near[1], e_x + 0.6, near[3]), "m2")
+        last = sorted([links[-1].pin("a"), links[-1].pin("b")], key=lambda b: b[1])
+        far = last[1] if index % 2 else last[0]
+        rail = rail_high if index % 2 else rail_low
+        rect(cell, "m1", hull(far, (far[0], rail[1] + 0.1, far[2], rail[3] - 0.1)))
+    rb_bus = (x0, rb_level[1], replica_right + 1.0, rb_level[3])
+    rect(cell, "m3", rb_bus)
+    vb_bus = (x0 + 0.5, vb_level[1], replica_right - 0.5, vb_level[3])
+    rect(cell, "m3", vb_bus)
+    vias(cell, (x0 + 0.5, vb_bus[1], x0 + 1.5, vb_bus[3]), "m3")
+    trunks.join("vb", center(vb_bus)[1], x0 + 1.5)
+
+    # base feed and vcas stack beside the replica
+    group = replica_right + 2.0
+    feed = [n for n, d in spec.items() if d["model"] == "rppd" and "rb" in d["nodes"][:2]][0]
+    feed_top = [n for n, d in spec.items() if d["model"] == "rppd" and "vb" in d["nodes"][:2]][0]
+    supply = [n for n, d in spec.items() if d["model"] == "rppd" and "vcc" in d["nodes"][:2]][0]
+    lift = [n for n, d in spec.items() if d["model"] == "rppd" and "vcas" in d["nodes"][:2]
+            and "vcc" not in d["nodes"][:2]][0]
+    r_feed = Placed(device(feed), cell, group, 1.5)
+    r_top = Placed(device(feed_top), cell, group + 4.0, 1.5)
+    r_supply = Placed(device(supply), cell, group + 8.0, 1.5)
+    r_lift = Placed(device(lift), cell, group + 12.0, 1.5)
+
+    def ends(placed):
+        return sorted([placed.pin("a"), placed.pin("b")], key=lambda b: b[1])
+
+    low, high = ends(r_feed)
+    pad = pad_on(low, "m1", "m3", 0.05)
+    rect(cell, "m3", (pad[0] - 0.0, pad[1], pad[2], rb_bus[3]))
+    rect(cell, "m3", (rb_bus[0], rb_bus[1], pad[2], rb_bus[3]))
+    top_low, top_high = ends(r_top)
+    rect(cell, "m1", hull(high, top_high))
+    pad = pad_on(top_low, "m1", "m4", 0.05)
+    trunks.join("vb", center(pad)[1], pad[2], level="m4")
+    s_low, s_high = ends(r_supply)
+    pad = pad_on(s_low, "m1", "m4", 0.05)
+    rect(cell, "m4", (pad[0], pad[1], pad[2], pad[3] + 3.0))
+    trunks.join("vcc", pad[3] + 2.7, pad[2], level="m4")
+    pad = pad_on(s_high, "m1", "m4", 0.05)
+    trunks.join("vcas", center(pad)[1], pad[2], level="m4")
+    l_low, l_high = ends(r_lift)
+    pad = pad_on(l_high, "m1", "m4", 0.05)
+    trunks.join("vcas", center(pad)[1], pad[2], level="m4")
+
+    # diode pair
+    diodes = [n for n, d in spec.items() if d["model"] == "npn13G2" and d["nodes"][0] == d["nodes"][1]]
+    upper_diode = next(n for n in diodes if spec[n]["nodes"][0] in spec[lift]["nodes"][:2])
+    lower_diode = next(n for n in diodes if n != upper_diode)
+    d_x = group + 17.5
+    q1 = Placed(device(upper_diode), cell, d_x, 1.8)
+    q2 = Placed(device(lower_diode), cell, d_x, q1.bbox[3] + 1.0)
+
+    def diode_loop(q):
+        base, collector = q.pin("b"), q.pin("c")
+        x = base[0] - 1.8
+        rect(cell, "m1", (x, base[1], base[0] + 0.1, base[3]))
+        rect(cell, "m1", (x, collector[1], collector[0] + 0.1, collector[3]))
+        loop = (x, base[1], x + 0.6, collector[3])
+        rect(cell, "m1", loop)
+        return loop
+
+    loop1 = diode_loop(q1)
+    rect(cell, "m1", (l_low[0], l_low[1], loop1[2], l_low[3]))
+    rect(cell, "m1", (loop1[0], l_low[1], loop1[2], loop1[3]))
+    loop2 = diode_loop(q2)
+    e1 = q1.pin("e")
+    rect(cell, "m2", (loop2[0], e1[1], e1[0] + 0.4, e1[3]))
+    rect(cell, "m2", (loop2[0], e1[1], loop2[2], loop2[3]))
+    vias(cell, (loop2[0], loop2[3] - 1.2, loop2[2], loop2[3]), "m2")
+    e2 = q2.pin("e")
+    down = (e2[2] - 0.4, rail_low[1], e2[2] + 0.8, e2[3])
+    rect(cell, "m2", down)
+    rect(cell, "m2", (rail_low[0], rail_low[1], down[2], 0.0))
+    rect(cell, "m1", (rail_low[0], rail_low[1], down[2], -0.3))
+    vias(cell, (down[0], rail_low[1], down[2], -0.3), "m2")
+    for i in range(3):
+        Placed(ptap, cell, replica_right + 2 + 6 * i, -1.45)
+    region_top = max(rail_high[3], r_feed.bbox[3], q2.bbox[3]) + 1.0
+
+    # mirror reference, range switch, mirror legs
+    nmos = [n for n, d in spec.items() if d["model"] == "sg13_hv_nmos"]
+    pmos = [n for n, d in spec.items() if d["model"] == "sg13_hv_pmos"]
+    reference = [n for n in nmos if int(spec[n]["params"].get("ng", 1)) > 1]
+    switches_n = [n for n in nmos if n not in reference]
+    legs = [n for n in pmos if int(spec[n]["params"].get("ng", 1)) > 1]
+    switches_p = [n for n in pmos if n not in legs]
+
+    def nets_of(names, side):
+        seen = []
+        for name in names:
+            drain, gate, source = spec[name]["nodes"][:3]
+            for net in ((drain, source) if side == "below" else (gate,)):
+                if net not in seen:
+                    seen.append(net)
+        return seen
+
+    pairs = [units_of(n) for n in reference]
+    centroid = []
+    for i in range(len(pairs[0])):
+        ordered = [p[i] for p in pairs]
+        centroid += ordered if i % 2 == 0 else ordered[::-1]
+    row_units = centroid + [u for n in switches_n for u in units_of(n)]
+    below = nets_of(reference + switches_n, "below")
+    above = nets_of(reference + switches_n, "above")
+    row_y = region_top + 1.2 + len(below) * BUS
+    buses, box = mos_row(cell, row_units, x0, row_y, below, above, tap=("vss", ptap), gap=0.0)
+    rows = [(buses, "m2")]
+
+    # range switch pmos beside the reference, joined to the trunks on metal4
+    # pmos units share one well and sit 0.68 um apart, which keeps their pSD clear (pSD.b)
+    below = nets_of(switches_p, "below")
+    above = nets_of(switches_p, "above")
+    buses, side = mos_row(cell, [u for n in switches_p for u in units_of(n)], box[2] + 3.0,
+                          row_y, below, above, tap=("vcc", ntap), well=True, gap=-0.56)
+    rows.append((buses, "m4"))
+    box = hull(box, side)
+
+    counts = {n: len(units_of(n)) for n in legs}
+    sequence = interleave(counts)
+    per_row = -(-len(sequence) // 3)
+    below = nets_of(legs, "below")
+    if "vcc" in below:
+        below = ["vcc"] + [n for n in below if n != "vcc"]
+    above = nets_of(legs, "above")
+    for r in range(3):
+        names = sequence[r * per_row:(r + 1) * per_row]
+        if r % 2:
+            names = names[::-1]
+        units = [units_of(n)[0] for n in names]
+        row_y = box[3] + 0.8 + len(below) * BUS
+        buses, box = mos_row(cell, units, x0, row_y, below, above, tap=("vcc", ntap), well=True,
+                             gap=-0.56, tap_every=6)
+        rows.append((buses, "m2"))
+    for buses, level in rows:
+        for net, bus in buses:
+            if level == "m4":
+                stack(cell, (bus[0], bus[1], bus[0] + 1.0, bus[3]), "m2", "m4")
+            trunks.join(net, center(bus)[1], bus[0] + 0.6, height=bus[3] - bus[1], level=level)
+    block_right = max(box[2], d_x + 10)
+
+    # decoupling capacitors at the right edge, bottom plates on vss
+    caps = [n for n, d in spec.items() if d["model"] == "cap_cmim"]
+    cap_x = block_right + 2.0
+    cap_y = -1.6
+    ports = {}
+    previous = None
+    for name in caps:
+        net = spec[name]["nodes"][0]
+        placed = Placed(device(name), cell, cap_x, cap_y)
+        plate, top = placed.pin("bottom"), placed.pin("top")
+        if previous is not None:
+            rect(cell, "m5", (plate[0], previous - 0.5, plate[2], plate[1] + 1))
+        previous = plate[3]
+        tab_y = plate[1] + 10.0
+        pad = (plate[0] - 5.0, tab_y - 1.2, plate[0] - 2.6, tab_y + 1.2)
+        rect(cell, "tm1", (pad[0], pad[1], top[0] + 1.0, pad[3]))
+        rect(cell, "m5", pad)
+        vias(cell, pad, "tm1")
+        stack(cell, pad, "m4", "m5")
+        trunks.join(net, tab_y, pad[2], level="m4")
+        cap_y = top[3] + 1.8 - (top[1] - placed.bbox[1])
+    rail = (trunks.x["vss"] - 0.4, -1.6, cap_x + 2.0, 0.4)
+    rect(cell, "m5", rail)
+    stack(cell, (rail[0], rail[1], rail[0] + 0.8, rail[3]), "m3", "m5")
+
+    # pins on the trunks
+    trunks.draw()
+    for net in nets:
+        low, high = trunks.span[net]
+        x = trunks.x[net]
+        ports[net] = ("m3", (x - 0.4, low, x + 0.4, high))
+    return Block(cell, ports)
+
+
+# core
+
+def draw_core(library, subckts, cascode, bias):
+    spec = subckts["gl_core"]["devices"]
+    top = gdstk.Cell("gl_core")
+
+    def device(name):
+        return library.cell(*pcell_request(spec[name]))
+
+    def capacitor(net):
+        return next(n for n, d in spec.items() if d["model"] == "cap_cmim" and d["nodes"][0] == net)
+
+    def ends(placed, axis=1):
+        return sorted([placed.pin("a"), placed.pin("b")], key=lambda b: b[axis])
+
+    cells = sorted((n for n, d in spec.items() if d["model"] == "gl_cascode"),
+                   key=lambda n: spec[n]["nodes"][0])
+    decaps = sorted(n for n, d in spec.items() if d["model"] == "cap_cmim" and d["nodes"][0] == "vcc")
+    dampers = {n: next(r for r, d in spec.items() if d["model"] == "rsil" and spec[n]["nodes"][1] in d["nodes"])
+               for n in decaps}
+    base_end = next(n for n, d in spec.items() if d["model"] == "rppd" and "bt" in d["nodes"][:2])
+    collector_end = next(n for n, d in spec.items() if d["model"] == "rppd" and "ct" in d["nodes"][:2])
+
+    cell_w = cascode.bbox[2]
+    cell_h = cascode.bbox[3]
+    pitch = cell_w + 1.8
+    decap = device(decaps[0])
+    decap_w = decap.bbox[2] - decap.bbox[0]
+    decap_h = decap.bbox[3] - decap.bbox[1]
+    termination = device(collector_end)
+    column = (termination.bbox[3] - termination.bbox[1]) + 5.6
+    cell_y = 11.0
+    line_cap = device(capacitor(spec[cells[0]]["nodes"][1]))
+    bias_y = 2.0
+    height = max(cell_y + cell_h + 1.5 + (line_cap.bbox[3] - line_cap.bbox[1]) + 0.5,
+                 bias_y + bias.bbox[3] + 0.5, 2.6 + 2 * decap_h + 1.6 + 0.2)
+    half = len(decaps) // 2
+    first = decap_w + 3.2 + column
+    right = first + pitch * len(cells) + column
+    bias_x = right + decap_w + 3.2 + 1.0
+    width = bias_x + bias.bbox[2]
+    ports = {}
+
+    # vss: metal5 strips along both line edges
+    rect(top, "m5", (0, 0, width, 2.0))
+    rect(top, "m5", (first - 0.6, height - 2.0, right, height))
+
+    rail = cascode.ports["vss"][1]
+    rail = (0.0, rail[1] + cell_y, width - bias.bbox[2] + 2.0, rail[3] + cell_y)
+    for level in ("m1", "m2", "m3"):
+        rect(top, level, (rail[0], rail[1], bias_x - 1.0, rail[3]))
+    for level in ("m2", "m3"):
+        vias(top, (rail[0] + 0.5, rail[1], first - 0.5, rail[3]), level)
+        vias(top, (right + 0.5, rail[1], bias_x - 1.5, rail[3]), level)
+    vb_y = cell_y + center(cascode.ports["vb"][1])[1]
+    vcas_y = cell_y + cascode.ports["vb"][1][1] - 6.0
+    vcc_y = rail[3] + 3.0
+    vcc_bus = (0.0, vcc_y, 0.0, vcc_y + 5.5)
+
+    for index, name in enumerate(cells):
+        b_net, c_net = spec[name]["nodes"][:2]
+        x = first + index * pitch
+        top.add(gdstk.Reference(cascode.cell, (x, cell_y)))
+
+        def at(key):
+            level, box = cascode.ports[key]
+            return level, (box[0] + x, box[1] + cell_y, box[2] + x, box[3] + cell_y)
+
+        # base tap: line capacitor under the cell tab, pin on the edge
+        _, tab = at("b")
+        cap = Placed(device(capacitor(b_net)), top, center(tab)[0] - (line_cap.bbox[2] - line_cap.bbox[0]) / 2, 0.8)
+        plate = cap.pin("top")
+        rect(top, "tm1", (plate[0], 0.0, plate[2], tab[1] + 1.0))
+        ports[b_net] = ("tm1", (plate[0], 0.0, plate[2], 1.0))
+
+        # collector tap: line capacitor above the cell, pin on the edge
+        _, c_pad = at("c")
+        c_cap = device(capacitor(c_net))
+        c_w = c_cap.bbox[2] - c_cap.bbox[0]
+        cap = Placed(c_cap, top, center(c_pad)[0] - c_w / 2, height - (c_cap.bbox[3] - c_cap.bbox[1]) - 0.5)
+        plate = cap.pin("top")
+        rect(top, "tm1", (c_pad[0], c_pad[1], c_pad[2], plate[1] + 1.0))
+        rect(top, "tm1", (plate[0], plate[1], plate[2], height))
+        ports[c_net] = ("tm1", (plate[0], height - 1.0, plate[2], height))
+
+        # vss strap down the cell edge, from strip to strip
+        _, strap = at("strap")
+        rect(top, "m5", (strap[0], 0.0, strap[2], height))
+
+        # vb and vcas feeds
+        _, contact = at("vb")
+        stack(top, (contact[0], contact[1] - 0.05, contact[2], contact[3] + 0.05), "m1", "m4")
+        _, pad = at("vcas")
+        rect(top, "m4", (pad[0], pad[1], pad[2], vcas_y + 0.5))
+
+        # rail on to the next cell
+        _, cell_rail = at("vss")
+        for level in ("m1", "m2", "m3"):
+            rect(top, level, (cell_rail[2] - 0.5, cell_rail[1], cell_rail[2] + pitch - cell_w + 0.5, cell_rail[3]))
+
+    # damped decoupling, two units stacked at each end of the cells
+    for side, d_x in enumerate([1.6, right + 1.6]):
+        lower, upper = decaps[side * half:(side + 1) * half]
+        d_low = Placed(device(lower), top, d_x, 2.6)
+        d_high = Placed(device(upper), top, d_x, d_low.bbox[3] + 1.6)
+        below = Placed(device(dampers[lower]), top, d_x + 6.0, rail[1] - 9.5)
+        near, far = ends(below)
+        rect(top, "m1", (far[0], far[1], far[2], rail[1] + 0.2))
+        stack(top, (near[0], near[1] - 0.05, near[2], near[3] + 0.05), "m1", "m5")
+        above = Placed(device(dampers[upper]), top, d_x + 6.0, rail[3] - 0.45)
+        near, far = ends(above)
+        rect(top, "m1", (near[0], rail[3] - 0.2, near[2], near[3]))
+        stack(top, (far[0], far[1] - 0.05, far[2], far[3] + 0.05), "m1", "m5")
+        plate = d_low.pin("top")
+        vias(top, (plate[0] + 1.0, vcc_bus[1], plate[2] - 1.0, vcc_bus[3]), "tm2")
+        plate = d_high.pin("top")
+        strap = (plate[0] + 20.0, vcc_bus[1], plate[2] - 20.0, plate[3] - 1.0)
+        rect(top, "tm2", strap)
+        vias(top, (strap[0], plate[1] + 1.0, strap[2], strap[3]), "tm2")
+
+    rect(top, "m4", (first, vb_y - 0.5, bias_x + bias.ports["vb"][1][2], vb_y + 0.5))
+    rect(top, "m4", (first, vcas_y - 0.5, bias_x + bias.ports["vcas"][1][2], vcas_y + 0.5))
+    rect(top, "tm2", (0.0, vcc_bus[1], bias_x + bias.ports["vcc"][1][2] + 1.5, vcc_bus[3]))
+
+    # terminations at the line ends, standing in their own columns
+    t_x = decap_w + 3.2 + 2.6
+    standing = termination.bbox[2] - termination.bbox[0]
+    r = Placed(termination, top, t_x, height - 4.0 - standing, rotation=90)
+    near, far = ends(r, 0)
+    ct_pad = (near[0] - 2.2, near[1], near[2], near[3])
+    rect(top, "m1", ct_pad)
+    stack(top, (ct_pad[0], ct_pad[1], ct_pad[0] + 2.2, ct_pad[3]), "m1", "tm1")
+    rect(top, "tm1", (ct_pad[0], ct_pad[1], ct_pad[0] + 2.2, height))
+    ports["ct"] = ("tm1", (ct_pad[0], height - 1.0, ct_pad[0] + 2.2, height))
+    vcc_pad = (far[0], far[1], far[2] + 2.2, far[3])
+    rect(top, "m1", vcc_pad)
+    stack(top, (vcc_pad[2] - 2.2, vcc_pad[1], vcc_pad[2], vcc_pad[3]), "m1", "tm2")
+    rect(top, "tm2", (vcc_pad[2] - 2.2, vcc_bus[1], vcc_pad[2], vcc_pad[3]))
+
+    r = Placed(device(base_end), top, right - column + 2.6, 4.0, rotation=90)
+    near, far = ends(r, 0)
+    bt_pad = (near[0] - 2.2, near[1], near[2], near[3])
+    rect(top, "m1", bt_pad)
+    stack(top, (bt_pad[0], bt_pad[1], bt_pad[0] + 2.2, bt_pad[3]), "m1", "tm1")
+    rect(top, "tm1", (bt_pad[0], 0.0, bt_pad[0] + 2.2, bt_pad[3]))
+    ports["bt"] = ("tm1", (bt_pad[0], 0.0, bt_pad[0] + 2.2, 1.0))
+    vss_pad = (far[0], far[1], far[2] + 2.2, far[3])
+    rect(top, "m1", vss_pad)
+    stack(top, (vss_pad[2] - 2.2, vss_pad[1], vss_pad[2], vss_pad[3]), "m1", "m5")
+    rect(top, "m5", (vss_pad[2] - 2.2, 0.0, vss_pad[2], vss_pad[3]))
+
+    # bias block, trunks facing the cells
+    top.add(gdstk.Reference(bias.cell, (bias_x, bias_y)))
+    for net in ("vb", "vcas"):
+        level, box = bias.ports[net]
+        y = vb_y if net == "vb" else vcas_y
+        trunk_x = bias_x + center(box)[0]
+        rect(top, "m3", (trunk_x - 0.4, bias_y + box[1], trunk_x + 0.4, y + 0.5))
+        vias(top, (trunk_x - 0.4, y - 0.5, trunk_x + 0.4, y + 0.5), "m4")
+    level, box = bias.ports["vcc"]
+    trunk_x = bias_x + center(box)[0]
+    high = max(bias_y + box[3], vcas_y + 3.5)
+    rect(top, "m3", (trunk_x - 0.4, bias_y + box[1], trunk_x + 0.4, high))
+    stack(top, (trunk_x - 0.95, high - 2.2, trunk_x + 0.95, high), "m3", "tm2")
+    rect(top, "tm2", (trunk_x - 1.1, vcc_bus[1], trunk_x + 1.1, high))
+    for net in ("iref", "range"):
+        level, box = bias.ports[net]
+        ports[net] = (level, (box[0] + bias_x, box[1] + bias_y, box[2] + bias_x, box[3] + bias_y))
+    ports["vcc"] = ("tm2", (0.0, vcc_bus[1], 6.0, vcc_bus[3]))
+    ports["vss"] = ("m5", (0.0, 0.0, 6.0, 2.0))
+    ports["vb"] = ("m4", (first, vb_y - 0.5, first + 2.0, vb_y + 0.5))
+    ports["vcas"] = ("m4", (first, vcas_y - 0.5, first + 2.0, vcas_y + 0.5))
+    for name, (level, box) in ports.items():
+        label(top, level, box, name)
+    return top
+
+
+def main():
+    library = Library()
+    subckts = netlist()
+    cascode = draw_cascode(library, subckts)
+    bias = draw_bias(library, subckts)
+    top = draw_core(library, subckts, cascode, bias)
+    out = gdstk.Library("gl_core")
+    out.add(top, *top.dependencies(True))
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    out.write_gds(str(OUTPUT))
+
+
+if __name__ == "__main__":
+    main()
