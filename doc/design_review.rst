@@ -5,6 +5,8 @@ The architecture was reviewed before design work by reading and hand calculation
 The table keeps each finding with its failing case, its severity, the fix taken
 into the design, and the test or run that covers it. Where the covering run
 belongs to later work, the table names that work and the finding stays open.
+Findings 9 to 11 came from the review of the first transistor-level cut,
+whose failing cases were simulated on the committed circuit.
 
 .. list-table::
    :header-rows: 1
@@ -30,17 +32,22 @@ belongs to later work, the table names that work and the finding stays open.
      - Gain spread from the rppd terminations (44.7 to 55.6 ohm) adds to the
        transistor spread at the crossing of passives against transistors.
      - high
-     - The emitter is degenerated with rsil, which follows the same res corner
-       as the terminations.
-     - Open: the crossing runs outside CI belong to the corner work.
+     - The emitter is degenerated with rppd, the terminations' own material,
+       so the ratio of termination to degeneration holds over the res corner
+       (the first cut's rsil moved 14% against the terminations' 10%).
+     - Closed by ``make crossings`` (Crossings of the corners): the low range
+       stays within 3.08 to 5.05 dB over every crossing on the extracted
+       core.
    * - 3
      - High-range gain is least at the cold corner, where the HBT emitter
        resistance grows.
      - medium
-     - Tables at -20 C as well as 27 C. The common-emitter stage uses two
-       Nx = 8 devices, so the HBT emitter resistance is a small share of 1/gm.
-     - Row gain_high at the cold corner runs in CI; closing it belongs to the
-       corner work.
+     - Tables at -20 C as well as 27 C. The common-emitter stage uses four
+       Nx = 4 devices, so the HBT emitter resistance is a small share of 1/gm.
+       With rppd degeneration the cold corner gains slightly, and the least
+       high-range gain over the locked corners is at hot.
+     - Closed by row gain_high at every corner in CI and by ``make corners``
+       and ``make crossings``.
    * - 4
      - Mismatch. Every npn13G2 instance draws a 10% area spread, so single
        devices give a gain sigma of 0.3 to 0.6 dB.
@@ -89,5 +96,45 @@ belongs to later work, the table names that work and the finding stays open.
        2 pF because the input resistance of the common-emitter pair shunts
        the base resistor, and the corner sits near 16 MHz at typical by
        the estimate in Design failures, section "Coupling corner too high".
-     - Row eye_high runs at every corner in CI; closing it at fast belongs to
-       the corner work.
+     - Closed at the locked corners by row eye_high in CI, on the extracted
+       core. The cell tap testbench of ``make crossings`` gives a coupling
+       corner of 17.5 MHz at fast, and 24.7 MHz at the crossing of HBT wcs
+       with res and cap bcs at 85 C, where the eye was not run.
+   * - 9
+     - Supply feed. With vcc and vss each fed through 100 pH, the collector
+       line's signal current rings in the supply loop against the core's
+       2.4 pF of decoupling. S22 rose to -1.6 dB and the bandwidth fell to
+       6.4 GHz at typical in the high range.
+     - high
+     - Every deck includes the supply-grid model (benches/supply_grid.inc)
+       and returns its ports, load, reference and RANGE to the chip's rails.
+       The core carries four damped decoupling units of 6.5 pF and 12 ohm
+       (26 pF and 3 ohm in all), placed at the ends of the cell row.
+     - Every locked row, on the extracted core at every corner, in CI. The
+       first cut's case is in Design failures, section "Supply loop
+       resonance with the supply-grid model".
+   * - 10
+     - Corner definitions twice. The project's own runner mapped corners
+       for ``make typ`` apart from the locked limits.
+     - medium
+     - ``make typ``, ``make corners`` and ``make crossings`` run the decks
+       through ``signoff sim``, so the corners come from the locked limits
+       and from tools/crossings.toml. tools/kitspice.py remains only for
+       ``make tables`` and the poly resistor noise test.
+     - ``make corners`` gives the figures of the signoff run at the locked
+       corners.
+   * - 11
+     - Low-range gain spread. The low range reached 2.73 dB at HBT wcs with
+       res and cap bcs, 85 C and 2.375 V, with a mismatch sigma of 0.33 dB,
+       so 2.5 sigma fell below 2 dB.
+     - medium
+     - The rsil degeneration (3100 ppm/K) became rppd (170 ppm/K), which
+       removed most of the temperature slope (-0.37 and +0.32 dB at 85 C
+       and -20 C became -0.08 and +0.08 dB). Each cell has four Nx = 4
+       common-emitter devices and the replica eight Nx = 1 devices, which
+       cut the mismatch sigma at typical from 0.33 to 0.23 dB. The spread
+       over the crossings fell from 2.50 dB (2.73 to 5.23 dB on the
+       schematic) to 1.97 dB (3.08 to 5.05 dB on the extracted core).
+     - ``make crossings`` with 30 mismatch samples at the worst crossings
+       (Crossings of the corners): 2.5 sigma stays inside 2 to 6 dB with
+       0.59 and 0.38 dB to spare; rows gain_low and gain_low_mismatch in CI.

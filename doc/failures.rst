@@ -144,3 +144,33 @@ sample in each range stopped with a singular matrix at the first operating
 point, and gmin stepping then failed because the self-heating network of
 the npn13G2 model received NaN. Every amplifier deck now sets a nodeset on
 vb and vcas, after which all 30 samples in both ranges converged.
+
+Base taps heavy after extraction
+--------------------------------
+
+The line capacitors were sized with 10 fF of estimated wiring a tap. The
+first extraction of the drawn core gave 231 fF on every base tap and 197 fF
+on every collector tap at typical (``signoff run signoff/gl_core.toml``,
+row tap_capacitance), against 200 fF. The base taps carry the substrate
+capacitance of the coupling capacitor's bottom plate and the wiring of the
+cell's internal base node, about 40 fF in all. The base line capacitors were
+cut from 90 to 59 fF and the collector line capacitors raised from 184 to
+187 fF, after which the extracted taps read 199 to 201 fF at typical.
+
+Eye run stalled on the extracted core
+-------------------------------------
+
+On the extracted core the eye testbench stopped at the cold corner with a
+timestep too small near 17 ns on a common-emitter npn13G2. The transient now
+uses gear integration, and the run completes at every corner.
+
+Cell currents lost their probes
+-------------------------------
+
+The supply testbench read each cell's current from the cascode device by
+name, and the headroom testbench read the common-emitter emitter nets. The
+extracted core renames its devices and gives the emitter nets no schematic
+names. The supply testbench now takes each cell's current as the difference
+of the collector-line coil currents on either side of its tap, and the
+headroom testbench takes the common-emitter VCE to vss, which includes the
+23 mV emitter drop and so reads slightly high.

@@ -22,56 +22,97 @@ settings for a high range near 11.3 dB and a low range near 4.0 dB.
  iref, range --> gl_bias --> vb, vcas (to every cell)
 ```
 
-Each cell is a pair of Nx = 8 npn13G2 common-emitter devices with their own
-rsil emitter resistors under an Nx = 2 common-base device. The cell takes its
+Each cell is four Nx = 4 npn13G2 common-emitter devices, each on its own
+rppd emitter resistor, under an Nx = 2 common-base device. The cell takes its
 signal from the base tap through a 2.47 pF cap_cmim into a 5 kohm rppd base
 resistor from vb. gl_bias mirrors IREF through sg13_hv devices into a replica
-of four npn13G2 instances, which sets vb, and builds vcas from a VBE stack.
-An sg13_hv switch on RANGE adds the second current leg. The coils are
-lumped models with a Q of 15 at 10 GHz and sit outside gl_core.
+of eight npn13G2 instances, which sets vb, and builds vcas from a VBE stack.
+An sg13_hv switch on RANGE adds the second current leg. Four damped units of
+6.5 pF and 12 ohm decouple vcc to vss inside the core. The coils are lumped
+models with a Q of 15 at 10 GHz and sit outside gl_core.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply vcc | 2.375 to 2.625 V |
+| Temperature | -20 to 85 C |
+| IREF | 100 uA at 27 C, proportional to absolute temperature |
+| RANGE | CMOS level, 1 kohm source; high selects the high range |
+| Supply-grid model | vcc and vss each fed through 100 pH from the supply, with the input port, the output load, IREF and RANGE returned to the chip's own vcc and vss |
+| Input | 50-ohm source, DC level 0 V |
+| Output load | 50 ohm returned to vcc |
+
+Every testbench of the amplifier includes the supply-grid model
+(benches/supply_grid.inc), and its S-parameters are taken between each port
+and the rail that the port returns to.
 
 ## Results
 
-Every figure below is on the schematic netlist, untrimmed. The worst figure
-is the least favourable over the corners typical, slow, fast, cold and hot
-and comes from the `signoff run signoff/gielink.toml` that `.ci/run` made on
-a clean clone of commit 7718bbc on 2026-12-22 (signoff 1.6c). The typical
-S-parameter and eye figures come from `make typ` on the same commit on
-2026-12-22, the typical noise and compression figures from that signoff run,
-and the supply and cell currents from
-`python3 tools/kitspice.py benches/supply.sp --dir DIR --param range_high=1`
-(and `range_high=0`) at typical on the same commit on 2026-12-22.
+The rows hold on the extracted core: gl_core is drawn by layout/gl_core.py,
+extracted with its wiring capacitance, and simulated inside the coils in
+every testbench. Figures are untrimmed. The typical and worst extracted
+figures come from `make corners` on commit 8d853c8 on 2026-12-22
+(build/corners/corners.md, copied to doc/corners_table.md), the least and
+greatest of the 30 mismatch samples from the same run. The schematic column
+is the worst over the same corners from `signoff sim signoff/gielink.toml
+sparams eye supply noise compression headroom --schematic` on the same commit
+and day. The schematic carries no wiring, so its base taps are about 40 fF
+lighter than the drawn ones.
 
-| Row | Limit | Typical, high | Typical, low | Worst (corner) |
-|---|---|---|---|---|
-| S21 at 1 GHz, high range | at least 9 dB | 11.37 dB | | 10.54 dB (slow) |
-| S21 at 1 GHz, low range | 2 to 6 dB | | 4.01 dB | 3.36 dB (hot) |
-| -3 dB bandwidth, high range | at least 14 GHz | 30.8 GHz | | 28.9 GHz (cold) |
-| -3 dB bandwidth, low range | at least 14 GHz | | 30.4 GHz | 24.7 GHz (slow) |
-| S11, 0.1 to 12 GHz | at most -8 dB | -24.9 dB | -24.3 dB | -20.1 dB (slow, low) |
-| S22, 0.1 to 12 GHz | at most -8 dB | -22.2 dB | -22.2 dB | -18.5 dB (slow) |
-| Rollett K, 0.1 to 60 GHz | above 1 | 11.1 | 45.6 | 8.96 (hot, high) |
-| PRBS7 eye opening, high range | at least 55% | 94.9% | | 87.7% (slow) |
-| Supply current (the limit holds for the high range) | at most 14 mA | 9.74 mA | 2.88 mA | typical only |
-| S21 with mismatch, high range, 30 samples | at least 9 dB | | | 11.05 dB |
-| S21 with mismatch, low range, 30 samples | 2 to 6 dB | | | 3.26 to 4.54 dB |
-| Noise figure at 5 GHz, high range (stretch) | at most 6 dB | 3.93 dB | | 4.71 dB (slow) |
-| Output 1 dB compression at 2 GHz (stretch) | at least -10 dBm | 1.25 dBm | | -0.31 dBm (cold) |
-| Least VCB of any cell npn13G2 | at least 0 V | | | 0.100 V (cold, high) |
-| Greatest VCE of any cell npn13G2 | at most 1.45 V | | | 1.389 V (fast, low) |
-| Model S21 against transistors to 10 GHz | within 0.5 dB | | | not built |
+| Row | Limit | Typical, high | Typical, low | Worst extracted (corner) | Worst schematic (corner) |
+|---|---|---|---|---|---|
+| S21 at 1 GHz, high range | at least 9 dB | 11.40 dB | | 11.18 dB (hot) | 11.27 dB (hot) |
+| S21 at 1 GHz, low range | 2 to 6 dB | | 4.16 dB | 3.68 to 4.56 dB (hot, cold) | 3.77 to 4.65 dB (hot, cold) |
+| -3 dB bandwidth, high range | at least 14 GHz | 30.7 GHz | | 24.6 GHz (slow) | 26.1 GHz (slow) |
+| -3 dB bandwidth, low range | at least 14 GHz | | 30.2 GHz | 15.7 GHz (slow) | 24.0 GHz (slow) |
+| S11, 0.1 to 12 GHz | at most -8 dB | -25.0 dB | -24.5 dB | -20.2 dB (slow, low) | -15.0 dB (fast, high) |
+| S22, 0.1 to 12 GHz | at most -8 dB | -19.8 dB | -19.8 dB | -16.2 dB (slow, high) | -16.5 dB (slow, high) |
+| Rollett K, 0.1 to 60 GHz | above 1 | 9.14 | 33.0 | 7.41 (fast, high) | 13.6 (hot, high) |
+| PRBS7 eye opening, high range | at least 55% | 91.5% | | 83.4% (slow) | 91.5% (slow) |
+| Supply current (the limit holds for the high range) | at most 14 mA at typical | 10.35 mA | 3.09 mA | typical only | 10.35 mA |
+| S21 with mismatch, high range, 30 samples | at least 9 dB | | | 11.26 dB | 11.28 dB |
+| S21 with mismatch, low range, 30 samples | 2 to 6 dB | | | 3.84 to 4.64 dB | 3.78 to 4.61 dB |
+| Noise figure at 5 GHz, high range (stretch) | at most 6 dB | 3.93 dB | | 4.60 dB (slow) | 4.50 dB (slow) |
+| Output 1 dB compression at 2 GHz (stretch) | at least -10 dBm | 1.52 dBm | | -0.32 dBm (cold) | -0.26 dBm (cold) |
+| Least VCB of any cell npn13G2 | at least 0 V | 0.171 V | 0.244 V | 0.097 V (cold, high) | not run |
+| Greatest VCE of any cell npn13G2 | at most 1.45 V | 1.291 V | 1.283 V | 1.392 V (fast, high) | not run |
+| Model S21 against transistors to 10 GHz | within 0.5 dB | | | not built | not built |
 
-Each cell carries 2.20 mA in the high range and 0.579 mA in the low range at
+Each cell carries 2.21 mA in the high range and 0.593 mA in the low range at
 typical. The mismatch rows draw 30 fixed-seed samples at typical. The last
 two rows are the project's own and are measured with -10 dBm out at 2 GHz in
-both ranges.
+both ranges. Their testbench probes the drawn core's flat net names, so it
+did not run on the schematic.
+
+The low-range bandwidth is least at slow, where the terminations are 10%
+high and the line capacitors high, so S21 falls from its 1 GHz value towards
+the lower line impedance from a few GHz on. The crossings of the corners,
+with their mismatch runs, are in doc/crossings.rst. The worst high-range
+crossing gives 10.43 dB, and the low range stays within 3.08 to 5.05 dB.
 
 ![S21 of both ranges at typical](doc/plots/s21.png)
 ![PRBS7 eye at 20 Gb/s, high range, typical](doc/plots/eye.png)
 
-The plots in doc/plots are copied from the output of `make typ` of
-2026-12-22 (on the circuits of commit 7718bbc), which writes them with
+The plots of S21, K and the eye are copied from the output of `make typ` on
+commit 8d853c8 on 2026-12-22 (extracted core), which writes them with
 `python3 -m gielink.plots`.
+
+## Layout
+
+![gl_core layout](doc/plots/gl_core_layout.png)
+
+gl_core measures 569 um by 139 um, 0.079 mm2 (figure gl_core.area_um2 of
+`signoff run signoff/gl_core.toml` on commit 8d853c8 on 2026-12-22, which
+passed DRC with no error, LVS with 133 devices and 14 ports matched, and
+extraction with 2275 fF of wiring). The four cells are one cell placed at a
+55 um pitch in tap order. The base-line pins b1 to b4 and bt sit on the
+lower edge and the collector-line pins ct and c1 to c4 on the upper edge,
+for the coils outside the core. The decoupling units stand at both ends of
+the cell row and the bias block, with the replica in the cells'
+orientation, at the right. The extracted loaded capacitance of every tap is
+199 to 201 fF at typical and 181 to 219 fF over the core's corners. The
+picture is drawn from build/gds/gl_core.gds by layout/plot_layout.py.
 
 ## Commands
 
@@ -80,11 +121,13 @@ The plots in doc/plots are copied from the output of `make typ` of
 | `make typ` | Both ranges at typical through `signoff sim`: S-parameters with Touchstone files, the 20 Gb/s PRBS7 eye and PNG plots of S21, S11, S22, K and the eye under build/typ |
 | `make corners` | S-parameters, eye, supply, noise, compression and headroom at every locked corner, then 30 mismatch samples of S21 in both ranges at typical, with Touchstone files and the table corners.md (and .csv) under build/corners |
 | `make crossings` | The cell tap, bias, S-parameter and headroom testbenches at every corner of tools/crossings.toml, then 30 mismatch samples of S21 at the corner of least high-range S21 and at the one whose low-range S21 lies nearest an end of its window, with the table crossings.md (and .csv) under build/crossings. CI does not run it |
-| `make test` | pytest on the product Python, then `signoff run` on every configuration in signoff/ |
+| `make gds` | Draws build/gds/gl_core.gds from the netlists with the kit's PCells and gdstk |
+| `make core` | `make gds`, then `signoff run signoff/gl_core.toml`: DRC, LVS, extraction and the tap capacitance row of gl_core |
+| `make test` | pytest on the product Python, `make gds`, then `signoff run` on every configuration in signoff/ |
 | `make tables` | Regenerates the npn13G2 fT and gm tables and the cell tap capacitances under tables/ |
 
-`.ci/run` installs the Python packages, runs `make test` and prints its wall
-time.
+`.ci/run` installs the Python packages, checks for KLayout's Python module,
+runs `make test` and prints its wall time.
 
 ## Tools
 
@@ -93,7 +136,8 @@ time.
 | ngspice 45 with the kit's OSDI models | every testbench |
 | IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` | device models and corners |
 | signoff 1.6c | the project's sign-off; only its last line, SIGNOFF PASS, is signed off |
-| Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest | reduction of testbench output, plots and tests |
+| Python 3.11 with numpy, scipy, scikit-rf, matplotlib, gdstk and pytest | reduction of testbench output, plots, layout and tests |
+| KLayout's Python module with the kit's SG13_dev PCells | device layouts for gl_core |
 | GNU make | the commands above |
 
 A run that ends SIGNOFF OPEN or SIGNOFF FAIL is not signed off. The figures
@@ -113,7 +157,6 @@ signoff/pending, which CI prints.
 
 ## Open items
 
-The core is not drawn yet, so no figure comes from an extracted layout. The
-Python model, its bench and the model agreement row, `make corners`,
-`make core`, `make model`, the crossings of the corners and the three planted
-faults are also still to be built. signoff/pending lists each of them.
+The Python model, its model bench and the model agreement row, `make model`,
+the planted circuit fault that moves a figure of the model, and the datasheet
+are still to be built. signoff/pending lists each of them.
