@@ -150,81 +150,85 @@ def ranges_in(keys):
     return [label for label in ("high", "low", NO_RANGE) if label in found]
 
 
-def read_nominal(folders, config, corners):
-    """{bench: {(corner, range): figures}} from the runs without mismatch."""
-    results = {}
+def runs_by_bench(folders, config, corners, kind):
+    """(bench, path, [(name, corner, range, sample, figures)]) for each bench folder."""
+    seen = set()
     for folder in folders:
         for bench, path in bench_folders(folder):
             if bench not in config["benches"]:
                 raise FigureError(f"{path}: bench {bench} is not in the configuration")
-            if bench in results:
-                raise FigureError(f"{path}: bench {bench} is also in another folder")
-            runs = {}
+            if bench in seen:
+                raise FigureError(f"{path}: bench {bench} is also in another {kind} folder")
+            seen.add(bench)
+            runs = []
             for name in run_folders(path):
                 corner, label, sample = split_name(name, config["corners"])
-                if sample is not None:
-                    raise FigureError(f"{path}/{name}: a mismatch sample, give its folder with --mismatch")
                 if corner not in corners:
                     raise FigureError(f"{path}/{name}: corner {corner} was not asked for")
-                runs[(corner, label)] = run_figures(os.path.join(path, name), config["benches"][bench])
+                runs.append((name, corner, label, sample,
+                             lambda name=name, bench=bench, path=path:
+                             run_figures(os.path.join(path, name), config["benches"][bench])))
+            yield bench, path, runs
 
-            for label in ranges_in(runs):
-                for corner in corners:
-                    if (corner, label) not in runs:
-                        raise FigureError(f"{path}: no run at corner {corner}, range {label}")
 
-            first = next(iter(runs))
-            for key, figures in runs.items():
-                missing = [name for name in runs[first] if name not in figures]
-                extra = [name for name in figures if name not in runs[first]]
-                if missing or extra:
-                    raise FigureError(f"{path}: the run at {key[0]}, range {key[1]} lacks {missing} "
-                                      f"and adds {extra} against {first[0]}, range {first[1]}")
-            results[bench] = runs
+def read_nominal(folders, config, corners):
+    """{bench: {(corner, range): figures}} from the runs without mismatch."""
+    results = {}
+    for bench, path, found in runs_by_bench(folders, config, corners, "nominal"):
+        runs = {}
+        for name, corner, label, sample, figures in found:
+            if sample is not None:
+                raise FigureError(f"{path}/{name}: a mismatch sample, give its folder with --mismatch")
+            runs[(corner, label)] = figures()
+        for label in ranges_in(runs):
+            for corner in corners:
+                if (corner, label) not in runs:
+                    raise FigureError(f"{path}: no run at corner {corner}, range {label}")
+
+        first = next(iter(runs))
+        for key, figures in runs.items():
+            missing = [name for name in runs[first] if name not in figures]
+            extra = [name for name in figures if name not in runs[first]]
+            if missing or extra:
+                raise FigureError(f"{path}: the run at {key[0]}, range {key[1]} lacks {missing} "
+                                  f"and adds {extra} against {first[0]}, range {first[1]}")
+        results[bench] = runs
     return in_config_order(results, config)
 
 
 def read_samples(folders, config, corners, count=None, figure=SPREAD_FIGURE):
     """{bench: {(corner, range): [figure of sample 1, 2, ...]}} from mismatch folders."""
     spreads = {}
-    for folder in folders:
-        for bench, path in bench_folders(folder):
-            if bench not in config["benches"]:
-                raise FigureError(f"{path}: bench {bench} is not in the configuration")
-            if bench in spreads:
-                raise FigureError(f"{path}: bench {bench} is also in another mismatch folder")
-            groups = {}
-            for name in run_folders(path):
-                corner, label, sample = split_name(name, config["corners"])
-                if sample is None:
-                    continue
-                if corner not in corners:
-                    raise FigureError(f"{path}/{name}: corner {corner} was not asked for")
-                figures = run_figures(os.path.join(path, name), config["benches"][bench])
-                if figure not in figures:
-                    raise FigureError(f"{path}/{name}: no {figure}")
-                groups.setdefault((corner, label), {})[sample] = figures[figure]
-            if not groups:
-                raise FigureError(f"{path}: no mismatch sample")
+    for bench, path, found in runs_by_bench(folders, config, corners, "mismatch"):
+        groups = {}
+        for name, corner, label, sample, figures in found:
+            if sample is None:
+                continue
+            values = figures()
+            if figure not in values:
+                raise FigureError(f"{path}/{name}: no {figure}")
+            groups.setdefault((corner, label), {})[sample] = values[figure]
+        if not groups:
+            raise FigureError(f"{path}: no mismatch sample")
 
-            for label in ranges_in(groups):
-                for corner in corners:
-                    if (corner, label) not in groups:
-                        raise FigureError(f"{path}: no samples at corner {corner}, range {label}")
-            sizes = set()
-            for (corner, label), samples in groups.items():
-                if sorted(samples) != list(range(1, len(samples) + 1)):
-                    raise FigureError(f"{path}: samples at {corner}, range {label} are not numbered 1 to "
-                                      f"{len(samples)}: {sorted(samples)}")
-                sizes.add(len(samples))
-            if count is not None and sizes != {count}:
-                raise FigureError(f"{path}: {sorted(sizes)} samples a corner and range, {count} asked for")
-            if len(sizes) != 1:
-                raise FigureError(f"{path}: the corners and ranges hold different numbers of samples {sorted(sizes)}")
-            if sizes.pop() < 2:
-                raise FigureError(f"{path}: one sample has no spread")
-            spreads[bench] = {key: [samples[number] for number in sorted(samples)]
-                              for key, samples in sorted(groups.items(), key=lambda item: _order(item[0], corners))}
+        for label in ranges_in(groups):
+            for corner in corners:
+                if (corner, label) not in groups:
+                    raise FigureError(f"{path}: no samples at corner {corner}, range {label}")
+        sizes = set()
+        for (corner, label), samples in groups.items():
+            if sorted(samples) != list(range(1, len(samples) + 1)):
+                raise FigureError(f"{path}: samples at {corner}, range {label} are not numbered 1 to "
+                                  f"{len(samples)}: {sorted(samples)}")
+            sizes.add(len(samples))
+        if count is not None and sizes != {count}:
+            raise FigureError(f"{path}: {sorted(sizes)} samples a corner and range, {count} asked for")
+        if len(sizes) != 1:
+            raise FigureError(f"{path}: the corners and ranges hold different numbers of samples {sorted(sizes)}")
+        if sizes.pop() < 2:
+            raise FigureError(f"{path}: one sample has no spread")
+        spreads[bench] = {key: [samples[number] for number in sorted(samples)]
+                          for key, samples in sorted(groups.items(), key=lambda item: _order(item[0], corners))}
     return in_config_order(spreads, config)
 
 
