@@ -4,13 +4,18 @@ SIM := signoff sim
 TYP := build/typ
 CORNERS := build/corners
 CROSSINGS := build/crossings
+MODEL := build/model
+SWITCHING := build/range_switch
+RANGE ?= hi
+PRBS ?= 15
+CORNER ?= typical
 CONFIG := signoff/gielink.toml
 CROSSING_CONFIG := tools/crossings.toml
 SAMPLES := 30
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: typ corners crossings tables test pytest signoff clean gds core
+.PHONY: typ corners crossings model model-corners switching datasheet tables test pytest signoff clean gds core
 
 typ:
 	rm -rf $(TYP)
@@ -60,6 +65,31 @@ crossings:
 		$(CROSSINGS)/blocks $(CROSSINGS)/amplifier || exit 1; \
 	if [ $$status != 0 ]; then echo "make crossings: signoff sim exited non-zero, see its rows above"; fi; \
 	exit $$status
+
+# the model bench at one corner, then the model's figures for RANGE (hi or lo) and PRBS (7, 15 or 31)
+model:
+	@case "$(RANGE)" in hi|lo) ;; *) echo "make model: RANGE must be hi or lo" >&2; exit 2;; esac
+	@case "$(PRBS)" in 7|15|31) ;; *) echo "make model: PRBS must be 7, 15 or 31" >&2; exit 2;; esac
+	rm -rf $(MODEL)/$(CORNER)
+	$(SIM) $(CONFIG) model --corner $(CORNER) --samples 0 --out $(MODEL)/$(CORNER)
+	$(PYTHON) -m gielink.model --run $(MODEL)/$(CORNER)/spec/model/$(CORNER) --range $(RANGE) --prbs $(PRBS) \
+		--out $(MODEL)/$(CORNER)
+
+# the model bench at every locked corner, for the datasheet
+model-corners:
+	rm -rf $(MODEL)/corners
+	$(SIM) $(CONFIG) model --samples 0 -j $(JOBS) --out $(MODEL)/corners
+
+# the RANGE switching bench at every locked corner, for the datasheet
+switching:
+	rm -rf $(SWITCHING)
+	$(SIM) $(CONFIG) range_switch --samples 0 -j $(JOBS) --out $(SWITCHING)
+
+# from the folders of make corners, crossings, model-corners and switching, each of
+# which must be there. CI does not run it.
+datasheet:
+	$(PYTHON) -m gielink.datasheet --corners $(CORNERS) --crossings $(CROSSINGS) \
+		--model $(MODEL)/corners --switching $(SWITCHING) --out doc
 
 gds:
 	$(PYTHON) layout/gl_core.py

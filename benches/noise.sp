@@ -25,7 +25,7 @@ xdut in out vcc vss iref range gielink
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-noise v(out,vcc) vp1 lin 5 4e9 6e9
+noise v(out,vcc) vp1 lin 40 0.5e9 20e9
 setplot noise1
 wrdata noise.txt inoise_spectrum onoise_spectrum
 .endc

@@ -6,7 +6,8 @@ The table keeps each finding with its failing case, its severity, the fix taken
 into the design, and the test or run that covers it. Where the covering run
 belongs to later work, the table names that work and the finding stays open.
 Findings 9 to 11 came from the review of the first transistor-level cut,
-whose failing cases were simulated on the committed circuit.
+whose failing cases were simulated on the committed circuit. Finding 12 came
+from the RANGE switching testbench of the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -138,3 +139,20 @@ whose failing cases were simulated on the committed circuit.
      - ``make crossings`` with 30 mismatch samples at the worst crossings
        (Crossings of the corners): 2.5 sigma stays inside 2 to 6 dB with
        0.59 and 0.38 dB to spare; rows gain_low and gain_low_mismatch in CI.
+   * - 12
+     - RANGE switching. When RANGE rises, the cell current first falls to
+       about half of its low-range value within 20 ns and regains it some
+       50 ns after the edge before it rises to the high range. It settles
+       within 1% in 222 ns at typical and 270 ns at cold, and the step back
+       to the low range in 65 and 79 ns at typical and slow. The range
+       switch joins the gate of the large high-range leg to the reference
+       gate, whose charge is the likely cause. It has not been isolated in
+       simulation.
+     - low
+     - None in this cut. The specification sets no switching time, and
+       RANGE selects a static gain range. The datasheet states the times. A
+       receive path that switches range while data is live would need a
+       small capacitor on the switched gate or a break-before-make switch.
+     - range_switch testbench at every locked corner (``make switching``),
+       figures in the datasheet, section RANGE switching. CI does not run
+       it.

@@ -174,3 +174,17 @@ names. The supply testbench now takes each cell's current as the difference
 of the collector-line coil currents on either side of its tap, and the
 headroom testbench takes the common-emitter VCE to vss, which includes the
 23 mV emitter drop and so reads slightly high.
+
+Model without the supply loop
+-----------------------------
+
+The first cut of the Python model returned the back termination and the
+output load to an ideal vcc. Against the transistors at typical its S21 was
+0.59 dB high at 8.5 GHz in the high range and 0.63 dB high at 9.0 GHz in the
+low range, outside the 0.5 dB of row model_agreement. The testbenches feed
+the chip through the supply-grid model, so the collector line's current
+returns through the core's decoupling in parallel with the 200 pH loop of the
+grid, and that sets the mid-band dip of S21. The model now carries vcc as a
+node, with the decoupling fitted to the core's vcc admittance and the grid's
+inductance read from the same include as the testbenches. The worst
+difference fell to 0.043 and 0.066 dB at typical.

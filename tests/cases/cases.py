@@ -174,3 +174,31 @@ def main():
 
 if __name__ == "__main__":
     main()
+
+
+# model parameters: four equal cells of 40 mS on 200 fF taps, lines of 0.5 nH sections
+MODEL_TAP = 200e-15
+
+
+def model_cell(**changes):
+    values = dict(line_capacitance=MODEL_TAP, coupling_capacitance=1.0, base_conductance=1e-12,
+                  base_capacitance=1e-18, base_series_resistance=0.0, transconductance=0.04, delay=0.0, pole=0.0,
+                  collector_conductance=0.0, collector_capacitance=MODEL_TAP, collector_series_resistance=0.0,
+                  reverse_capacitance=0.2e-15, line_capacitor=1e-18, collector_current=1e-3, base_current=1e-5,
+                  intrinsic_transconductance=0.04, base_resistance=10.0)
+    values.update(changes)
+    return values
+
+
+def model_parameters():
+    coils = [[0.25e-9, 1.0], [0.5e-9, 2.0], [0.5e-9, 2.0], [0.5e-9, 2.0], [0.25e-9, 1.0]]
+    ranges = {}
+    for name in ("high", "low"):
+        ranges[name] = {"cells": [model_cell() for _ in range(4)],
+                        "base_termination": {"conductance": 0.02, "capacitance": 1e-14},
+                        "collector_termination": {"conductance": 0.02, "capacitance": 1e-14},
+                        "rail": {"conductance": 1e-4, "capacitance": 1e-13, "damping_resistance": 3.0,
+                                 "decoupling_capacitance": 26e-12, "grid_inductance": 2e-10}}
+    return {"corner": "typical", "temperature_c": 27.0, "vdd": 2.5,
+            "coils": {"base": [list(coil) for coil in coils], "collector": [list(coil) for coil in coils]},
+            "ranges": ranges, "fit_errors": {}}

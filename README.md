@@ -77,10 +77,12 @@ lighter than the drawn ones.
 | Output 1 dB compression at 2 GHz (stretch) | at least -10 dBm | 1.52 dBm | | -0.32 dBm (cold) | -0.26 dBm (cold) |
 | Least VCB of any cell npn13G2 | at least 0 V | 0.171 V | 0.244 V | 0.097 V (cold, high) | not run |
 | Greatest VCE of any cell npn13G2 | at most 1.45 V | 1.291 V | 1.283 V | 1.392 V (fast, high) | not run |
-| Model S21 against transistors to 10 GHz | within 0.5 dB | | | not built | not built |
+| Model S21 against transistors, 0.1 to 10 GHz | within 0.5 dB | 0.043 dB | 0.066 dB | 0.094 dB (slow, low) | not run |
 
 Each cell carries 2.21 mA in the high range and 0.593 mA in the low range at
-typical. The mismatch rows draw 30 fixed-seed samples at typical. The last
+typical. The model row comes from `make model-corners` (the model bench at
+every locked corner) on the same tree; the model bench always takes the
+extracted core, so it has no schematic column. The mismatch rows draw 30 fixed-seed samples at typical. The last
 two rows are the project's own and are measured with -10 dBm out at 2 GHz in
 both ranges. Their testbench probes the drawn core's flat net names, so it
 did not run on the schematic.
@@ -97,6 +99,66 @@ crossing gives 10.43 dB, and the low range stays within 3.08 to 5.05 dB.
 The plots of S21, K and the eye are copied from the output of `make typ` on
 commit 8d853c8 on 2026-12-22 (extracted core), which writes them with
 `python3 -m gielink.plots`.
+
+## Model
+
+gielink/model.py is the amplifier as equations: an ABCD matrix for each coil
+(0.5 nH with the series loss of Q = 15 at 10 GHz) and each tap of the two
+lines, the cells as transadmittances with their delay between the lines, the
+terminations, the supply loop of the supply-grid model and the ports. Its
+noise figure carries the shot noise of the collector and base currents, the
+thermal noise of each cell's base loop resistance, the terminations and the
+coil losses. The model bench (`python3 -m gielink.modelbench`, bench model of
+signoff/gielink.toml) fits the cells, terminations and decoupling to
+admittances of the extracted gl_core at the same corner and range, reads the
+coils from ip/, simulates the whole amplifier on the same netlist and prints
+the worst S21 difference up to 10 GHz.
+
+`make model RANGE=hi PRBS=15` runs the bench at typical (CORNER= picks
+another locked corner) and prints the model's figures. At typical, from
+`make model` on the tree of this commit (the transistors from the same run,
+and for noise and eye from `make corners`):
+
+| Figure | Model, high | Transistors, high | Model, low | Transistors, low |
+|---|---|---|---|---|
+| S21 at 1 GHz | 11.37 dB | 11.40 dB | 4.15 dB | 4.16 dB |
+| -3 dB bandwidth | 31.0 GHz | 30.7 GHz | 30.3 GHz | 30.2 GHz |
+| Noise figure at 5 GHz | 3.55 dB | 3.93 dB | 4.67 dB | not run |
+| PRBS7 eye opening, 20 Gb/s | 89.3% | 91.5% | | |
+| PRBS15 eye opening, 20 Gb/s | 73.5% | not run | 75.4% | not run |
+
+The model's noise figure is 0.4 dB below the transistors'. The model leaves
+out the noise of the bias block, of the 5 kohm base feeds and of the cascode
+devices, which the transistors carry. Over PRBS15 the eye closes to
+73.5% because runs of up to 15 equal bits droop on the cells' coupling
+corner, which the 127-bit pattern of the transistor eye testbench does not
+reach.
+
+The gain-bandwidth product of the model grows with the number of identical
+cells up to about 180 GHz at nine to ten cells and then falls, because the
+loss of the base line grows with every section and its cells' input
+resistance. Four cells give 114.8 GHz (the transistors 114.0 GHz). The datasheet holds the sweep, its plot and the
+model at every corner.
+
+## Planted faults
+
+Each planted fault is a patch that `signoff run` applies to a copy of the
+project, and each must fail its row there.
+
+| Fault | Patch | Fails |
+|---|---|---|
+| output_at_back_termination | the output taken from the back-termination end of the collector line | bandwidth_high (about 5 GHz) |
+| coil_q_typo | the coil loss typed for Q = 1.5 rather than 15, which the model reads too, so its bandwidth falls from 31.0 to 5.7 GHz | s22_high (-6.8 dB at typical) |
+| damper_via_short (signoff/gl_core.toml) | the via stack of two decoupling dampers stops one via short | LVS of gl_core |
+
+## Datasheet
+
+[doc/datasheet.rst](doc/datasheet.rst) is the reference manual of the IP: pins,
+operating conditions, both ranges at every locked corner with typical, worst
+and limit, mismatch, crossings, RANGE switching time, the model and the core
+area. `python3 -m gielink.datasheet` (`make datasheet`) writes it and its plots
+from the run folders of `make corners`, `make crossings`, `make
+model-corners` and `make switching`.
 
 ## Layout
 
@@ -123,6 +185,10 @@ picture is drawn from build/gds/gl_core.gds by layout/plot_layout.py.
 | `make crossings` | The cell tap, bias, S-parameter and headroom testbenches at every corner of tools/crossings.toml, then 30 mismatch samples of S21 at the corner of least high-range S21 and at the one whose low-range S21 lies nearest an end of its window, with the table crossings.md (and .csv) under build/crossings. CI does not run it |
 | `make gds` | Draws build/gds/gl_core.gds from the netlists with the kit's PCells and gdstk |
 | `make core` | `make gds`, then `signoff run signoff/gl_core.toml`: DRC, LVS, extraction and the tap capacitance row of gl_core |
+| `make model RANGE=hi PRBS=15 [CORNER=typical]` | The model bench at one locked corner, then the model's S21 at 1 GHz, -3 dB bandwidth, noise figure at 5 GHz and vertical eye opening of PRBS7, PRBS15 or PRBS31 (one period or 2^20 bits, whichever is shorter) at 20 Gb/s and 40 mVpp in, then the gain-bandwidth sweep over 1 to 12 cells with its plot, under build/model/CORNER |
+| `make model-corners` | The model bench at every locked corner, under build/model/corners |
+| `make switching` | The RANGE switching testbench at every locked corner, under build/range_switch |
+| `make datasheet` | doc/datasheet.rst and its plots from the folders above, the crossings included. CI does not run it |
 | `make test` | pytest on the product Python, `make gds`, then `signoff run` on every configuration in signoff/ |
 | `make tables` | Regenerates the npn13G2 fT and gm tables and the cell tap capacitances under tables/ |
 
@@ -157,6 +223,8 @@ signoff/pending, which CI prints.
 
 ## Open items
 
-The Python model, its model bench and the model agreement row, `make model`,
-the planted circuit fault that moves a figure of the model, and the datasheet
-are still to be built. signoff/pending lists each of them.
+signoff/pending lists no open figure and no unbuilt part. The decoupling
+units stand at the ends of the cell row rather than beside each cell, and the
+eye has not been run at the crossing of HBT wcs with res and cap bcs, where
+the coupling corner is highest. RANGE switching dips the cell current before
+it settles (finding 12 of doc/design_review.rst).
