@@ -81,8 +81,11 @@ lighter than the drawn ones.
 
 Each cell carries 2.21 mA in the high range and 0.593 mA in the low range at
 typical. The model row comes from `make model-corners` (the model bench at
-every locked corner) on the same tree; the model bench always takes the
-extracted core, so it has no schematic column. The mismatch rows draw 30 fixed-seed samples at typical. The last
+every locked corner) on commit 254b526, and `signoff run` in CI on that
+commit gave the same worst figure. The model bench always takes the
+extracted core, so the row has no schematic column. A rerun of `make
+corners` on commit 254b526, from which the datasheet is written, gave the
+same table as the run on 8d853c8. The mismatch rows draw 30 fixed-seed samples at typical. The last
 two rows are the project's own and are measured with -10 dBm out at 2 GHz in
 both ranges. Their testbench probes the drawn core's flat net names, so it
 did not run on the schematic.
@@ -116,15 +119,17 @@ the worst S21 difference up to 10 GHz.
 
 `make model RANGE=hi PRBS=15` runs the bench at typical (CORNER= picks
 another locked corner) and prints the model's figures. At typical, from
-`make model` on the tree of this commit (the transistors from the same run,
-and for noise and eye from `make corners`):
+`make model` with RANGE=hi and RANGE=lo on commit 254b526 (the model's
+PRBS7 eye from `python3 -m gielink.model --prbs 7` on the same run folder,
+the transistors' S-parameters from the same runs, their noise figure and eye
+from `make corners`):
 
 | Figure | Model, high | Transistors, high | Model, low | Transistors, low |
 |---|---|---|---|---|
 | S21 at 1 GHz | 11.37 dB | 11.40 dB | 4.15 dB | 4.16 dB |
 | -3 dB bandwidth | 31.0 GHz | 30.7 GHz | 30.3 GHz | 30.2 GHz |
 | Noise figure at 5 GHz | 3.55 dB | 3.93 dB | 4.67 dB | not run |
-| PRBS7 eye opening, 20 Gb/s | 89.3% | 91.5% | | |
+| PRBS7 eye opening, 20 Gb/s | 89.3% | 91.5% | not run | not run |
 | PRBS15 eye opening, 20 Gb/s | 73.5% | not run | 75.4% | not run |
 
 The model's noise figure is 0.4 dB below the transistors'. The model leaves
