@@ -139,16 +139,20 @@ devices, which the transistors carry. Over PRBS15 the eye closes to
 corner, which the 127-bit pattern of the transistor eye testbench does not
 reach.
 
-The gain-bandwidth product of the model grows with the number of identical
-cells up to about 180 GHz at nine to ten cells and then falls, because the
-loss of the base line grows with every section and its cells' input
-resistance. Four cells give 114.8 GHz (the transistors 114.0 GHz). The datasheet holds the sweep, its plot and the
-model at every corner.
+In the sweep that the same `make model RANGE=hi` run prints, the
+gain-bandwidth product of the model grows with the number of identical cells
+up to about 180 GHz at nine to ten cells and then falls, because the loss of
+the base line grows with every section and its cells' input resistance. Four
+cells give 114.8 GHz (the transistors 114.0 GHz). The datasheet holds the
+sweep, its plot and the model at every corner.
 
 ## Planted faults
 
 Each planted fault is a patch that `signoff run` applies to a copy of the
-project, and each must fail its row there.
+project, and each must fail its row there. The figures in the table come
+from `signoff sim` at typical on a patched copy: the first fault's on commit
+522500e, with the schematic core, coil_q_typo's (with the model bench and `python3 -m gielink.model`)
+on the tree of commit 254b526. CI checks only that each row fails.
 
 | Fault | Patch | Fails |
 |---|---|---|
