@@ -8,6 +8,8 @@ vcc vcc 0 pwl(0 0 200n {vdd})
 iiref 0 iref dc {iref}
 vrange rdrive 0 pwl(0 0 200n {range_high*vdd})
 rrange rdrive range 1k
+vpd pdrive 0 0
+rpd pdrive pd 1k
 
 * collector line at vcc less 25 ohm of back termination and load
 vline vline 0 pwl(0 0 200n {vdd})
@@ -23,7 +25,10 @@ rb2 b2 0 50
 rb3 b3 0 50
 rb4 b4 0 50
 
-xbias vcc 0 iref range vb vcas gl_bias
+* vcas share from the back-termination node, as in gl_core
+xrshare line vcas 0 rppd w=2e-6 l=24.3e-6
+
+xbias vcc 0 iref range pd vb vcas gl_bias
 x1 b1 c1 vb vcas 0 gl_cascode
 x2 b2 c2 vb vcas 0 gl_cascode
 x3 b3 c3 vb vcas 0 gl_cascode

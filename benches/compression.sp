@@ -7,12 +7,14 @@ vsupply supply 0 {vdd}
 iiref vss iref dc {iref}
 vrange rdrive vss {range_high*vdd}
 rrange rdrive range 1k
+vpd pdrive vss 0
+rpd pdrive pd 1k
 
 vp1 p1 vss dc 0 sin(0 0.0356 2e9)
 rp1 p1 in 50
 rp2 vcc out 50
 
-xdut in out vcc vss iref range gielink
+xdut in out vcc vss iref range pd gielink
 
 * start guess for the bias, since a mismatch draw at hot can leave the first
 * operating point singular while self-heating is still off

@@ -7,6 +7,8 @@ vsupply supply 0 {vdd}
 iiref vss iref dc {iref}
 vrange rdrive vss {range_high*vdd}
 rrange rdrive range 1k
+vpd pdrive vss 0
+rpd pdrive pd 1k
 
 * 50 ohm source, its noise is the reference
 vp1 p1 vss dc 0 ac 1
@@ -15,7 +17,7 @@ rp1 p1 in 50
 * the load's own noise belongs to the next stage
 rp2 vcc out 50 noisy=0
 
-xdut in out vcc vss iref range gielink
+xdut in out vcc vss iref range pd gielink
 
 * start guess for the bias, since a mismatch draw at hot can leave the first
 * operating point singular while self-heating is still off

@@ -10,11 +10,13 @@ iiref vss iref dc {iref}
 * keep these times equal to those of gielink.switching, which finds the edges from them
 vrange rdrive vss pwl(0 0 50n 0 50.1n {vdd} 550n {vdd} 550.1n 0)
 rrange rdrive range 1k
+vpd pdrive vss 0
+rpd pdrive pd 1k
 
 rp1 in vss 50
 rp2 vcc out 50
 
-xdut in out vcc vss iref range gielink
+xdut in out vcc vss iref range pd gielink
 
 * bias start guess, because self-heating stalls an operating point at zero current
 .nodeset v(xdut.xcore.vb)=0.95 v(xdut.xcore.vcas)=1.9

@@ -8,6 +8,8 @@ vsupply supply 0 {vdd}
 iiref vss iref dc {iref}
 vrange rdrive vss {range_high*vdd}
 rrange rdrive range 1k
+vpd pdrive vss 0
+rpd pdrive pd 1k
 
 * port 1 from 50 ohm, returned to the chip's vss
 vp1 p1 vss dc 0 ac 1
@@ -17,7 +19,7 @@ rp1 p1 in 50
 vp2 p2 vcc dc 0 ac 0
 rp2 p2 out 50
 
-xdut in out vcc vss iref range gielink
+xdut in out vcc vss iref range pd gielink
 
 * start guess for the bias, since a mismatch draw at hot can leave the first
 * operating point singular while self-heating is still off

@@ -8,12 +8,14 @@ vsupply supply 0 pwl(0 0 100n {vdd})
 iiref vss iref dc {iref}
 vrange rdrive vss pwl(0 0 100n {range_high*vdd})
 rrange rdrive range 1k
+vpd pdrive vss 0
+rpd pdrive pd 1k
 
 * idle ports, 50 ohm each
 rp1 in vss 50
 rp2 vcc out 50
 
-xdut in out vcc vss iref range gielink
+xdut in out vcc vss iref range pd gielink
 
 .control
 set num_threads=1

@@ -17,6 +17,13 @@ Figures:
     switch_to_low_ns   settling time after RANGE falls
     icell_high_ma      final cell current in the high range
     icell_low_ma       final cell current in the low range
+    reversal_to_high_pct  largest fall of the current below its running
+                       maximum after RANGE rises, in percent of the step
+    reversal_to_low_pct   largest rise of the current above its running
+                       minimum after RANGE falls, in percent of the step
+
+A current that moves monotonically from one range to the other has no
+reversal.
 """
 import os
 import sys
@@ -109,6 +116,17 @@ def settle(time, current, edge, stop, before):
     return Settling(time=max(float(crossing - edge), 0.0), final=final)
 
 
+def reversal(time, current, edge, stop, before, final):
+    """Largest move against the direction of the step, in percent of the step."""
+    step = final - before
+    if step == 0:
+        raise FigureError(f"no step at the edge at {edge * 1e9:g} ns")
+    inside = (time >= edge) & (time <= stop)
+    along = np.sign(step) * current[inside]
+    back = np.maximum.accumulate(along) - along
+    return float(100 * np.max(back) / abs(step))
+
+
 def analyse(time, voltage, drive):
     """Settling to the high range and back to the low range, as two Settling records."""
     time = np.asarray(time, dtype=float)
@@ -127,18 +145,30 @@ def analyse(time, voltage, drive):
     return to_high, to_low
 
 
+def reversals(time, voltage, to_high, to_low):
+    """Reversal of each switching window, rising first."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(voltage, dtype=float) / LINE_RESISTANCE
+    return (reversal(time, current, TO_HIGH + EDGE / 2, TO_LOW, to_low.final, to_high.final),
+            reversal(time, current, TO_LOW + EDGE / 2, STOP, to_high.final, to_low.final))
+
+
 def read(folder):
     return spicedata.read_vectors(os.path.join(folder, FILE), VECTORS, minimum_rows=round(STOP / LARGEST_STEP))
 
 
 def measure(argv=None):
     args = parser(__doc__.splitlines()[0]).parse_args(argv)
-    to_high, to_low = analyse(*read(run_folder(args)))
+    time, voltage, drive = read(run_folder(args))
+    to_high, to_low = analyse(time, voltage, drive)
+    rising, falling = reversals(time, voltage, to_high, to_low)
     report({
         "switch_to_high_ns": to_high.time * 1e9,
         "switch_to_low_ns": to_low.time * 1e9,
         "icell_high_ma": to_high.final * 1e3,
         "icell_low_ma": to_low.final * 1e3,
+        "reversal_to_high_pct": rising,
+        "reversal_to_low_pct": falling,
     })
 
 

@@ -1,4 +1,4 @@
-.subckt gl_bias vcc vss iref range vb vcas
+.subckt gl_bias vcc vss iref range pd vb vcas
 
 * copies of the cell's resistors
 * keep equal to xdega and xbias (both rppd) in gl_cascode
@@ -12,19 +12,31 @@
 * low is the low-range current over the high-range current, set from the gain
 * run for 4.0 db at typical
 .param low=0.2665
-.param stack=1.0 stacklow=0.6
+* stack is the vcas leg over iref. With xrshare's current from the back
+* termination it holds vcas where the cells need it in the high range.
+.param stack=1.68
 
 * pmos widths
 * 2.5 ua per square at l = 2 um, so vsg is near 1.07 v and the legs stay
 * saturated down to 0.3 v
 .param wref=80e-6 lp=2e-6
 .param wlow={wref*high*low} whigh={wref*high*(1-low)} wstack={wref*stack}
-.param wstacklow={wref*stacklow}
 
 * reference
 xmn0 iref iref vss vss sg13_hv_nmos w=40e-6 l=2e-6 ng=4 as=7.6e-12 ad=7.6e-12 ps=41.5e-6 pd=41.5e-6
-xmn1 pg iref vss vss sg13_hv_nmos w=40e-6 l=2e-6 ng=4 as=7.6e-12 ad=7.6e-12 ps=41.5e-6 pd=41.5e-6
+xmn1 pgs iref vss vss sg13_hv_nmos w=40e-6 l=2e-6 ng=4 as=7.6e-12 ad=7.6e-12 ps=41.5e-6 pd=41.5e-6
+xmnen pg pdb pgs vss sg13_hv_nmos w=10e-6 l=0.5e-6 ng=1 as=3.4e-12 ad=3.4e-12 ps=20.7e-6 pd=20.7e-6
 xmp0 pg pg vcc vcc sg13_hv_pmos w={wref} l={lp} ng=8 as={0.19e-6*wref} ad={0.19e-6*wref} ps={wref+3.04e-6} pd={wref+3.04e-6}
+
+* high-leg reference
+* the high leg has a diode of its own, so switching it never disturbs pg and the
+* low leg. Its sink is steered to vcc in the low range, which keeps the drain of
+* xmn2 still and its gate charge off the iref node.
+xmn2 hs iref vss vss sg13_hv_nmos w=40e-6 l=2e-6 ng=4 as=7.6e-12 ad=7.6e-12 ps=41.5e-6 pd=41.5e-6
+xmnph hc pdb hs vss sg13_hv_nmos w=10e-6 l=0.5e-6 ng=1 as=3.4e-12 ad=3.4e-12 ps=20.7e-6 pd=20.7e-6
+xmnrh pgh range hc vss sg13_hv_nmos w=10e-6 l=0.5e-6 ng=1 as=3.4e-12 ad=3.4e-12 ps=20.7e-6 pd=20.7e-6
+xmnrl vcc rangeb hc vss sg13_hv_nmos w=10e-6 l=0.5e-6 ng=1 as=3.4e-12 ad=3.4e-12 ps=20.7e-6 pd=20.7e-6
+xmp5 pgh pgh vcc vcc sg13_hv_pmos w={wref} l={lp} ng=8 as={0.19e-6*wref} ad={0.19e-6*wref} ps={wref+3.04e-6} pd={wref+3.04e-6}
 
 * replica feed, low leg
 xmp1 vb pg vcc vcc sg13_hv_pmos w={wlow} l={lp} ng=22 as={0.19e-6*wlow} ad={0.19e-6*wlow} ps={wlow+8.36e-6} pd={wlow+8.36e-6}
@@ -35,11 +47,18 @@ xmp1 vb pg vcc vcc sg13_hv_pmos w={wlow} l={lp} ng=22 as={0.19e-6*wlow} ad={0.19
 xmp2 vb pgh vcc vcc sg13_hv_pmos w={whigh} l={lp} ng=66 as={0.19e-6*whigh} ad={0.19e-6*whigh} ps={whigh+25.08e-6} pd={whigh+25.08e-6}
 
 * range switch
-xmpass pgh rangeb pg vcc sg13_hv_pmos w=2e-6 l=0.5e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6
-xmnpass pgh range pg vss sg13_hv_nmos w=2e-6 l=0.5e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6
 xmpoff pgh range vcc vcc sg13_hv_pmos w=1e-6 l=0.5e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6
 xmpinv rangeb range vcc vcc sg13_hv_pmos w=2e-6 l=0.5e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6
 xmninv rangeb range vss vss sg13_hv_nmos w=1e-6 l=0.5e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6
+
+* power-down
+* pd high lifts both mirror gates to vcc, breaks both reference sinks and the
+* diode stack of vcas, and grounds vb, so no leg draws from vcc
+xmpinvpd pdb pd vcc vcc sg13_hv_pmos w=2e-6 l=0.5e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6
+xmninvpd pdb pd vss vss sg13_hv_nmos w=1e-6 l=0.5e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6
+xmppd pg pdb vcc vcc sg13_hv_pmos w=1e-6 l=0.5e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6
+xmppdh pgh pdb vcc vcc sg13_hv_pmos w=1e-6 l=0.5e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6
+xmnvb vb pd vss vss sg13_hv_nmos w=1e-6 l=0.5e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6
 
 * replica
 * eight nx=1 against the cell's four nx=4 carry half a cell at its density. Eight
@@ -112,19 +131,13 @@ xcvb vb vss cap_cmim w=51.6e-6 l=51.6e-6
 * saturates it, and vcas moves by a few mv if it does not
 xmp3 vcas pg vcc vcc sg13_hv_pmos w={wstack} l={lp} ng=8 as={0.19e-6*wstack} ad={0.19e-6*wstack} ps={wstack+3.04e-6} pd={wstack+3.04e-6}
 
-* low-range lift of vcas, because the output sits 0.16 v higher there
-xmp4 vcas pgl vcc vcc sg13_hv_pmos w={wstacklow} l={lp} ng=4 as={0.19e-6*wstacklow} ad={0.19e-6*wstacklow} ps={wstacklow+1.52e-6} pd={wstacklow+1.52e-6}
-xmpassl pgl range pg vcc sg13_hv_pmos w=2e-6 l=0.5e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6
-xmnpassl pgl rangeb pg vss sg13_hv_nmos w=2e-6 l=0.5e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6
-xmpoffl pgl rangeb vcc vcc sg13_hv_pmos w=1e-6 l=0.5e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6
-
-* supply share of vcas
-* a third of the supply step reaches vcas, so the cascode vce grows less at 2.625 v
-* and its vcb keeps its margin at 2.375 v
-xrsupply vcc vcas vss rppd w=2e-6 l=24.3e-6
+* the rest of the stack current comes from the back-termination node through
+* xrshare in gl_core, so vcas follows the collector line's dc level
 xrcas vcas d1 vss rppd w=2e-6 l=9e-6
 xqd1 d1 d1 d2 vss npn13G2 Nx=1
-xqd2 d2 d2 vss vss npn13G2 Nx=2
+xqd2 d2 d2 ds vss npn13G2 Nx=2
+* stack break for power-down, wide so that it adds only a few mv to vcas
+xmnstack ds pdb vss vss sg13_hv_nmos w=20e-6 l=0.5e-6 ng=2 as=3.8e-12 ad=3.8e-12 ps=21.5e-6 pd=21.5e-6
 
 * vcas decoupling, 4 pf
 xcvcas vcas vss cap_cmim w=51.6e-6 l=51.6e-6

@@ -2,7 +2,7 @@
 .include gl_cascode.spice
 .include gl_bias.spice
 
-.subckt gl_core b1 b2 b3 b4 bt c1 c2 c3 c4 ct vcc vss iref range
+.subckt gl_core b1 b2 b3 b4 bt c1 c2 c3 c4 ct vcc vss iref range pd
 
 * gain cells, one instance each so every cell draws its own mismatch
 x1 b1 c1 vb vcas vss gl_cascode
@@ -10,7 +10,13 @@ x2 b2 c2 vb vcas vss gl_cascode
 x3 b3 c3 vb vcas vss gl_cascode
 x4 b4 c4 vb vcas vss gl_cascode
 
-xbias vcc vss iref range vb vcas gl_bias
+xbias vcc vss iref range pd vb vcas gl_bias
+
+* vcas share of the collector line's dc level
+* fed from the back-termination node rather than vcc, so vcas follows both the
+* supply and the line's 25 ohm drop. The cascode vce then grows less at 2.625 v
+* and in the low range, and the range switch needs no vcas leg of its own.
+xrshare ct vcas vss rppd w=2e-6 l=24.3e-6
 
 * base line capacitors
 * 59 ff: 200 ff per tap (l/z0^2) less 101 ff of cell input and 40 ff of drawn

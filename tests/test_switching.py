@@ -68,7 +68,8 @@ def test_signoff_dir_is_read(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert switching.main([]) == 0
     assert set(figures(capsys.readouterr().out)) == {
-        "switch_to_high_ns", "switch_to_low_ns", "icell_high_ma", "icell_low_ma"}
+        "switch_to_high_ns", "switch_to_low_ns", "icell_high_ma", "icell_low_ma",
+        "reversal_to_high_pct", "reversal_to_low_pct"}
 
 
 @pytest.mark.parametrize("tau_high, tau_low, ripple, edge", [
@@ -158,3 +159,37 @@ def test_bench_drives_range_at_the_module_times():
     assert spice_number(analysis.group(2)) == pytest.approx(switching.STOP)
     assert spice_number(analysis.group(3)) <= switching.LARGEST_STEP
     assert re.search(r"^wrdata range_switch\.txt v\(vcc,out\) v\(rdrive,vss\)$", deck, re.MULTILINE)
+
+
+def test_monotonic_steps_have_no_reversal(tmp_path, capsys):
+    write_switch(str(tmp_path / switching.FILE), 40e-9, 10e-9)
+    status, values, _ = run(tmp_path, capsys)
+    assert status == 0
+    assert values["reversal_to_high_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert values["reversal_to_low_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_dip_before_the_rise_is_a_reversal_of_known_size():
+    time = np.linspace(0.0, 100e-9, 1001)
+    step = 6e-3
+    current = LOW + step * (time > 50e-9)
+    # a 10% dip of the step just after the edge
+    current[(time > 10e-9) & (time < 20e-9)] -= 0.1 * step
+    value = switching.reversal(time, current, 0.0, 100e-9, LOW, LOW + step)
+    assert value == pytest.approx(10.0, rel=1e-9)
+
+
+def test_overshoot_of_a_fall_is_a_reversal_and_direction_matters():
+    time = np.linspace(0.0, 100e-9, 1001)
+    step = 6e-3
+    falling = HIGH - step * (time > 30e-9)
+    falling[(time > 60e-9) & (time < 70e-9)] += 0.02 * step
+    assert switching.reversal(time, falling, 0.0, 100e-9, HIGH, HIGH - step) == pytest.approx(2.0, rel=1e-9)
+    # the same record read as a rise reverses by the whole step
+    assert switching.reversal(time, falling, 0.0, 100e-9, HIGH - step, HIGH) == pytest.approx(100.0, rel=1e-9)
+
+
+def test_no_step_fails():
+    time = np.linspace(0.0, 100e-9, 11)
+    with pytest.raises(FigureError):
+        switching.reversal(time, np.full(11, LOW), 0.0, 100e-9, LOW, LOW)

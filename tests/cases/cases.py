@@ -29,7 +29,7 @@ def write_wrdata(path, columns):
         else:
             names.append(name)
             table.append(vector)
-    lines = [" " + "".join(f"{name:<16s}" for name in names)]
+    lines = [" " + "".join(f"{name:<15s} " for name in names)]
     for row in np.array(table).T:
         lines.append("".join(f"{value: .8e} " for value in row))
     with open(path, "w", encoding="ascii") as stream:
