@@ -44,12 +44,12 @@ STABILITY_BAND = (0.1e9, 60e9)
 CONDITION_LIMIT = 1e9
 
 
-def network(folder):
+def network(folder, vectors=VECTORS):
     """Two-port skrf.Network from the two runs in ``folder``."""
     runs = []
     for name in RUNS:
         path = os.path.join(folder, name)
-        runs.append(spicedata.read_vectors(path, VECTORS, complex_values=True))
+        runs.append(spicedata.read_vectors(path, vectors, complex_values=True))
 
     frequency = runs[0][0].real
     if len(runs[1][0]) != len(frequency) or not np.allclose(runs[1][0].real, frequency, rtol=1e-7, atol=0):
