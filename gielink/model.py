@@ -13,9 +13,10 @@ side and Y_C the cells
 
     V = (1 + Z_L Y_C)^-1 Z_L J = Z J
 
-for node currents J.  The back termination and the load return to vcc, a
-node of its own that holds the core's decoupling beside the loop inductance
-of the supply grid, and enter Y_C as admittances between their nodes and vcc.
+for node currents J.  The back termination, the load and the collector-line
+capacitors (C_v of each collector tap) return to vcc, a node of its own that
+holds the core's decoupling beside the loop inductance of the supply grid,
+and enter Y_C as admittances between their nodes and vcc.
 Port 1 is the first node of the base line against vss, port 2 the last node
 of the collector line against vcc, both loaded by 50 ohms, and the two-port
 follows as Y = Z_ports^-1 - 1/50, which scikit-rf turns into S.
@@ -77,9 +78,9 @@ CELL_KEYS = ("line_capacitance", "coupling_capacitance", "base_conductance", "ba
              "base_series_resistance", "transconductance", "delay", "pole",
              "collector_conductance", "collector_capacitance", "collector_series_resistance",
              "reverse_capacitance", "line_capacitor", "collector_current", "base_current",
-             "intrinsic_transconductance", "base_resistance")
+             "intrinsic_transconductance", "base_resistance", "rail_capacitance")
 NONNEGATIVE = {"base_conductance", "base_series_resistance", "delay", "pole", "collector_series_resistance",
-               "reverse_capacitance", "collector_conductance"}
+               "reverse_capacitance", "collector_conductance", "rail_capacitance"}
 
 
 class ParameterError(FigureError):
@@ -123,6 +124,7 @@ class Cell:
     base_current: float
     intrinsic_transconductance: float
     base_resistance: float
+    rail_capacitance: float = 0.0
 
     def base_node(self, omega):
         c = self.base_capacitance
@@ -315,11 +317,13 @@ class Amplifier:
             coupling[..., c, b] = cell.forward(omega)
             coupling[..., b, c] = cell.reverse(omega)
 
-        # back termination and load return to vcc rather than to vss
+        # back termination, load and collector-line capacitors return to vcc rather than to vss
+        returns = [(self.back, back), (self.output, ones / PORT)]
+        returns += [(self.collector_index(k), 1j * omega * cell.rail_capacitance) for k, cell in enumerate(self.cells)]
         if self.rail:
             rail = self.size - 1
             lines[..., rail, rail] = 1 / self.rail.admittance(omega)
-            for node, admittance in ((self.back, back), (self.output, ones / PORT)):
+            for node, admittance in returns:
                 coupling[..., node, rail] -= admittance
                 coupling[..., rail, node] -= admittance
                 coupling[..., rail, rail] += admittance

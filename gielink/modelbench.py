@@ -205,8 +205,10 @@ def read_core(text):
         elif kind == "rppd":
             resistors.append(nodes)
         elif kind == "cap_cmim":
+            # base-line capacitors return to vss, collector-line capacitors to vcc
             for tap in BASE_TAPS + COLLECTOR_TAPS:
-                if set(nodes[:2]) == {tap, "vss"}:
+                rail = "vss" if tap in BASE_TAPS else "vcc"
+                if set(nodes[:2]) == {tap, rail}:
                     line_caps[tap] = (spice_number(parameters["w"]), spice_number(parameters["l"]))
 
     for k, cell in cells.items():
@@ -217,7 +219,7 @@ def read_core(text):
                 raise NetlistError(f"emitter {device['emitter']} of {device['name']} has no rppd to vss")
     missing = [tap for tap in BASE_TAPS + COLLECTOR_TAPS if tap not in line_caps]
     if missing:
-        raise NetlistError(f"no cap_cmim from {missing} to vss")
+        raise NetlistError(f"no line cap_cmim at {missing} (base taps to vss, collector taps to vcc)")
     return cells, line_caps, wiring
 
 
@@ -482,7 +484,8 @@ def base_shape(x, omega):
 UNUSED_FORWARD = {"transconductance": 0.0, "delay": 0.0, "pole": 0.0}
 UNUSED_REST = {"collector_conductance": 0.0, "collector_capacitance": 0.0, "collector_series_resistance": 0.0,
                "reverse_capacitance": 0.0, "line_capacitor": 0.0, "collector_current": 0.0,
-               "base_current": 0.0, "intrinsic_transconductance": 1.0, "base_resistance": 0.0}
+               "base_current": 0.0, "intrinsic_transconductance": 1.0, "base_resistance": 0.0,
+               "rail_capacitance": 0.0}
 
 
 def fit_cell(frequency, y, k, noise, line_capacitor):
@@ -510,10 +513,15 @@ def fit_cell(frequency, y, k, noise, line_capacitor):
                                      frequency, y[:, c, c], check=(1e8, CHECK_BAND[1]))
     band = (frequency >= 1e9) & (frequency <= 20e9)
     reverse = float(np.mean(np.abs(y[band, b, c].imag) / omega[band]))
+    # the collector-line capacitor, which the model hangs from vcc
+    vcc = PORTS.index("vcc")
+    rail_capacitance = float(np.mean(-y[band, c, vcc].imag / omega[band]))
+    if rail_capacitance < 0:
+        raise FigureError(f"collector tap c{k} shows {rail_capacitance * 1e15:.3g} fF to vcc")
     cell = dict(base_keys, transconductance=forward[0], delay=forward[1], pole=forward[2],
                 collector_conductance=collector[0], collector_capacitance=collector[1],
                 collector_series_resistance=collector[2], reverse_capacitance=reverse,
-                line_capacitor=line_capacitor, **noise)
+                line_capacitor=line_capacitor, rail_capacitance=rail_capacitance, **noise)
     errors = {"base": base_error, "forward": forward_error, "collector": collector_error}
     return {key: float(value) for key, value in cell.items()}, errors
 
@@ -528,9 +536,10 @@ def fit_termination(frequency, y, node):
 
 
 def fit_rail(frequency, y, inductance):
-    vcc, back = PORTS.index("vcc"), PORTS.index("ct")
-    # the back termination hangs from vcc, and the model places it itself
-    data = y[:, vcc, vcc] + y[:, vcc, back]
+    vcc = PORTS.index("vcc")
+    # the back termination and the collector-line capacitors hang from vcc, and the
+    # model places them itself
+    data = y[:, vcc, vcc] + sum(y[:, vcc, PORTS.index(node)] for node in ["ct"] + COLLECTOR_TAPS)
 
     def shape(x, omega):
         return model.Rail(x[0], x[1], x[2], x[3], 1.0).core(omega)

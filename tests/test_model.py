@@ -120,6 +120,23 @@ def test_rail_with_a_stiff_supply_changes_nothing():
     np.testing.assert_allclose(stiff.s21(frequency), ideal.s21(frequency), rtol=1e-6)
 
 
+def test_collector_capacitors_on_vcc_follow_the_rail():
+    frequency = np.array([1e9, 3e9, 10e9])
+    grounded = [cell(0.038)] * 4
+    hung = [cell(0.038, rail_capacitance=TAP)] * 4
+    stiff = model.Rail(1e3, 0.0, 1e-6, 1.0, 1e-18)
+    soft = model.Rail(1e-4, 0.0, 3.0, 26e-12, 200e-12)
+
+    def s21(cells, rail):
+        return model.Amplifier(bare_line(), bare_line(), cells, matched_ends(), matched_ends(), rail).s21(frequency)
+
+    # a stiff vcc is ground, so the return makes no difference
+    np.testing.assert_allclose(s21(hung, stiff), s21(grounded, stiff), rtol=1e-6)
+    # through the supply loop it does, and most near the loop's resonance
+    moved = np.abs(s21(hung, soft) / s21(grounded, soft))
+    assert np.max(np.abs(20 * np.log10(moved))) > 0.05
+
+
 # noise
 
 def attenuator(loss_db):

@@ -185,7 +185,7 @@ def model_cell(**changes):
                   base_capacitance=1e-18, base_series_resistance=0.0, transconductance=0.04, delay=0.0, pole=0.0,
                   collector_conductance=0.0, collector_capacitance=MODEL_TAP, collector_series_resistance=0.0,
                   reverse_capacitance=0.2e-15, line_capacitor=1e-18, collector_current=1e-3, base_current=1e-5,
-                  intrinsic_transconductance=0.04, base_resistance=10.0)
+                  intrinsic_transconductance=0.04, base_resistance=10.0, rail_capacitance=0.0)
     values.update(changes)
     return values
 
