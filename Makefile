@@ -6,6 +6,8 @@ CORNERS := build/corners
 CROSSINGS := build/crossings
 MODEL := build/model
 SWITCHING := build/range_switch
+RAILS := build/rails
+POWER_DOWN := build/power_down
 RANGE ?= hi
 PRBS ?= 15
 CORNER ?= typical
@@ -15,7 +17,7 @@ SAMPLES := 30
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: typ corners crossings model model-corners switching datasheet tables test pytest signoff clean gds core
+.PHONY: typ corners crossings model model-corners switching rails power-down datasheet tables test pytest signoff clean gds core
 
 typ:
 	rm -rf $(TYP)
@@ -85,14 +87,26 @@ switching:
 	rm -rf $(SWITCHING)
 	$(SIM) $(CONFIG) range_switch --samples 0 -j $(JOBS) --out $(SWITCHING)
 
+# the rail model at twice and four times its estimate, every locked corner and both ranges
+rails: gds
+	rm -rf $(RAILS)/runs
+	$(SIM) $(CONFIG) rails --samples 0 --at rail_scale=2,4 --at range_high=0,1 -j $(JOBS) --out $(RAILS)/runs
+
+# power-down current, match and wake-up at every locked corner, for the datasheet
+power-down:
+	rm -rf $(POWER_DOWN)
+	$(SIM) $(CONFIG) power_down --samples 0 -j $(JOBS) --out $(POWER_DOWN)
+
 # from the folders of make corners, crossings, model-corners and switching, each of
 # which must be there. CI does not run it.
 datasheet:
 	$(PYTHON) -m gielink.datasheet --corners $(CORNERS) --crossings $(CROSSINGS) \
 		--model $(MODEL)/corners --switching $(SWITCHING) --out doc
 
+# the layout also writes the rail geometry, from which the rail netlist follows
 gds:
 	$(PYTHON) layout/gl_core.py
+	$(PYTHON) -m gielink.rails netlist --geometry build/gds/gl_core_rails.json --out build/rails/gl_core_rails.spice
 
 core: gds
 	signoff run signoff/gl_core.toml
