@@ -21,6 +21,10 @@ rp2 p2 out 50
 
 xdut in out vcc vss iref range pd gielink
 
+* start guess for the powered-down bias, since the operating point of a core
+* with its cells off stalled at the slow corner
+.nodeset v(xdut.xcore.vb)=0 v(xdut.xcore.vcas)={vdd}
+
 .control
 set num_threads=1
 set wr_singlescale
