@@ -13,19 +13,21 @@ x4 b4 c4 vb vcas vss gl_cascode
 xbias vcc vss iref range vb vcas gl_bias
 
 * base line capacitors
-* 59 ff: 200 ff per tap (l/z0^2) less 101 ff of cell input and 40 ff of drawn
-* wiring, most of it the coupling capacitor's bottom plate and the cell's base node
-xcb1 b1 vss cap_cmim w=6.21e-6 l=6.21e-6
-xcb2 b2 vss cap_cmim w=6.21e-6 l=6.21e-6
-xcb3 b3 vss cap_cmim w=6.21e-6 l=6.21e-6
-xcb4 b4 vss cap_cmim w=6.21e-6 l=6.21e-6
+* 44 ff: 200 ff per tap (l/z0^2) less 101 ff of cell input and 55 ff of drawn
+* wiring, most of it the coupling capacitor's bottom plate, the cell's base node
+* and the tab over the vss plane
+xcb1 b1 vss cap_cmim w=5.345e-6 l=5.345e-6
+xcb2 b2 vss cap_cmim w=5.345e-6 l=5.345e-6
+xcb3 b3 vss cap_cmim w=5.345e-6 l=5.345e-6
+xcb4 b4 vss cap_cmim w=5.345e-6 l=5.345e-6
 
 * collector line capacitors
-* 187 ff: 200 ff less 6 ff of cascode output and 7 ff of drawn wiring
-xcc1 c1 vss cap_cmim w=11.13e-6 l=11.13e-6
-xcc2 c2 vss cap_cmim w=11.13e-6 l=11.13e-6
-xcc3 c3 vss cap_cmim w=11.13e-6 l=11.13e-6
-xcc4 c4 vss cap_cmim w=11.13e-6 l=11.13e-6
+* 151 ff: 200 ff less 6 ff of cascode output and 43 ff of drawn wiring, most of it
+* the riser past the decoupling row, over the vss plane
+xcc1 c1 vss cap_cmim w=9.99e-6 l=9.99e-6
+xcc2 c2 vss cap_cmim w=9.99e-6 l=9.99e-6
+xcc3 c3 vss cap_cmim w=9.99e-6 l=9.99e-6
+xcc4 c4 vss cap_cmim w=9.99e-6 l=9.99e-6
 
 * terminations, 50 ohm at typical
 * wide rppd for the 4.4 ma of dc in the back termination
@@ -33,15 +35,16 @@ xrtb bt vss vss rppd w=20e-6 l=3.58e-6
 xrtc ct vcc vss rppd w=20e-6 l=3.58e-6
 
 * supply decoupling, one damped unit beside each cell
+* each plate is 49.8 by 86.9 um, 6.50 pf, to fit its cell's column
 * 4 x 6.5 pf with 12 ohm each gives 26 pf and 3 ohm against the 0.2 nh loop of the
 * supply grid (sqrt(l/c) = 2.8 ohm), so the loop resonance near 2.2 ghz stays flat
-xcd1 vcc vd1 cap_cmim w=65.8e-6 l=65.8e-6
+xcd1 vcc vd1 cap_cmim w=49.8e-6 l=86.9e-6
 xrd1 vd1 vss vss rsil w=6e-6 l=9e-6
-xcd2 vcc vd2 cap_cmim w=65.8e-6 l=65.8e-6
+xcd2 vcc vd2 cap_cmim w=49.8e-6 l=86.9e-6
 xrd2 vd2 vss vss rsil w=6e-6 l=9e-6
-xcd3 vcc vd3 cap_cmim w=65.8e-6 l=65.8e-6
+xcd3 vcc vd3 cap_cmim w=49.8e-6 l=86.9e-6
 xrd3 vd3 vss vss rsil w=6e-6 l=9e-6
-xcd4 vcc vd4 cap_cmim w=65.8e-6 l=65.8e-6
+xcd4 vcc vd4 cap_cmim w=49.8e-6 l=86.9e-6
 xrd4 vd4 vss vss rsil w=6e-6 l=9e-6
 
 .ends gl_core

@@ -10,6 +10,7 @@ import gdstk
 ROOT = Path(__file__).resolve().parent.parent
 DEVICES = ROOT / "build/gds/devices"
 OUTPUT = ROOT / "build/gds/gl_core.gds"
+LEF = ROOT / "build/lef/gl_core.lef"
 
 # metal stack, lowest first
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
@@ -242,11 +243,17 @@ def label(cell, level, box, text):
 
 
 class Block:
-    def __init__(self, cell, ports):
+    def __init__(self, cell, ports, seeds=None):
         self.cell = cell
         self.ports = ports
+        # boxes known to be vss, by metal, which the plane may merge with
+        self.seeds = seeds or {}
         (x0, y0), (x1, y1) = cell.bounding_box()
         self.bbox = (x0, y0, x1, y1)
+
+    def placed_seeds(self, x, y):
+        return {level: [(b[0] + x, b[1] + y, b[2] + x, b[3] + y) for b in boxes]
+                for level, boxes in self.seeds.items()}
 
 
 # gain cell
@@ -255,6 +262,7 @@ def draw_cascode(library, subckts):
     spec = subckts["gl_cascode"]["devices"]
     cell = gdstk.Cell("gl_cascode")
     ports = {}
+    seeds = {"m4": [], "m5": []}
 
     def device(name, **override):
         return library.cell(*pcell_request(spec[name], **override))
@@ -328,8 +336,13 @@ def draw_cascode(library, subckts):
         rect(cell, "m2", (e_x - 0.5, low[3] - 1.2, e_x + 0.5, emitter[1] + 0.2))
         rect(cell, "m2", (low[0], low[3] - 1.2, e_x + 0.5, low[3] - 0.2))
         vias(cell, (low[0], low[3] - 1.2, low[2], low[3] - 0.2), "m2")
-        # far contact down to the rail
+        # far contact down to the rail, and up to the plane below the emitter run
         rect(cell, "m1", (high[0], rail[3] - 0.1, high[2], high[1] + 0.5))
+        stitch = (high[0], high[1] + 0.5, high[0] + 0.62, low[3] - 1.6)
+        rect(cell, "m1", stitch)
+        stack(cell, stitch, "m1", "m5")
+        seeds["m4"].append(stitch)
+        seeds["m5"].append(stitch)
         # base strip out to the left, up to the bi bus
         base = q.pin("b")
         rect(cell, "m1", (base[0] - 1.4, base[1] - 0.08, base[0] + 0.1, base[3]))
@@ -385,6 +398,15 @@ def draw_cascode(library, subckts):
     strap = (width - 2.4, rail[1], width, d_plate[1] + 1.0)
     rect(cell, "m5", strap)
     stack(cell, (strap[0], rail[1], strap[2], rail[3]), "m3", "m5")
+    seeds["m5"] += [strap, d_plate]
+
+    # rail stitched up to the plane, clear of the bi riser on metal4
+    riser = (pad[0] - 0.6, pad[0] + 2.6)
+    for low_x, high_x in ((rail[0] + 0.3, riser[0]), (riser[1], strap[0] - 0.4)):
+        box = (low_x, rail[1], high_x, rail[3])
+        stack(cell, box, "m3", "m5")
+        seeds["m4"].append(box)
+        seeds["m5"].append(box)
 
     # collector up to the topmetal1 tap
     c_x = center(collector)[0]
@@ -396,10 +418,9 @@ def draw_cascode(library, subckts):
     stack(cell, c_pad, "m2", "tm1")
 
     ports["vcas"] = ("m4", vcas_pad)
-    ports["strap"] = ("m5", strap)
     ports["vb"] = ("m1", high)
     ports["c"] = ("tm1", c_pad)
-    return Block(cell, ports)
+    return Block(cell, ports, seeds)
 
 
 # bias block
@@ -535,6 +556,7 @@ def interleave(counts):
 def draw_bias(library, subckts):
     spec = subckts["gl_bias"]["devices"]
     cell = gdstk.Cell("gl_bias")
+    seeds = {"m4": [], "m5": []}
     nets = ["vb", "vcas", "vcc", "vss", "pg", "pgh", "pgl", "iref", "range", "rangeb"]
     trunks = Trunks(cell, nets)
     x0 = trunks.right + 1.5
@@ -772,30 +794,35 @@ def draw_bias(library, subckts):
             trunks.join(net, center(bus)[1], bus[0] + 0.6, height=bus[3] - bus[1], level=level)
     block_right = max(box[2], d_x + 10)
 
-    # decoupling capacitors at the right edge, bottom plates on vss
+    # decoupling capacitors in a row above the transistors, bottom plates on vss
     caps = [n for n, d in spec.items() if d["model"] == "cap_cmim"]
-    cap_x = block_right + 2.0
-    cap_y = -1.6
+    cap_x = x0 + 5.4
+    cap_y = box[3] + 2.0
     ports = {}
-    previous = None
-    for name in caps:
+    for index, name in enumerate(caps):
         net = spec[name]["nodes"][0]
         placed = Placed(device(name), cell, cap_x, cap_y)
         plate, top = placed.pin("bottom"), placed.pin("top")
-        if previous is not None:
-            rect(cell, "m5", (plate[0], previous - 0.5, plate[2], plate[1] + 1))
-        previous = plate[3]
-        tab_y = plate[1] + 10.0
+        seeds["m5"].append(plate)
+        tab_y = plate[1] + 10.0 + 4.0 * index
         pad = (plate[0] - 5.0, tab_y - 1.2, plate[0] - 2.6, tab_y + 1.2)
         rect(cell, "tm1", (pad[0], pad[1], top[0] + 1.0, pad[3]))
         rect(cell, "m5", pad)
         vias(cell, pad, "tm1")
         stack(cell, pad, "m4", "m5")
         trunks.join(net, tab_y, pad[2], level="m4")
-        cap_y = top[3] + 1.8 - (top[1] - placed.bbox[1])
-    rail = (trunks.x["vss"] - 0.4, -1.6, cap_x + 2.0, 0.4)
+        cap_x = placed.bbox[2] + 6.5
+    rail = (trunks.x["vss"] - 0.4, -1.6, block_right, 0.4)
     rect(cell, "m5", rail)
     stack(cell, (rail[0], rail[1], rail[0] + 0.8, rail[3]), "m3", "m5")
+    seeds["m5"].append(rail)
+
+    # replica rails stitched up to the plane
+    for band in (rail_low, rail_high):
+        box = (band[0] + 0.6, band[1] + 0.2, band[2] - 0.6, band[3] - 0.2)
+        stack(cell, box, "m2", "m5")
+        seeds["m4"].append(box)
+        seeds["m5"].append(box)
 
     # pins on the trunks
     trunks.draw()
@@ -803,7 +830,160 @@ def draw_bias(library, subckts):
         low, high = trunks.span[net]
         x = trunks.x[net]
         ports[net] = ("m3", (x - 0.4, low, x + 0.4, high))
-    return Block(cell, ports)
+    return Block(cell, ports, seeds)
+
+
+# vss plane
+
+PLANE_SPACE = 1.0
+HOLE = 3.0
+HOLE_PITCH = 12.0
+# vias that a hole in each plane must keep clear of
+PLANE_VIAS = {"m4": (49, 66), "m5": (66, 125)}
+
+
+def grow(box, distance):
+    return (box[0] - distance, box[1] - distance, box[2] + distance, box[3] + distance)
+
+
+def overlaps(a, b):
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+class Buckets:
+    """Boxes binned on a coarse grid for overlap queries."""
+
+    def __init__(self, boxes, size=10.0):
+        self.size = size
+        self.bins = {}
+        for box in boxes:
+            for key in self.keys(box):
+                self.bins.setdefault(key, []).append(box)
+
+    def keys(self, box):
+        for i in range(int(box[0] // self.size), int(box[2] // self.size) + 1):
+            for j in range(int(box[1] // self.size), int(box[3] // self.size) + 1):
+                yield i, j
+
+    def hit(self, box):
+        return any(overlaps(box, other) for key in self.keys(box) for other in self.bins.get(key, ()))
+
+
+def corners(box):
+    return [(box[0], box[1]), (box[2], box[1]), (box[0], box[3]), (box[2], box[3])]
+
+
+def fill(cell, level, region, seeds):
+    """Region on level, clear of every island of metal that holds no vss seed."""
+    shapes = cell.get_polygons(layer=LAYER[level], datatype=0)
+    islands = gdstk.boolean(shapes, [], "or")
+    points = [center(b) for b in seeds]
+    others = [island for island in islands if not any(gdstk.inside(points, [island]))]
+    keepout = gdstk.offset(others, PLANE_SPACE, join="miter", use_union=True)
+    area = gdstk.boolean(gdstk.rectangle(region[:2], region[2:]), keepout, "not")
+    # an opening drops the slivers left between close keepouts
+    area = gdstk.offset(area, -0.2, join="miter", use_union=True)
+    return gdstk.offset(area, 0.2, join="miter", use_union=True)
+
+
+def squares(area, pitch, size):
+    boxes = []
+    for polygon in area:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        for i in range(int(x0 // pitch), int(x1 // pitch) + 1):
+            for j in range(int(y0 // pitch), int(y1 // pitch) + 1):
+                x, y = snap(i * pitch), snap(j * pitch)
+                boxes.append((x, y, snap(x + size), snap(y + size)))
+    return sorted(set(boxes))
+
+
+def grid(area, pitch, size, margin):
+    """Squares on a grid whose margin lies wholly inside area."""
+    boxes = squares(area, pitch, size)
+    points = [point for box in boxes for point in corners(grow(box, margin))]
+    inside = gdstk.inside(points, area)
+    return [box for k, box in enumerate(boxes) if all(inside[4 * k:4 * k + 4])]
+
+
+def stitch(cell, lower, upper, pitch=1.0):
+    """Via4 on a grid wherever both planes lie."""
+    both = gdstk.boolean(lower, upper, "and")
+    taken = Buckets([grow(box_of(p), 0.25) for p in cell.get_polygons(layer=66, datatype=0)])
+    for box in grid(both, pitch, 0.19, 0.1):
+        if not taken.hit(box):
+            cell.add(gdstk.rectangle(box[:2], box[2:], layer=66))
+
+
+def perforate(cell, level, area, clear=()):
+    """Square holes, so that no part of the plane is wider than the kit's 30 um slit limit.
+
+    A hole that meets other metal or a via moves by up to a third of the pitch.
+    """
+    blocked = [grow(box_of(p), 1.0) for p in cell.get_polygons(layer=LAYER[level], datatype=0)]
+    for layer in PLANE_VIAS[level]:
+        blocked += [grow(box_of(p), 0.6) for p in cell.get_polygons(layer=layer, datatype=0)]
+    blocked += [grow(box, 1.0) for box in clear]
+    buckets = Buckets(blocked)
+    shifts = sorted(((dx, dy) for dx in range(-4, 5) for dy in range(-4, 5)),
+                    key=lambda d: (abs(d[0]) + abs(d[1]), d))
+    holes = []
+    for nominal in squares(area, HOLE_PITCH, HOLE):
+        trials = [(nominal[0] + dx, nominal[1] + dy, nominal[2] + dx, nominal[3] + dy) for dx, dy in shifts]
+        trials = [box for box in trials if not buckets.hit(grow(box, 1.0))]
+        points = [point for box in trials for point in corners(grow(box, 1.0))]
+        inside = gdstk.inside(points, area) if points else []
+        for k, box in enumerate(trials):
+            if all(inside[4 * k:4 * k + 4]):
+                holes.append(gdstk.rectangle(box[:2], box[2:]))
+                break
+    return gdstk.boolean(area, holes, "not", layer=LAYER[level], datatype=0)
+
+
+# abstract view
+
+LEF_LAYER = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4", "m5": "Metal5",
+             "tm1": "TopMetal1", "tm2": "TopMetal2"}
+PIN_USE = {"vcc": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND"), "iref": ("INPUT", "ANALOG"),
+           "range": ("INPUT", "SIGNAL"), "pd": ("INPUT", "SIGNAL")}
+
+
+def complement(outer, holes):
+    """Rectangles that cover outer less the holes."""
+    ys = sorted({outer[1], outer[3]} | {v for h in holes for v in (h[1], h[3]) if outer[1] < v < outer[3]})
+    rects = []
+    for low, high in zip(ys, ys[1:]):
+        x = outer[0]
+        for left, right in sorted((h[0], h[2]) for h in holes if h[1] <= low and h[3] >= high):
+            if left > x:
+                rects.append((x, low, left, high))
+            x = max(x, right)
+        if x < outer[2]:
+            rects.append((x, low, outer[2], high))
+    return rects
+
+
+def write_lef(path, name, size, pins):
+    def number(v):
+        return f"{round(v, 3):g}"
+
+    def line(box):
+        return "        RECT " + " ".join(number(v) for v in box) + " ;"
+
+    text = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+            f"MACRO {name}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
+            f"  SIZE {number(size[0])} BY {number(size[1])} ;"]
+    for pin, (level, box) in pins.items():
+        direction, use = PIN_USE.get(pin, ("INOUT", "ANALOG"))
+        text += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT",
+                 f"      LAYER {LEF_LAYER[level]} ;", line(box), "    END", f"  END {pin}"]
+    text.append("  OBS")
+    for level in METALS:
+        text.append(f"    LAYER {LEF_LAYER[level]} ;")
+        holes = [box for pin_level, box in pins.values() if pin_level == level]
+        text += [line(box) for box in complement((0.0, 0.0, size[0], size[1]), holes)]
+    text += ["  END", f"END {name}", "", "END LIBRARY", ""]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(text))
 
 
 # core
@@ -811,6 +991,7 @@ def draw_bias(library, subckts):
 def draw_core(library, subckts, cascode, bias):
     spec = subckts["gl_core"]["devices"]
     top = gdstk.Cell("gl_core")
+    seeds = {"m4": [], "m5": []}
 
     def device(name):
         return library.cell(*pcell_request(spec[name]))
@@ -821,6 +1002,10 @@ def draw_core(library, subckts, cascode, bias):
     def ends(placed, axis=1):
         return sorted([placed.pin("a"), placed.pin("b")], key=lambda b: b[axis])
 
+    def add_seeds(found):
+        for level, boxes in found.items():
+            seeds[level] += boxes
+
     cells = sorted((n for n, d in spec.items() if d["model"] == "gl_cascode"),
                    key=lambda n: spec[n]["nodes"][0])
     decaps = sorted(n for n, d in spec.items() if d["model"] == "cap_cmim" and d["nodes"][0] == "vcc")
@@ -828,47 +1013,46 @@ def draw_core(library, subckts, cascode, bias):
                for n in decaps}
     base_end = next(n for n, d in spec.items() if d["model"] == "rppd" and "bt" in d["nodes"][:2])
     collector_end = next(n for n, d in spec.items() if d["model"] == "rppd" and "ct" in d["nodes"][:2])
+    assert len(decaps) == len(cells), "one decoupling unit a cell"
 
+    # floorplan: base line below the cells, decoupling row and collector line above them
     cell_w = cascode.bbox[2]
     cell_h = cascode.bbox[3]
     pitch = cell_w + 1.8
-    decap = device(decaps[0])
-    decap_w = decap.bbox[2] - decap.bbox[0]
-    decap_h = decap.bbox[3] - decap.bbox[1]
+    channel = 2.0
     termination = device(collector_end)
-    column = (termination.bbox[3] - termination.bbox[1]) + 5.6
+    column = (termination.bbox[3] - termination.bbox[1]) + 6.2
+    first = column
+    right = first + pitch * len(cells)
     cell_y = 11.0
-    line_cap = device(capacitor(spec[cells[0]]["nodes"][1]))
     bias_y = 2.0
-    height = max(cell_y + cell_h + 1.5 + (line_cap.bbox[3] - line_cap.bbox[1]) + 0.5,
-                 bias_y + bias.bbox[3] + 0.5, 2.6 + 2 * decap_h + 1.6 + 0.2)
-    half = len(decaps) // 2
-    first = decap_w + 3.2 + column
-    right = first + pitch * len(cells) + column
-    bias_x = right + decap_w + 3.2 + 1.0
+    bias_x = right + column + 1.0
     width = bias_x + bias.bbox[2]
-    ports = {}
 
-    # vss: metal5 strips along both line edges
-    rect(top, "m5", (0, 0, width, 2.0))
-    rect(top, "m5", (first - 0.6, height - 2.0, right, height))
-
-    rail = cascode.ports["vss"][1]
-    rail = (0.0, rail[1] + cell_y, width - bias.bbox[2] + 2.0, rail[3] + cell_y)
-    for level in ("m1", "m2", "m3"):
-        rect(top, level, (rail[0], rail[1], bias_x - 1.0, rail[3]))
-    for level in ("m2", "m3"):
-        vias(top, (rail[0] + 0.5, rail[1], first - 0.5, rail[3]), level)
-        vias(top, (right + 0.5, rail[1], bias_x - 1.5, rail[3]), level)
     vb_y = cell_y + center(cascode.ports["vb"][1])[1]
     vcas_y = cell_y + cascode.ports["vb"][1][1] - 6.0
-    vcc_y = rail[3] + 3.0
-    vcc_bus = (0.0, vcc_y, 0.0, vcc_y + 5.5)
+    jog = (cell_y + cell_h - 3.0, cell_y + cell_h - 1.0)
+    band_low = vb_y + 0.5 + 0.6
+    decap = device(decaps[0])
+    decap_y = band_low + 2.5
+    decap_top = decap_y + decap.bbox[3] - decap.bbox[1]
+    c_cap = device(capacitor(spec[cells[0]]["nodes"][1]))
+    b_cap = device(capacitor(spec[cells[0]]["nodes"][0]))
+    c_cap_y = decap_top + 0.7
+    height = max(c_cap_y + c_cap.bbox[3] - c_cap.bbox[1] + 0.5, bias_y + bias.bbox[3] + 0.5)
+    band = (0.5, band_low, right + column - 0.5, decap_top + 2.6)
+
+    # vcc bus: three topmetal2 strips over the decoupling plates, each under the 30 um slit limit
+    plate_low, plate_high = decap_y + 0.78 + 0.4, decap_top - 0.78 - 0.4
+    strip_h = (plate_high - plate_low - 2 * 3.0) / 3
+    strips = [(plate_low + i * (strip_h + 3.0), plate_low + i * (strip_h + 3.0) + strip_h) for i in range(3)]
+    ports = {}
 
     for index, name in enumerate(cells):
         b_net, c_net = spec[name]["nodes"][:2]
         x = first + index * pitch
         top.add(gdstk.Reference(cascode.cell, (x, cell_y)))
+        add_seeds(cascode.placed_seeds(x, cell_y))
 
         def at(key):
             level, box = cascode.ports[key]
@@ -876,24 +1060,36 @@ def draw_core(library, subckts, cascode, bias):
 
         # base tap: line capacitor under the cell tab, pin on the edge
         _, tab = at("b")
-        cap = Placed(device(capacitor(b_net)), top, center(tab)[0] - (line_cap.bbox[2] - line_cap.bbox[0]) / 2, 0.8)
+        cap = Placed(device(capacitor(b_net)), top, snap(center(tab)[0] - (b_cap.bbox[2] - b_cap.bbox[0]) / 2), 0.8)
+        seeds["m5"].append(cap.pin("bottom"))
         plate = cap.pin("top")
         rect(top, "tm1", (plate[0], 0.0, plate[2], tab[1] + 1.0))
         ports[b_net] = ("tm1", (plate[0], 0.0, plate[2], 1.0))
 
-        # collector tap: line capacitor above the cell, pin on the edge
+        # collector tap: riser up the channel at the column's left, line capacitor above the decoupling
         _, c_pad = at("c")
-        c_cap = device(capacitor(c_net))
-        c_w = c_cap.bbox[2] - c_cap.bbox[0]
-        cap = Placed(c_cap, top, center(c_pad)[0] - c_w / 2, height - (c_cap.bbox[3] - c_cap.bbox[1]) - 0.5)
+        cap = Placed(device(capacitor(c_net)), top, x - 0.78, c_cap_y)
+        seeds["m5"].append(cap.pin("bottom"))
         plate = cap.pin("top")
-        rect(top, "tm1", (c_pad[0], c_pad[1], c_pad[2], plate[1] + 1.0))
+        rect(top, "tm1", (c_pad[0], c_pad[1], c_pad[2], jog[1]))
+        rect(top, "tm1", (x, jog[0], c_pad[2], jog[1]))
+        rect(top, "tm1", (x, jog[0], x + channel, plate[1] + 1.0))
         rect(top, "tm1", (plate[0], plate[1], plate[2], height))
         ports[c_net] = ("tm1", (plate[0], height - 1.0, plate[2], height))
 
-        # vss strap down the cell edge, from strip to strip
-        _, strap = at("strap")
-        rect(top, "m5", (strap[0], 0.0, strap[2], height))
+        # damped decoupling unit above the cell, its damper under the plates
+        unit = decaps[index]
+        placed = Placed(device(unit), top, x + channel + 1.1, decap_y)
+        plate = placed.pin("top")
+        assert x + pitch - plate[2] >= 1.64, "decoupling plate too close to the next riser"
+        damper = Placed(device(dampers[unit]), top, x + 8.0, decap_y + 1.5)
+        near, far = ends(damper)
+        ground = (near[0], near[1] - 0.05, near[2], near[3] + 0.05)
+        stack(top, ground, "m1", "m4")
+        seeds["m4"].append(ground)
+        stack(top, (far[0], far[1] - 0.05, far[2], far[3] + 0.05), "m1", "m5")
+        for strip in strips:
+            vias(top, (plate[0], strip[0], plate[2], strip[1]), "tm2")
 
         # vb and vcas feeds
         _, contact = at("vb")
@@ -906,34 +1102,21 @@ def draw_core(library, subckts, cascode, bias):
         for level in ("m1", "m2", "m3"):
             rect(top, level, (cell_rail[2] - 0.5, cell_rail[1], cell_rail[2] + pitch - cell_w + 0.5, cell_rail[3]))
 
-    # damped decoupling, two units stacked at each end of the cells
-    for side, d_x in enumerate([1.6, right + 1.6]):
-        lower, upper = decaps[side * half:(side + 1) * half]
-        d_low = Placed(device(lower), top, d_x, 2.6)
-        d_high = Placed(device(upper), top, d_x, d_low.bbox[3] + 1.6)
-        below = Placed(device(dampers[lower]), top, d_x + 6.0, rail[1] - 9.5)
-        near, far = ends(below)
-        rect(top, "m1", (far[0], far[1], far[2], rail[1] + 0.2))
-        stack(top, (near[0], near[1] - 0.05, near[2], near[3] + 0.05), "m1", "m5")
-        above = Placed(device(dampers[upper]), top, d_x + 6.0, rail[3] - 0.45)
-        near, far = ends(above)
-        rect(top, "m1", (near[0], rail[3] - 0.2, near[2], near[3]))
-        stack(top, (far[0], far[1] - 0.05, far[2], far[3] + 0.05), "m1", "m5")
-        plate = d_low.pin("top")
-        vias(top, (plate[0] + 1.0, vcc_bus[1], plate[2] - 1.0, vcc_bus[3]), "tm2")
-        plate = d_high.pin("top")
-        strap = (plate[0] + 20.0, vcc_bus[1], plate[2] - 20.0, plate[3] - 1.0)
-        rect(top, "tm2", strap)
-        vias(top, (strap[0], plate[1] + 1.0, strap[2], strap[3]), "tm2")
+    # rail through the end columns, stitched to the plane
+    rail = cascode.ports["vss"][1]
+    rail = (0.0, rail[1] + cell_y, bias_x - 1.0, rail[3] + cell_y)
+    for level in ("m1", "m2", "m3"):
+        rect(top, level, rail)
+    for box in ((rail[0] + 0.5, rail[1], first - 0.5, rail[3]), (right + 0.5, rail[1], bias_x - 1.5, rail[3])):
+        stack(top, box, "m1", "m5")
+        seeds["m4"].append(box)
+        seeds["m5"].append(box)
 
     rect(top, "m4", (first, vb_y - 0.5, bias_x + bias.ports["vb"][1][2], vb_y + 0.5))
     rect(top, "m4", (first, vcas_y - 0.5, bias_x + bias.ports["vcas"][1][2], vcas_y + 0.5))
-    rect(top, "tm2", (0.0, vcc_bus[1], bias_x + bias.ports["vcc"][1][2] + 1.5, vcc_bus[3]))
 
-    # terminations at the line ends, standing in their own columns
-    t_x = decap_w + 3.2 + 2.6
-    standing = termination.bbox[2] - termination.bbox[0]
-    r = Placed(termination, top, t_x, height - 4.0 - standing, rotation=90)
+    # collector-line back termination in the left column, under the top vcc strip
+    r = Placed(termination, top, 2.4, strips[2][0] + 1.0, rotation=90)
     near, far = ends(r, 0)
     ct_pad = (near[0] - 2.2, near[1], near[2], near[3])
     rect(top, "m1", ct_pad)
@@ -943,9 +1126,10 @@ def draw_core(library, subckts, cascode, bias):
     vcc_pad = (far[0], far[1], far[2] + 2.2, far[3])
     rect(top, "m1", vcc_pad)
     stack(top, (vcc_pad[2] - 2.2, vcc_pad[1], vcc_pad[2], vcc_pad[3]), "m1", "tm2")
-    rect(top, "tm2", (vcc_pad[2] - 2.2, vcc_bus[1], vcc_pad[2], vcc_pad[3]))
+    assert first - vcc_pad[2] >= 1.64, "termination too close to the first riser"
 
-    r = Placed(device(base_end), top, right - column + 2.6, 4.0, rotation=90)
+    # base-line termination in the right column, its far end on the plane
+    r = Placed(device(base_end), top, right + 2.6, 4.0, rotation=90)
     near, far = ends(r, 0)
     bt_pad = (near[0] - 2.2, near[1], near[2], near[3])
     rect(top, "m1", bt_pad)
@@ -954,11 +1138,13 @@ def draw_core(library, subckts, cascode, bias):
     ports["bt"] = ("tm1", (bt_pad[0], 0.0, bt_pad[0] + 2.2, 1.0))
     vss_pad = (far[0], far[1], far[2] + 2.2, far[3])
     rect(top, "m1", vss_pad)
-    stack(top, (vss_pad[2] - 2.2, vss_pad[1], vss_pad[2], vss_pad[3]), "m1", "m5")
-    rect(top, "m5", (vss_pad[2] - 2.2, 0.0, vss_pad[2], vss_pad[3]))
+    ground = (vss_pad[2] - 2.2, vss_pad[1], vss_pad[2], vss_pad[3])
+    stack(top, ground, "m1", "m5")
+    seeds["m5"].append(ground)
 
     # bias block, trunks facing the cells
     top.add(gdstk.Reference(bias.cell, (bias_x, bias_y)))
+    add_seeds(bias.placed_seeds(bias_x, bias_y))
     for net in ("vb", "vcas"):
         level, box = bias.ports[net]
         y = vb_y if net == "vb" else vcas_y
@@ -967,19 +1153,44 @@ def draw_core(library, subckts, cascode, bias):
         vias(top, (trunk_x - 0.4, y - 0.5, trunk_x + 0.4, y + 0.5), "m4")
     level, box = bias.ports["vcc"]
     trunk_x = bias_x + center(box)[0]
-    high = max(bias_y + box[3], vcas_y + 3.5)
+    high = strips[0][0] + 3.0
     rect(top, "m3", (trunk_x - 0.4, bias_y + box[1], trunk_x + 0.4, high))
-    stack(top, (trunk_x - 0.95, high - 2.2, trunk_x + 0.95, high), "m3", "tm2")
-    rect(top, "tm2", (trunk_x - 1.1, vcc_bus[1], trunk_x + 1.1, high))
+    vias(top, (trunk_x - 0.4, high - 2.2, trunk_x + 0.4, high), "m4")
+    stack(top, (trunk_x - 0.95, high - 2.2, trunk_x + 0.95, high), "m4", "tm2")
+    for strip in strips:
+        rect(top, "tm2", (0.0, strip[0], trunk_x + 0.95, strip[1]))
     for net in ("iref", "range"):
         level, box = bias.ports[net]
         ports[net] = (level, (box[0] + bias_x, box[1] + bias_y, box[2] + bias_x, box[3] + bias_y))
-    ports["vcc"] = ("tm2", (0.0, vcc_bus[1], 6.0, vcc_bus[3]))
+    ports["vcc"] = ("tm2", (0.0, strips[1][0], 6.0, strips[1][1]))
     ports["vss"] = ("m5", (0.0, 0.0, 6.0, 2.0))
+
+    # vss plane, for the rail estimate (um; metal4 and metal5 0.49 thick, topmetal2 3.0)
+    # metal5 covers the whole core less 1.0 around other nets' metal5 and 3 um holes on a
+    # 12 um grid. Along the row it runs in three bands, y 0 to 13.4 under the base line,
+    # 57.1 to 126.8 over the cells and 216.9 to the top under the collector line, joined at
+    # every 55 um pitch by a 2.0 neck in the riser channel and by the 12 gaps between
+    # coupling plates (41.7 square, b). Under the decoupling plates (51.0 x 88.1, vd) a
+    # metal4 band, y 125.7 to 218.5, carries the return and is stitched to metal5 along both
+    # its edges and in every neck. Cells tie in along their rail (y 60.8 to 63.1), their
+    # edge strap and the far end of every degeneration resistor, dampers through the metal4
+    # band under their own plates. The vcc bus is three topmetal2 strips of 26.6 over the
+    # decoupling row, which every plate joins through topvia2.
+    region = (0.0, 0.0, width, height)
+    upper = fill(top, "m5", region, seeds["m5"])
+    lower = fill(top, "m4", band, seeds["m4"])
+    stitch(top, lower, upper)
+    planes = [perforate(top, "m5", upper, [ports["vss"][1]]), perforate(top, "m4", lower)]
+    for polygons in planes:
+        top.add(*polygons)
+
     ports["vb"] = ("m4", (first, vb_y - 0.5, first + 2.0, vb_y + 0.5))
     ports["vcas"] = ("m4", (first, vcas_y - 0.5, first + 2.0, vcas_y + 0.5))
     for name, (level, box) in ports.items():
         label(top, level, box, name)
+
+    pins = {net: ports[net] for net in subckts["gl_core"]["ports"]}
+    write_lef(LEF, "gl_core", (width, height), pins)
     return top
 
 
