@@ -22,21 +22,21 @@ xrshare ct vcas vss rppd w=2e-6 l=24.3e-6
 * 44 ff: 200 ff per tap (l/z0^2) less 101 ff of cell input and 55 ff of drawn
 * wiring, most of it the coupling capacitor's bottom plate, the cell's base node
 * and the tab over the vss plane
-xcb1 b1 vss cap_cmim w=5.345e-6 l=5.345e-6
-xcb2 b2 vss cap_cmim w=5.345e-6 l=5.345e-6
-xcb3 b3 vss cap_cmim w=5.345e-6 l=5.345e-6
-xcb4 b4 vss cap_cmim w=5.345e-6 l=5.345e-6
+xcb1 b1 vss cap_cmim w=5.375e-6 l=5.375e-6
+xcb2 b2 vss cap_cmim w=5.375e-6 l=5.375e-6
+xcb3 b3 vss cap_cmim w=5.375e-6 l=5.375e-6
+xcb4 b4 vss cap_cmim w=5.375e-6 l=5.375e-6
 
 * collector line capacitors
-* 151 ff: 200 ff less 6 ff of cascode output and 43 ff of drawn wiring, most of it
+* 150 ff: 200 ff less 6 ff of cascode output and 44 ff of drawn wiring, most of it
 * the riser past the decoupling row, over the vss plane
 * returned to vcc, the rail of the line's terminations and load, so the line's
 * shunt current closes through the vcc bus and the local decoupling rather than
 * through the vss plane that the cells and the base line share
-xcc1 c1 vcc cap_cmim w=9.99e-6 l=9.99e-6
-xcc2 c2 vcc cap_cmim w=9.99e-6 l=9.99e-6
-xcc3 c3 vcc cap_cmim w=9.99e-6 l=9.99e-6
-xcc4 c4 vcc cap_cmim w=9.99e-6 l=9.99e-6
+xcc1 c1 vcc cap_cmim w=9.965e-6 l=9.965e-6
+xcc2 c2 vcc cap_cmim w=9.965e-6 l=9.965e-6
+xcc3 c3 vcc cap_cmim w=9.965e-6 l=9.965e-6
+xcc4 c4 vcc cap_cmim w=9.965e-6 l=9.965e-6
 
 * terminations, 50 ohm at typical
 * wide rppd for the 4.4 ma of dc in the back termination

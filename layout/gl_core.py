@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DEVICES = ROOT / "build/gds/devices"
 OUTPUT = ROOT / "build/gds/gl_core.gds"
 LEF = ROOT / "build/lef/gl_core.lef"
+RAILS = ROOT / "build/gds/gl_core_rails.json"
 
 # metal stack, lowest first
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
@@ -557,7 +558,10 @@ def draw_bias(library, subckts):
     spec = subckts["gl_bias"]["devices"]
     cell = gdstk.Cell("gl_bias")
     seeds = {"m4": [], "m5": []}
-    nets = ["vb", "vcas", "vcc", "vss", "pg", "pgh", "pgl", "iref", "range", "rangeb"]
+    nets = ["vb", "vcas", "vcc", "vss"]
+    for d in spec.values():
+        if d["model"] in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            nets += [net for net in d["nodes"][:3] if net not in nets]
     trunks = Trunks(cell, nets)
     x0 = trunks.right + 1.5
 
@@ -669,12 +673,10 @@ def draw_bias(library, subckts):
     group = replica_right + 2.0
     feed = [n for n, d in spec.items() if d["model"] == "rppd" and "rb" in d["nodes"][:2]][0]
     feed_top = [n for n, d in spec.items() if d["model"] == "rppd" and "vb" in d["nodes"][:2]][0]
-    supply = [n for n, d in spec.items() if d["model"] == "rppd" and "vcc" in d["nodes"][:2]][0]
     lift = [n for n, d in spec.items() if d["model"] == "rppd" and "vcas" in d["nodes"][:2]
             and "vcc" not in d["nodes"][:2]][0]
     r_feed = Placed(device(feed), cell, group, 1.5)
     r_top = Placed(device(feed_top), cell, group + 4.0, 1.5)
-    r_supply = Placed(device(supply), cell, group + 8.0, 1.5)
     r_lift = Placed(device(lift), cell, group + 12.0, 1.5)
 
     def ends(placed):
@@ -688,12 +690,6 @@ def draw_bias(library, subckts):
     rect(cell, "m1", hull(high, top_high))
     pad = pad_on(top_low, "m1", "m4", 0.05)
     trunks.join("vb", center(pad)[1], pad[2], level="m4")
-    s_low, s_high = ends(r_supply)
-    pad = pad_on(s_low, "m1", "m4", 0.05)
-    rect(cell, "m4", (pad[0], pad[1], pad[2], pad[3] + 3.0))
-    trunks.join("vcc", pad[3] + 2.7, pad[2], level="m4")
-    pad = pad_on(s_high, "m1", "m4", 0.05)
-    trunks.join("vcas", center(pad)[1], pad[2], level="m4")
     l_low, l_high = ends(r_lift)
     pad = pad_on(l_high, "m1", "m4", 0.05)
     trunks.join("vcas", center(pad)[1], pad[2], level="m4")
@@ -723,20 +719,22 @@ def draw_bias(library, subckts):
     rect(cell, "m2", (loop2[0], e1[1], e1[0] + 0.4, e1[3]))
     rect(cell, "m2", (loop2[0], e1[1], loop2[2], loop2[3]))
     vias(cell, (loop2[0], loop2[3] - 1.2, loop2[2], loop2[3]), "m2")
+    # lower emitter to its power-down break on a trunk of its own
     e2 = q2.pin("e")
-    down = (e2[2] - 0.4, rail_low[1], e2[2] + 0.8, e2[3])
+    tail = spec[lower_diode]["nodes"][2]
+    down = (e2[2] - 0.4, e2[1], e2[2] + 0.8, e2[3])
     rect(cell, "m2", down)
-    rect(cell, "m2", (rail_low[0], rail_low[1], down[2], 0.0))
+    stack(cell, down, "m2", "m4")
+    trunks.join(tail, center(down)[1], down[2], level="m4")
     rect(cell, "m1", (rail_low[0], rail_low[1], down[2], -0.3))
-    vias(cell, (down[0], rail_low[1], down[2], -0.3), "m2")
     for i in range(3):
         Placed(ptap, cell, replica_right + 2 + 6 * i, -1.45)
     region_top = max(rail_high[3], r_feed.bbox[3], q2.bbox[3]) + 1.0
 
-    # mirror reference, range switch, mirror legs
+    # mirror reference, switches, mirror legs
     nmos = [n for n, d in spec.items() if d["model"] == "sg13_hv_nmos"]
     pmos = [n for n, d in spec.items() if d["model"] == "sg13_hv_pmos"]
-    reference = [n for n in nmos if int(spec[n]["params"].get("ng", 1)) > 1]
+    reference = [n for n in nmos if spec[n]["nodes"][1] == "iref"]
     switches_n = [n for n in nmos if n not in reference]
     legs = [n for n in pmos if int(spec[n]["params"].get("ng", 1)) > 1]
     switches_p = [n for n in pmos if n not in legs]
@@ -762,7 +760,7 @@ def draw_bias(library, subckts):
     buses, box = mos_row(cell, row_units, x0, row_y, below, above, tap=("vss", ptap), gap=0.0)
     rows = [(buses, "m2")]
 
-    # range switch pmos beside the reference, joined to the trunks on metal4
+    # switch pmos beside the reference, joined to the trunks on metal4
     # pmos units share one well and sit 0.68 um apart, which keeps their pSD clear (pSD.b)
     below = nets_of(switches_p, "below")
     above = nets_of(switches_p, "above")
@@ -837,7 +835,7 @@ def draw_bias(library, subckts):
 
 PLANE_SPACE = 1.0
 HOLE = 3.0
-HOLE_PITCH = 12.0
+HOLE_PITCH = 11.0
 # vias that a hole in each plane must keep clear of
 PLANE_VIAS = {"m4": (49, 66), "m5": (66, 125)}
 
@@ -1012,8 +1010,13 @@ def draw_core(library, subckts, cascode, bias):
     dampers = {n: next(r for r, d in spec.items() if d["model"] == "rsil" and spec[n]["nodes"][1] in d["nodes"])
                for n in decaps}
     base_end = next(n for n, d in spec.items() if d["model"] == "rppd" and "bt" in d["nodes"][:2])
-    collector_end = next(n for n, d in spec.items() if d["model"] == "rppd" and "ct" in d["nodes"][:2])
+    collector_end = next(n for n, d in spec.items() if d["model"] == "rppd" and "ct" in d["nodes"][:2]
+                         and "vcc" in d["nodes"][:2])
+    share = next(n for n, d in spec.items() if d["model"] == "rppd" and "ct" in d["nodes"][:2]
+                 and "vcas" in d["nodes"][:2])
     assert len(decaps) == len(cells), "one decoupling unit a cell"
+    places = {}
+    joints = {"vss": [], "vcc": []}
 
     # floorplan: base line below the cells, decoupling row and collector line above them
     cell_w = cascode.bbox[2]
@@ -1053,6 +1056,8 @@ def draw_core(library, subckts, cascode, bias):
         x = first + index * pitch
         top.add(gdstk.Reference(cascode.cell, (x, cell_y)))
         add_seeds(cascode.placed_seeds(x, cell_y))
+        places[name] = x + cell_w / 2
+        joints["vss"].append(x + cell_w / 2)
 
         def at(key):
             level, box = cascode.ports[key]
@@ -1061,6 +1066,7 @@ def draw_core(library, subckts, cascode, bias):
         # base tap: line capacitor under the cell tab, pin on the edge
         _, tab = at("b")
         cap = Placed(device(capacitor(b_net)), top, snap(center(tab)[0] - (b_cap.bbox[2] - b_cap.bbox[0]) / 2), 0.8)
+        places[capacitor(b_net)] = center(cap.bbox)[0]
         seeds["m5"].append(cap.pin("bottom"))
         plate = cap.pin("top")
         rect(top, "tm1", (plate[0], 0.0, plate[2], tab[1] + 1.0))
@@ -1069,7 +1075,16 @@ def draw_core(library, subckts, cascode, bias):
         # collector tap: riser up the channel at the column's left, line capacitor above the decoupling
         _, c_pad = at("c")
         cap = Placed(device(capacitor(c_net)), top, x - 0.78, c_cap_y)
-        seeds["m5"].append(cap.pin("bottom"))
+        places[capacitor(c_net)] = center(cap.bbox)[0]
+        if spec[capacitor(c_net)]["nodes"][1] == "vss":
+            seeds["m5"].append(cap.pin("bottom"))
+        else:
+            # bottom plate on vcc: a topvia stack beside the plate, down to the top strip
+            tie = (cap.bbox[2] + 1.4, cap.bbox[1] + 1.0, cap.bbox[2] + 5.4, cap.bbox[3] - 1.0)
+            rect(top, "m5", (cap.bbox[2] - 0.1, tie[1], tie[2], tie[3]))
+            stack(top, tie, "m5", "tm2")
+            rect(top, "tm2", (tie[0], strips[2][1] - 1.0, tie[2], tie[3]))
+            joints["vcc"].append(center(tie)[0])
         plate = cap.pin("top")
         rect(top, "tm1", (c_pad[0], c_pad[1], c_pad[2], jog[1]))
         rect(top, "tm1", (x, jog[0], c_pad[2], jog[1]))
@@ -1083,10 +1098,14 @@ def draw_core(library, subckts, cascode, bias):
         plate = placed.pin("top")
         assert x + pitch - plate[2] >= 1.64, "decoupling plate too close to the next riser"
         damper = Placed(device(dampers[unit]), top, x + 8.0, decap_y + 1.5)
+        places[unit] = center(placed.bbox)[0]
+        places[dampers[unit]] = center(damper.bbox)[0]
+        joints["vcc"].append(center(plate)[0])
         near, far = ends(damper)
         ground = (near[0], near[1] - 0.05, near[2], near[3] + 0.05)
         stack(top, ground, "m1", "m4")
         seeds["m4"].append(ground)
+        joints["vss"].append(center(ground)[0])
         stack(top, (far[0], far[1] - 0.05, far[2], far[3] + 0.05), "m1", "m5")
         for strip in strips:
             vias(top, (plate[0], strip[0], plate[2], strip[1]), "tm2")
@@ -1113,7 +1132,6 @@ def draw_core(library, subckts, cascode, bias):
         seeds["m5"].append(box)
 
     rect(top, "m4", (first, vb_y - 0.5, bias_x + bias.ports["vb"][1][2], vb_y + 0.5))
-    rect(top, "m4", (first, vcas_y - 0.5, bias_x + bias.ports["vcas"][1][2], vcas_y + 0.5))
 
     # collector-line back termination in the left column, under the top vcc strip
     r = Placed(termination, top, 2.4, strips[2][0] + 1.0, rotation=90)
@@ -1127,6 +1145,20 @@ def draw_core(library, subckts, cascode, bias):
     rect(top, "m1", vcc_pad)
     stack(top, (vcc_pad[2] - 2.2, vcc_pad[1], vcc_pad[2], vcc_pad[3]), "m1", "tm2")
     assert first - vcc_pad[2] >= 1.64, "termination too close to the first riser"
+    places[collector_end] = center(r.bbox)[0]
+    joints["vcc"].append(vcc_pad[2] - 1.1)
+
+    # vcas share standing under the back termination, its foot on the vcas bus
+    standing = device(share).bbox[3] - device(share).bbox[1]
+    r = Placed(device(share), top, ct_pad[0] + 0.1, ct_pad[1] - 1.0 - standing)
+    low, high = ends(r)
+    rect(top, "m1", (high[0], high[1], high[2], ct_pad[1] + 0.5))
+    foot = (low[0], low[1] - 0.05, low[2], low[3] + 0.05)
+    stack(top, foot, "m1", "m3")
+    rect(top, "m3", (foot[0], vcas_y - 0.5, foot[2], foot[3]))
+    vias(top, (foot[0], vcas_y - 0.5, foot[2], vcas_y + 0.5), "m4")
+    rect(top, "m4", (foot[0], vcas_y - 0.5, bias_x + bias.ports["vcas"][1][2], vcas_y + 0.5))
+    places[share] = center(r.bbox)[0]
 
     # base-line termination in the right column, its far end on the plane
     r = Placed(device(base_end), top, right + 2.6, 4.0, rotation=90)
@@ -1141,10 +1173,14 @@ def draw_core(library, subckts, cascode, bias):
     ground = (vss_pad[2] - 2.2, vss_pad[1], vss_pad[2], vss_pad[3])
     stack(top, ground, "m1", "m5")
     seeds["m5"].append(ground)
+    places[base_end] = center(r.bbox)[0]
+    joints["vss"].append(center(ground)[0])
 
     # bias block, trunks facing the cells
     top.add(gdstk.Reference(bias.cell, (bias_x, bias_y)))
     add_seeds(bias.placed_seeds(bias_x, bias_y))
+    places["xbias"] = bias_x + (bias.bbox[0] + bias.bbox[2]) / 2
+    joints["vss"].append(bias_x + center(bias.ports["vss"][1])[0])
     for net in ("vb", "vcas"):
         level, box = bias.ports[net]
         y = vb_y if net == "vb" else vcas_y
@@ -1157,25 +1193,26 @@ def draw_core(library, subckts, cascode, bias):
     rect(top, "m3", (trunk_x - 0.4, bias_y + box[1], trunk_x + 0.4, high))
     vias(top, (trunk_x - 0.4, high - 2.2, trunk_x + 0.4, high), "m4")
     stack(top, (trunk_x - 0.95, high - 2.2, trunk_x + 0.95, high), "m4", "tm2")
+    joints["vcc"].append(trunk_x)
     for strip in strips:
         rect(top, "tm2", (0.0, strip[0], trunk_x + 0.95, strip[1]))
-    for net in ("iref", "range"):
+    for net in ("iref", "range", "pd"):
         level, box = bias.ports[net]
         ports[net] = (level, (box[0] + bias_x, box[1] + bias_y, box[2] + bias_x, box[3] + bias_y))
     ports["vcc"] = ("tm2", (0.0, strips[1][0], 6.0, strips[1][1]))
     ports["vss"] = ("m5", (0.0, 0.0, 6.0, 2.0))
 
     # vss plane, for the rail estimate (um; metal4 and metal5 0.49 thick, topmetal2 3.0)
-    # metal5 covers the whole core less 1.0 around other nets' metal5 and 3 um holes on a
-    # 12 um grid. Along the row it runs in three bands, y 0 to 13.4 under the base line,
-    # 57.1 to 126.8 over the cells and 216.9 to the top under the collector line, joined at
-    # every 55 um pitch by a 2.0 neck in the riser channel and by the 12 gaps between
-    # coupling plates (41.7 square, b). Under the decoupling plates (51.0 x 88.1, vd) a
-    # metal4 band, y 125.7 to 218.5, carries the return and is stitched to metal5 along both
-    # its edges and in every neck. Cells tie in along their rail (y 60.8 to 63.1), their
-    # edge strap and the far end of every degeneration resistor, dampers through the metal4
-    # band under their own plates. The vcc bus is three topmetal2 strips of 26.6 over the
-    # decoupling row, which every plate joins through topvia2.
+    # metal5 covers the whole core less 1.0 around other nets' metal5 and 3 um holes on an
+    # 11 um grid, which repeats at the cell pitch. Along the row it runs in a band from y 0
+    # to 13.4 under the base line and one from 57.1 to 126.8 over the cells, joined at every
+    # 55 um pitch through the 11.3 gaps between coupling plates (41.7 square, b) and a 2.0
+    # neck in each riser channel. Under the decoupling plates (51.0 x 88.1, vd) a metal4 band,
+    # y 125.7 to 218.5, carries the return, stitched to metal5 along both its edges and in
+    # every neck. Cells tie in along their rail (y 60.8 to 63.1), their edge strap and the
+    # far end of every degeneration resistor, dampers through the metal4 band under their
+    # own plates. The vcc bus is three topmetal2 strips of 26.6 over the decoupling row,
+    # which every decoupling plate and collector-line capacitor joins through topvias.
     region = (0.0, 0.0, width, height)
     upper = fill(top, "m5", region, seeds["m5"])
     lower = fill(top, "m4", band, seeds["m4"])
@@ -1191,6 +1228,20 @@ def draw_core(library, subckts, cascode, bias):
 
     pins = {net: ports[net] for net in subckts["gl_core"]["ports"]}
     write_lef(LEF, "gl_core", (width, height), pins)
+
+    # drawn return for the rail estimate: widths averaged over the cell row, joints in x
+    row = gdstk.rectangle((first, 0.0), (right, height))
+    carried = sum(p.area() for polygons in planes for p in gdstk.boolean(polygons, row, "and"))
+    assert set(places) == set(spec), "every instance placed once"
+    rails = {
+        "vss": {"metal": "Metal5", "width_um": round(carried / (right - first), 1), "thickness_um": 0.49,
+                "nodes_um": sorted(round(x, 2) for x in [center(ports["vss"][1])[0]] + joints["vss"])},
+        "vcc": {"metal": "TopMetal2", "width_um": round(sum(b - a for a, b in strips), 1), "thickness_um": 3.0,
+                "nodes_um": sorted(round(x, 2) for x in [center(ports["vcc"][1])[0]] + joints["vcc"])},
+        "output_um": round(center(ports[spec[cells[-1]]["nodes"][1]][1])[0], 2),
+        "places_um": {name: round(x, 2) for name, x in sorted(places.items())},
+    }
+    RAILS.write_text(json.dumps(rails, indent=1) + "\n")
     return top
 
 
