@@ -60,7 +60,7 @@ def main():
                 ha="right", va="bottom", fontsize=6, color="#555555")
     figure.tight_layout()
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(args.out, dpi=110)
+    figure.savefig(args.out, dpi=110, bbox_inches="tight")
     print(f"plot_layout: wrote {args.out} from {args.gds}")
 
 

@@ -173,17 +173,23 @@ model-corners` and `make switching`.
 
 ![gl_core layout](doc/plots/gl_core_layout.png)
 
-gl_core measures 569 um by 139 um, 0.079 mm2 (figure gl_core.area_um2 of
-`signoff run signoff/gl_core.toml` on commit 8d853c8 on 2026-12-22, which
-passed DRC with no error, LVS with 133 devices and 14 ports matched, and
-extraction with 2275 fF of wiring). The four cells are one cell placed at a
-55 um pitch in tap order. The base-line pins b1 to b4 and bt sit on the
-lower edge and the collector-line pins ct and c1 to c4 on the upper edge,
-for the coils outside the core. The decoupling units stand at both ends of
-the cell row and the bias block, with the replica in the cells'
-orientation, at the right. The extracted loaded capacitance of every tap is
-199 to 201 fF at typical and 181 to 219 fF over the core's corners. The
-picture is drawn from build/gds/gl_core.gds by layout/plot_layout.py.
+gl_core measures 392 um by 228 um, 0.089 mm2 (figure gl_core.area_um2 of
+`signoff run signoff/gl_core.toml` on commit a524031 on 2026-12-23, which
+passed DRC with no error, LVS with 139 devices and 15 ports matched, the
+LEF abstract and extraction with 4257 fF of wiring). The four cells are one
+cell placed at a 55 um pitch in tap order. The base-line pins b1 to b4 and
+bt sit on the lower edge and the collector-line pins ct and c1 to c4 on the
+upper edge, for the coils outside the core. Each cell has its own damped
+decoupling unit in its column, between the cell and the collector line,
+under a topmetal2 vcc bus of three strips. A metal5 vss plane covers the
+core, cut out around the coupling and decoupling plates, with a metal4 band
+under the decoupling row, and every cell, damper, termination and the bias
+block ties into it at its own pads. The bias block, with the replica in the
+cells' orientation, sits at the right. The extracted loaded capacitance of
+every tap is 199.1 to 200.9 fF at typical and 182 to 217 fF over the core's
+corners. The layout script also writes build/lef/gl_core.lef and the drawn
+return for the rail model, build/gds/gl_core_rails.json. The picture is
+drawn from build/gds/gl_core.gds by layout/plot_layout.py.
 
 ## Commands
 
