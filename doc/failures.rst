@@ -188,3 +188,102 @@ grid, and that sets the mid-band dip of S21. The model now carries vcc as a
 node, with the decoupling fitted to the core's vcc admittance and the grid's
 inductance read from the same include as the testbenches. The worst
 difference fell to 0.043 and 0.066 dB at typical.
+
+RANGE switching dip
+-------------------
+
+When RANGE rose, the cell current first fell from 2.37 to 1.20 mA at typical
+before it climbed to the high range, and settled within 1% only after
+222 ns. With the bias nodes saved in the range_switch testbench on the
+schematic core, the reference gate pg rose from 1.428 to 1.618 V within
+10 ns of the edge: the pass gate joined the high leg's gate, held at vcc in
+the low range, to pg, and its charge turned the low leg nearly off. The
+switched vcas lift added to it, since vcas fell by 0.11 V as it let go. The
+high leg now has a diode of its own, whose sink is steered between that
+diode and vcc, so pg never moves. A first cut that kept the switched vcas
+lift still dipped by 1.8% of the low-range current, because vcas fell 60 mV
+before the high leg had turned on and the common-emitter devices' Early
+effect followed it. The lift was replaced by the vcas share from the back
+termination (xrshare), which follows the line's DC level by itself. What
+remains is a reversal of about 0.5% of the step, from the gate-drain
+capacitance of the large high-range leg as its gate falls.
+
+vcas low in the high range
+--------------------------
+
+With the vcas share fed from the back-termination node instead of vcc, the
+resistor brings 68 uA less into the stack in the high range at typical, and
+vcas fell by 74 mV. The stack leg was raised from 1.0 to 1.68 times iref,
+which puts the high-range vcas back within a few mV. The least collector-base
+voltage of the headroom bench moved from 0.095 to 0.084 V at cold in the high
+range on the schematic, still above 0 V.
+
+Rail model near oscillation
+---------------------------
+
+The first rail model took a provisional geometry of the redrawn return (a
+120 um Metal5 plane, the cells between 107 and 272 um, and the pins at the
+left edge) and shared the whole plane's inductance among its pieces, which
+charged each 55 um piece with 29 pH. At twice that estimate the high range
+oscillated at typical (K -0.94 near 34 GHz, and a 50 mV kick grew to
+540 mV at the output). The vcc rail alone did not lower K, as in the review
+of the drawn amplifier. The model now carries the partial-inductance matrix
+of the pieces, each piece's own inductance with the mutual inductance of
+every pair in line, which is the usual form of partial inductance and gives
+10.6 pH of self-inductance for the same 55 um piece. Even so, K was only
+1.0007 at the fast corner in the high range at twice the estimate. Taking
+each cell's own returns (emitters and cascode-base decoupling) to an ideal
+vss raised it to 2.4, and a resistor in series with the cascode-base
+decoupling lowered it (0.85 with 10 ohm, -0.37 with 120 ohm). The collector
+line's capacitors, which returned to the vss plane while the line's
+terminations and load return to vcc, were moved to vcc. That raised K to
+2.7 at fast with the provisional geometry and left every locked row met on
+the schematic, where it also raised the slow bandwidth (24.0 to 24.7 GHz in
+the low range, 26.3 to 29.0 GHz in the high range). On the drawn plane,
+179.7 um wide, the rail bench gives the figures of the README.
+
+Power-down operating point at slow
+----------------------------------
+
+The operating point of the power-down testbench failed at the slow corner in
+the high range on the extracted core (singular matrix, then gmin and source
+stepping failed), because every cell, the replica and the vcas stack are off
+and several nets hang between off devices. The testbench now gives a start
+guess for the powered-down bias, vb at 0 V and vcas at vdd, and every corner
+runs.
+
+Low-range bandwidth at slow
+---------------------------
+
+The low range's bandwidth at slow was 15.7 GHz on the extracted core, where
+S21 fell by 3 dB between 2 and 8 GHz and stayed near -3 dB up to 18 GHz, so
+30 mismatch samples gave 7.4 to 16.4 GHz. The Python model, run with every
+element ideal but one, charged the fall from 1 to 8 GHz to the terminations
+against the loaded line (1.34 dB: at slow the rppd terminations are 55.0 ohm
+and the line 47.8 ohm), the supply loop (0.64 dB), the coil loss (0.53 dB)
+and the cells' base series resistance (0.17 dB). Removing extracted
+capacitors from a copy of the netlist put another 0.66 dB on the wiring,
+most of it the 17 fF on each cell's cascode emitter node. Two attempts were
+recorded:
+
+1. The collector-line capacitors were returned to vcc (see Rail model near
+   oscillation), which takes the supply loop out of the collector line's
+   shunt path. With the redrawn core this gave 23.3 GHz at slow in the low
+   range and 28.9 GHz in the high range on the extracted core, with the
+   high range's gain at 1 GHz at 11.22 dB at typical. This was kept.
+2. On the earlier core, 45 ohm terminations (l = 3.20 um) with the low-range
+   current ratio raised from 0.2665 to 0.298 gave 24.0 GHz at slow, but cost
+   0.8 dB of high-range gain (10.35 dB at hot, and an estimated 9.6 dB at the
+   worst crossing against the 9 dB limit). It was not taken.
+
+Layout of the vss plane
+-----------------------
+
+The solid Metal5 plane broke the slit rule of the kit's deck (Slt.c) in two
+cells, because holes on a fixed grid that landed on the degeneration
+stitches were dropped. Each blocked hole may now move by up to 4 um. A
+12 um hole grid spread the base taps by 0.34 fF, since it does not repeat at
+the 55 um pitch, so the grid is 11 um. The deck also flagged a 0.38 um
+TopMetal1 tab where the collector riser met the line-capacitor plate
+(TM1.a), an off-grid base line capacitor, and a collector capacitor's vcc tie
+1.555 um from its plate (TM1.b). Each was mended where it was drawn.
