@@ -27,8 +27,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(p1) v(out) v(vcc) v(vss)
-* gear integration, because trapezoidal steps stalled on an npn13g2 of the drawn
-* core at the cold corner (timestep too small near 17 ns)
+* gear integration. The stalls once met with either method (timestep too small
+* in an npn13g2 of the drawn core) came from the breakpoints of the old pwl
+* source, which benches/prbs7_20g.inc no longer sets.
 option method=gear
 tran 1p 21.1n 0 2p
 linearize v(out) v(p1) v(vcc) v(vss)

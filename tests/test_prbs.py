@@ -61,6 +61,13 @@ def test_include_runs_in_ngspice(tmp_path):
     expected = np.where(np.asarray(prbs.PATTERN) == 1, 0.02, -0.02)
     assert np.allclose(np.interp(prbs.START + (slots + 0.5) * prbs.UI, time, source), expected, atol=1e-9)
     assert np.allclose(np.interp(prbs.START + (slots + 0.5) * prbs.UI, time, port), expected / 2, atol=1e-9)
-    assert np.interp(prbs.START - 1e-12, time, source) == 0.0
-    first = prbs.START + prbs.EDGE / 2
-    assert np.interp(first, time, source) == pytest.approx(expected[0] / 2, abs=1e-9)
+
+    # at every time point of the run, the edges included, and held after the last bit
+    corner_times, corner_levels = (np.array(column, dtype=float) for column in zip(*prbs.corners()))
+    assert np.allclose(source, 0.02 * np.interp(time, corner_times * 1e-12, corner_levels), atol=1e-9)
+    assert np.all(source[time < prbs.START] == 0.0)
+    assert np.allclose(source[time > prbs.STOP], 0.02 * corner_levels[-1], atol=1e-9)
+
+    # the source sets no breakpoints, so the time points fall on few of its corners
+    on_corner = np.isin(np.round(time * 1e15), np.round(corner_times * 1e3))
+    assert 0 < len(corner_times) and np.count_nonzero(on_corner) < 0.1 * len(corner_times)
