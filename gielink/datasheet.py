@@ -1,12 +1,14 @@
 """Datasheet of gielink-ladder from signoff sim run folders.
 
     python3 -m gielink.datasheet --corners build/corners --crossings build/crossings \\
-        --model build/model --switching build/range_switch --out doc
+        --model build/model --switching build/range_switch --power-down build/power_down --out doc
 
 writes doc/datasheet.rst and its plots into doc/plots.  Every figure is read
 from the run folders and from their spec/values.csv, the limits from the
-configuration.  A folder, file or figure that is missing or unreadable stops
-the run before anything is written.
+configuration, and the figures for integration from the Touchstone files
+CORNER_high.s2p and CORNER_low.s2p that make corners leaves in its folder.
+A folder, file or figure that is missing or unreadable stops the run before
+anything is written.
 """
 import argparse
 import csv
@@ -25,7 +27,7 @@ import gdstk
 
 import skrf
 
-from . import FigureError, command, corners, model, plots, sparams
+from . import FigureError, command, corners, integration, model, plots, sparams
 
 TYPICAL = "typical"
 RANGES = ("high", "low")
@@ -97,6 +99,23 @@ SWITCH_FIGURES = {
         ("icell_low_ma", "Collector line current of the four cells, low range", "mA", ".3f"),
     ),
 }
+
+POWER_DOWN_FIGURES = {
+    "power_down": (
+        ("idd_pd_ua", "Supply current in power-down, IREF not included", "uA", ".2f"),
+        ("s11_pd_max_db", "Worst S11 in power-down, 0.1 to 12 GHz", "dB", ".1f"),
+        ("s22_pd_max_db", "Worst S22 in power-down, 0.1 to 12 GHz", "dB", ".1f"),
+        ("wake_ns", "Wake-up time, PD falling to cell current within 1%", "ns", ".1f"),
+    ),
+}
+
+# figure, words, unit, format, whether a larger value is worse
+INTEGRATION_FIGURES = (
+    ("flatness_db", "Gain flatness, 0.1 to 12 GHz", "dB", ".2f", True),
+    ("delay_spread_ps", "Group delay variation, 0.1 to 12 GHz", "ps", ".1f", True),
+)
+PAD_CORNERS = (TYPICAL, "slow")
+PAD_RAILS = {"in": "vss", "out": "vcc"}
 
 NETLISTS = {"layout": "extracted layout", "schematic": "schematic"}
 
@@ -538,7 +557,7 @@ def corner_data(folder, config, wanted):
         lambda out: plots.compression_plot(compression_run, out),
         lambda out: plots.eye_plot(eye_file, out, "eye_prbs7.png", plots.DATASHEET_DPI, (6, 3.6)),
     ]
-    return ranges, spread, jobs
+    return ranges, spread, jobs, logged, sources
 
 
 def mismatch_spread(folder, config):
@@ -698,6 +717,68 @@ def model_section(folder, config, wanted, corners_folder):
     return text, [draw]
 
 
+def power_down_data(folder, config, wanted):
+    """Lines of the power-down figures in each range that the runs hold, and the figures by corner and range."""
+    need_folder(folder)
+    path = need_file(os.path.join(folder, "spec", "values.csv"))
+    results = corners.read_nominal([folder], config, wanted)
+    if "power_down" not in results:
+        raise FigureError(f"{folder}: no run of the power_down testbench")
+    logged = pivot({"power_down": results["power_down"]})
+    check_described(logged, POWER_DOWN_FIGURES, {}, folder)
+    for figure, *_ in POWER_DOWN_FIGURES["power_down"]:
+        if ("power_down", figure) not in logged:
+            raise FigureError(f"{folder}: the power_down runs print no {figure}")
+
+    values = [line for line in read_values(path)
+              if config["rows"].get(line.row, {}).get("figure", "").startswith("power_down.")]
+    if not values:
+        raise FigureError(f"{path}: no figure of a power_down row")
+    check_against_logs(figures_of(values, config, path), logged, path)
+    sources = {"power_down": source(values, config, folder, path)}
+    labels = ranges_in_data(logged)
+    return [(label, lines_for(logged, POWER_DOWN_FIGURES, label, config, wanted, sources)) for label in labels], logged
+
+
+def ranges_in_data(data):
+    held = {key[1] for by_corner in data.values() for key in by_corner}
+    return [label for label in RANGES + (NO_RANGE,) if label in held]
+
+
+def modes_rows(supply, power_down, wanted):
+    """Supply current of each mode at typical and its greatest over the corners."""
+    rows = []
+    for label in RANGES:
+        values = {corner: supply[(corner, label)] for corner in wanted}
+        corner, value = integration.worst_corner(values, larger_is_worse=True)
+        rows.append([f"{label.capitalize()} range", "low", label, f"{values[TYPICAL]:.2f} mA",
+                     f"{value:.2f} mA ({corner})"])
+    values = {}
+    for (corner, _), value in power_down.items():
+        values[corner] = max(value, values.get(corner, value))
+    corner, value = integration.worst_corner({name: values[name] for name in wanted}, larger_is_worse=True)
+    rows.append(["Power-down", "high", "either", f"{values[TYPICAL]:.2f} uA", f"{value:.2f} uA ({corner})"])
+    return rows
+
+
+def integration_data(folder, wanted):
+    """Flatness and group delay variation at every corner and pad limits at PAD_CORNERS, both ranges."""
+    missing = [corner for corner in PAD_CORNERS if corner not in wanted]
+    if missing:
+        raise FigureError(f"no corner {', '.join(missing)} for the pad capacitance")
+    networks = {(corner, label): integration.read(os.path.join(folder, f"{corner}_{label}.s2p"))
+                for corner in wanted for label in RANGES}
+    figures = {}
+    for name, *_ in INTEGRATION_FIGURES:
+        measure = getattr(integration, name)
+        figures[name] = {label: {corner: measure(networks[(corner, label)]) for corner in wanted}
+                         for label in RANGES}
+    pads = {(port, label): {corner: integration.pad_limit_ff(networks[(corner, label)], port)
+                            for corner in PAD_CORNERS}
+            for port in PAD_RAILS for label in RANGES}
+    return {"folder": folder, "figures": figures, "pads": pads}
+
+
 def switching_section(folder, config, wanted):
     """Text of the RANGE switching time from the run folders of make switching."""
     results = corners.read_nominal([folder], config, wanted)
@@ -779,6 +860,46 @@ def corner_rows(config, wanted):
     return rows
 
 
+def power_down_section(sections, wanted):
+    text = heading("Power-down", "-")
+    text += ["With PD high every leg of gl_bias that draws from vcc is off, so the cells carry no current,",
+             "and both ports stay terminated by the passive line terminations. The wake-up time runs from",
+             "the falling edge of PD until the cell current stays within 1% of its final value.", ""]
+    return text + range_tables(sections, wanted)
+
+
+def integration_section(data, netlist, wanted):
+    folder = data["folder"]
+    text = heading("Integration", "-")
+    text += ["The figures below are taken from the Touchstone files of both ranges at every locked corner",
+             f"({folder}/CORNER_high.s2p and CORNER_low.s2p, {netlist}). Gain flatness is the greatest less",
+             "the least magnitude of S21 in dB from 0.1 to 12 GHz. Group delay is the negative derivative of the",
+             "phase of S21, unwrapped over the whole sweep, with respect to angular frequency, and its variation",
+             "is the greatest less the least group delay from 0.1 to 12 GHz.", ""]
+    rows = []
+    for name, words, unit, form, larger_is_worse in INTEGRATION_FIGURES:
+        for label in RANGES:
+            values = data["figures"][name][label]
+            corner, value = integration.worst_corner(values, larger_is_worse)
+            rows.append([with_unit(words, unit), label] + [f"{values[item]:{form}}" for item in wanted]
+                        + [f"{value:{form}} ({corner})"])
+    text += list_table(["Figure", "Range"] + wanted + ["Worst"], rows)
+
+    text += ["A pad, ESD or package capacitance at a port loads its match. The next table gives the largest",
+             "capacitance from in to vss and from out to vcc, in steps of 1 fF, up to which that port's own",
+             "reflection stays at or below -8 dB from 0.1 to 12 GHz. It comes from the extracted",
+             "S-parameters with an ideal shunt pad capacitor at the port, which is an exact network",
+             "operation because each port is referenced to the rail that it returns to.", ""]
+    rows = []
+    for (port, label), values in data["pads"].items():
+        corner, value = integration.worst_corner(values, larger_is_worse=False)
+        rows.append([port, PAD_RAILS[port], label] + [f"{values[item]:.0f}" for item in PAD_CORNERS]
+                    + [f"{value:.0f} ({corner})"])
+    text += list_table(["Port", "Pad to", "Range"] + [f"{corner} (fF)" for corner in PAD_CORNERS]
+                       + ["Least (fF)"], rows)
+    return text
+
+
 # document
 
 def header(folders):
@@ -814,6 +935,9 @@ def render(sheet):
         "folder. Against a one-sided limit the Over corners column holds the worst value and its",
         "corner, and otherwise the least and the greatest. A stretch limit is a goal that does not gate",
         "sign-off. The figures are untrimmed.", ""]
+    text += ["The PD and RANGE pins set three modes. The supply current excludes IREF:", ""]
+    text += list_table(["Mode", "PD", "RANGE", "Supply current at typical", "Greatest over the locked corners"],
+                       sheet["modes"])
     for label in RANGES:
         text += heading(f"{label.capitalize()} range", "~")
         text += corner_table(sheet["ranges"][label], wanted)
@@ -842,6 +966,9 @@ def render(sheet):
     text += list_table(["Figure", "Range", "Crossing", "Value", "Limit"], rows)
     text += [f"Source: {run}.", ""]
 
+    text += power_down_section(sheet["power_down"], wanted)
+    text += integration_section(sheet["integration"], sheet["sparams_netlist"], wanted)
+
     text += heading("Typical characteristics", "-")
     text += figure_lines("sparams_s21.png", "S21 of both ranges at every locked corner.")
     text += figure_lines("sparams_s11.png", "S11 of both ranges at every locked corner.")
@@ -867,7 +994,7 @@ def render(sheet):
 
 
 def gather(args):
-    folders = [args.corners, args.crossings, args.model, args.switching]
+    folders = [args.corners, args.crossings, args.model, args.switching, args.power_down]
     for folder in folders:
         need_folder(folder)
     config = load_project(args.config)
@@ -876,11 +1003,16 @@ def gather(args):
         raise FigureError(f"{args.config}: no corner {TYPICAL}")
 
     diagram, pins = readme_parts(args.readme)
-    ranges, spread, jobs = corner_data(args.corners, config, wanted)
+    ranges, spread, jobs, logged, sources = corner_data(args.corners, config, wanted)
+    power_down, power_down_figures = power_down_data(args.power_down, config, wanted)
     switching, switching_jobs = switching_section(args.switching, config, wanted)
     model_text, model_jobs = model_section(args.model, config, wanted, args.corners)
     return {
         "folders": folders,
+        "modes": modes_rows(logged[("supply", "idd_ma")], power_down_figures[("power_down", "idd_pd_ua")], wanted),
+        "power_down": power_down,
+        "integration": integration_data(args.corners, wanted),
+        "sparams_netlist": sources["sparams"][0],
         "corners": wanted,
         "diagram": diagram,
         "pins": pins,
@@ -927,6 +1059,7 @@ def measure(argv=None):
     arguments.add_argument("--crossings", required=True, help="folder of make crossings")
     arguments.add_argument("--model", required=True, help="folder of the model bench")
     arguments.add_argument("--switching", required=True, help="folder of the range_switch bench")
+    arguments.add_argument("--power-down", required=True, help="folder of the power_down bench")
     arguments.add_argument("--out", required=True, help="folder for datasheet.rst and plots/")
     arguments.add_argument("--config", default="signoff/gielink.toml", help="configuration with the corners and rows")
     arguments.add_argument("--crossing-config", default="tools/crossings.toml", help="configuration of the crossings")

@@ -79,6 +79,19 @@ def pad_sparameters(frequency):
     return np.stack([np.stack([s11, s12], -1), np.stack([s21, s22], -1)], -2)
 
 
+def unilateral_sparameters(frequency, gain, corner, delay, capacitance_in, capacitance_out):
+    """A unilateral amplifier with a one-pole S21 whose ports are 50 ohms shunted by a capacitor each."""
+    def reflection(capacitance):
+        y = 2j * np.pi * frequency * capacitance * PORT
+        return -y / (2 + y)
+
+    s = np.zeros((len(frequency), 2, 2), dtype=complex)
+    s[:, 0, 0] = reflection(capacitance_in)
+    s[:, 1, 1] = reflection(capacitance_out)
+    s[:, 1, 0] = -gain * np.exp(-2j * np.pi * frequency * delay) / (1 + 1j * frequency / corner)
+    return s
+
+
 def write_pad(folder, frequency=PAD_FREQUENCY):
     for driven, emf in zip((1, 2), PAD_DRIVE):
         port_in, port_out = pad_port_voltages(frequency, driven)

@@ -38,6 +38,10 @@ name = "range_switch"
 deck = "benches/range_switch.sp"
 post = "python3 -m gielink.switching"
 
+[[bench]]
+name = "power_down"
+deck = "benches/power_down.sp"
+
 [[corner]]
 name = "typical"
 process = "tt"
@@ -152,3 +156,15 @@ min = -10
 unit = "dBm"
 at = {range_high = 1}
 stretch = true
+
+[[spec]]
+name = "power_down_current"
+figure = "power_down.idd_pd_ua"
+max = 10
+unit = "uA"
+
+[[spec]]
+name = "power_down_wake"
+figure = "power_down.wake_ns"
+max = 500
+unit = "ns"
