@@ -6,6 +6,7 @@ CORNERS := build/corners
 CROSSINGS := build/crossings
 MODEL := build/model
 SWITCHING := build/range_switch
+POWER_DOWN := build/power_down
 RANGE ?= hi
 PRBS ?= 15
 CORNER ?= typical
@@ -15,7 +16,7 @@ SAMPLES := 30
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: typ corners crossings model model-corners switching datasheet tables test pytest signoff clean gds core
+.PHONY: typ corners crossings model model-corners switching power-down datasheet tables test pytest signoff clean gds core
 
 typ:
 	rm -rf $(TYP)
@@ -54,7 +55,7 @@ crossings:
 	@status=0; \
 	$(SIM) $(CROSSING_CONFIG) cell_taps bias_dc --at range_high=0,1 --samples 0 \
 		-j $(JOBS) --out $(CROSSINGS)/blocks || status=1; \
-	$(SIM) $(CROSSING_CONFIG) sparams headroom --samples 0 -j $(JOBS) --out $(CROSSINGS)/amplifier || status=1; \
+	$(SIM) $(CROSSING_CONFIG) sparams headroom eye --samples 0 -j $(JOBS) --out $(CROSSINGS)/amplifier || status=1; \
 	worst=$$($(PYTHON) -m gielink.corners --config $(CROSSING_CONFIG) --pick gain_high,gain_low \
 		$(CROSSINGS)/amplifier) || exit 1; \
 	$(SIM) $(CROSSING_CONFIG) sparams --corner $$worst --samples $(SAMPLES) -j $(JOBS) \
@@ -85,11 +86,16 @@ switching:
 	rm -rf $(SWITCHING)
 	$(SIM) $(CONFIG) range_switch --samples 0 -j $(JOBS) --out $(SWITCHING)
 
-# from the folders of make corners, crossings, model-corners and switching, each of
-# which must be there. CI does not run it.
+# the power_down bench at every locked corner, for the datasheet
+power-down:
+	rm -rf $(POWER_DOWN)
+	$(SIM) $(CONFIG) power_down --samples 0 -j $(JOBS) --out $(POWER_DOWN)
+
+# from the folders of make corners, crossings, model-corners, switching and power-down,
+# each of which must be there. CI does not run it.
 datasheet:
 	$(PYTHON) -m gielink.datasheet --corners $(CORNERS) --crossings $(CROSSINGS) \
-		--model $(MODEL)/corners --switching $(SWITCHING) --out doc
+		--model $(MODEL)/corners --switching $(SWITCHING) --power-down $(POWER_DOWN) --out doc
 
 gds:
 	$(PYTHON) layout/gl_core.py

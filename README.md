@@ -163,11 +163,14 @@ on the tree of commit 254b526. CI checks only that each row fails.
 ## Datasheet
 
 [doc/datasheet.rst](doc/datasheet.rst) is the reference manual of the IP: pins,
-operating conditions, both ranges at every locked corner with typical, worst
-and limit, mismatch, crossings, RANGE switching time, the model and the core
-area. `python3 -m gielink.datasheet` (`make datasheet`) writes it and its plots
-from the run folders of `make corners`, `make crossings`, `make
-model-corners` and `make switching`.
+operating conditions, the supply current of each mode, both ranges at every
+locked corner with typical, worst and limit, mismatch, crossings, power-down,
+the figures for integration (gain flatness, group delay variation and the
+largest pad capacitance at each port), RANGE switching time, the model and
+the core area. `python3 -m gielink.datasheet` (`make datasheet`) writes it
+and its plots from the run folders of `make corners`, `make crossings`,
+`make model-corners`, `make switching` and `make power-down`, and stops with
+an error when any of them is missing.
 
 ## Layout
 
@@ -191,12 +194,13 @@ picture is drawn from build/gds/gl_core.gds by layout/plot_layout.py.
 |---|---|
 | `make typ` | Both ranges at typical through `signoff sim`: S-parameters with Touchstone files, the 20 Gb/s PRBS7 eye and PNG plots of S21, S11, S22, K and the eye under build/typ |
 | `make corners` | S-parameters, eye, supply, noise, compression and headroom at every locked corner, then 30 mismatch samples of S21 in both ranges at typical, with Touchstone files and the table corners.md (and .csv) under build/corners |
-| `make crossings` | The cell tap, bias, S-parameter and headroom testbenches at every corner of tools/crossings.toml, then 30 mismatch samples of S21 at the corner of least high-range S21 and at the one whose low-range S21 lies nearest an end of its window, with the table crossings.md (and .csv) under build/crossings. CI does not run it |
+| `make crossings` | The cell tap, bias, S-parameter, headroom and eye testbenches at every corner of tools/crossings.toml, then 30 mismatch samples of S21 at the corner of least high-range S21 and at the one whose low-range S21 lies nearest an end of its window, with the table crossings.md (and .csv) under build/crossings. CI does not run it |
 | `make gds` | Draws build/gds/gl_core.gds from the netlists with the kit's PCells and gdstk |
 | `make core` | `make gds`, then `signoff run signoff/gl_core.toml`: DRC, LVS, extraction and the tap capacitance row of gl_core |
 | `make model RANGE=hi PRBS=15 [CORNER=typical]` | The model bench at one locked corner, then the model's S21 at 1 GHz, -3 dB bandwidth, noise figure at 5 GHz and vertical eye opening of PRBS7, PRBS15 or PRBS31 (one period or 2^20 bits, whichever is shorter) at 20 Gb/s and 40 mVpp in, then the gain-bandwidth sweep over 1 to 12 cells with its plot, under build/model/CORNER |
 | `make model-corners` | The model bench at every locked corner, under build/model/corners |
 | `make switching` | The RANGE switching testbench at every locked corner, under build/range_switch |
+| `make power-down` | The power-down testbench at every locked corner, under build/power_down |
 | `make datasheet` | doc/datasheet.rst and its plots from the folders above, the crossings included. CI does not run it |
 | `make test` | pytest on the product Python, `make gds`, then `signoff run` on every configuration in signoff/ |
 | `make tables` | Regenerates the npn13G2 fT and gm tables and the cell tap capacitances under tables/ |
