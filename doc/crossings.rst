@@ -129,9 +129,70 @@ lower line impedance from a few GHz on. The dip reaches 3 dB at 15.7 GHz,
 
 The coupling corner exceeds the 20 MHz of the coupling budget at
 hbtw_resb_hot, where both the rppd base resistor and the cap_cmim are low
-and the cell's input resistance falls at 85 C. The eye testbench was not run
-at the crossings, so the eye at this crossing is not known. At the locked
-corners the eye opening is reported in the README.
+and the cell's input resistance falls at 85 C.
+
+Eye at the crossings
+--------------------
+
+The PRBS7 eye testbench (20 Gb/s, 40 mVpp in, high range) ran at every
+corner of tools/crossings.toml in ``signoff sim tools/crossings.toml eye
+--samples 0 -j 3 --out build/crossings_eye`` on commit 44187d0 on
+2026-12-23, on the extracted core. ``make crossings`` now runs the same
+testbench with the amplifier benches, and its table holds the eye opening.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Eye opening
+     - Settled output step
+   * - typical (locked)
+     - 91.6%
+     - 148.0 mV
+   * - slow (locked)
+     - 83.3%
+     - 149.3 mV
+   * - fast (locked)
+     - 92.9%
+     - 145.3 mV
+   * - cold (locked)
+     - 84.9%
+     - 152.8 mV
+   * - hot (locked)
+     - 93.8%
+     - 142.9 mV
+   * - slow_2v625
+     - 83.5%
+     - 150.0 mV
+   * - cold_2v625
+     - 84.9%
+     - 153.7 mV
+   * - fast_2v375
+     - 93.1%
+     - 144.5 mV
+   * - hot_2v375
+     - 93.8%
+     - 142.3 mV
+   * - hbtw_resb_cold
+     - 95.9%
+     - 134.6 mV
+   * - hbtw_resb_hot
+     - 95.7%
+     - 131.4 mV
+   * - hbtb_resw_cold
+     - 88.2%
+     - 164.1 mV
+   * - hbtb_resw_hot
+     - 87.4%
+     - 161.7 mV
+
+The worst eye is 83.3% at the locked corner slow, against the limit of at
+least 55%, and the worst crossing that is not a locked corner is slow_2v625
+with 83.5%. At hbtw_resb_hot, the crossing of the highest coupling corner,
+the eye opens 95.7% on a settled step of 131.4 mV. The run at that crossing had stopped
+with timestep too small before the testbench's source was changed to one
+that sets no breakpoints. The change moved the opening at the locked
+corners by 0.31 percentage points at most.
 
 Mismatch at the worst crossings
 -------------------------------

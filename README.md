@@ -237,7 +237,6 @@ signoff/pending, which CI prints.
 ## Open items
 
 signoff/pending lists no open figure and no unbuilt part. The decoupling
-units stand at the ends of the cell row rather than beside each cell, and the
-eye has not been run at the crossing of HBT wcs with res and cap bcs, where
-the coupling corner is highest. RANGE switching dips the cell current before
-it settles (finding 12 of doc/design_review.rst).
+units stand at the ends of the cell row rather than beside each cell. RANGE
+switching dips the cell current before it settles (finding 12 of
+doc/design_review.rst).
