@@ -27,7 +27,7 @@ import gdstk
 
 import skrf
 
-from . import FigureError, command, corners, integration, model, plots, sparams
+from . import FigureError, command, corners, integration, model, plots, sparams, worst
 
 TYPICAL = "typical"
 RANGES = ("high", "low")
@@ -776,7 +776,10 @@ def integration_data(folder, wanted):
     pads = {(port, label): {corner: integration.pad_limit_ff(networks[(corner, label)], port)
                             for corner in PAD_CORNERS}
             for port in PAD_RAILS for label in RANGES}
-    return {"folder": folder, "figures": figures, "pads": pads}
+    typical = networks[(TYPICAL, "high")]
+    low_end = worst.value_at(typical.f, integration.group_delay(typical) * 1e12, integration.BAND[0])
+    delays = (low_end,) + integration.delay_extremes_ps(typical, (1e9, integration.BAND[1]))
+    return {"folder": folder, "figures": figures, "pads": pads, "delays": delays}
 
 
 def switching_section(folder, config, wanted):
@@ -884,6 +887,10 @@ def integration_section(data, netlist, wanted):
             rows.append([with_unit(words, unit), label] + [f"{values[item]:{form}}" for item in wanted]
                         + [f"{value:{form}} ({corner})"])
     text += list_table(["Figure", "Range"] + wanted + ["Worst"], rows)
+    low_end, least, greatest = data["delays"]
+    text += [f"At typical in the high range the group delay is {low_end:.0f} ps at 0.1 GHz and {least:.0f} to "
+             f"{greatest:.0f} ps from 1 to 12 GHz.",
+             "The AC coupling of the cells sets the delay at the low end of the band.", ""]
 
     text += ["A pad, ESD or package capacitance at a port loads its match. The next table gives the largest",
              "capacitance from in to vss and from out to vcc, in steps of 1 fF, up to which that port's own",

@@ -67,13 +67,20 @@ def flatness_db(network, band=BAND):
 
 def group_delay(network):
     """Group delay of S21 in seconds at every frequency of the sweep."""
+    # second-order differences at the ends too, since the coupling corner makes the delay steepest at 0.1 GHz
     phase = np.unwrap(np.angle(network.s[:, 1, 0]))
-    return -np.gradient(phase, 2 * np.pi * network.f)
+    return -np.gradient(phase, 2 * np.pi * network.f, edge_order=2)
+
+
+def delay_extremes_ps(network, band=BAND):
+    """Least and greatest group delay in ps over the band."""
+    delay = group_delay(network) * 1e12
+    return worst.least(network.f, delay, *band), worst.largest(network.f, delay, *band)
 
 
 def delay_spread_ps(network, band=BAND):
-    delay = group_delay(network)
-    return (worst.largest(network.f, delay, *band) - worst.least(network.f, delay, *band)) * 1e12
+    least, greatest = delay_extremes_ps(network, band)
+    return greatest - least
 
 
 def shunt_capacitor(frequency, capacitance):

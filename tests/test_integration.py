@@ -83,6 +83,16 @@ def test_group_delay_spread_of_a_low_pass():
     assert integration.delay_spread_ps(low_pass) == pytest.approx(expected, rel=0.01)
 
 
+def test_group_delay_of_a_high_pass_at_the_band_edge():
+    corner = 16e6
+    high_pass = two_port(s21=-3.0 * (1j * F / corner) / (1 + 1j * F / corner))
+    expected = 1 / (2 * np.pi * corner) / (1 + (F / corner) ** 2)
+    delay = integration.group_delay(high_pass)
+    assert delay[0] == pytest.approx(expected[0], rel=0.01)
+    assert integration.delay_spread_ps(high_pass) == pytest.approx((expected[0] - expected[F <= 12e9][-1]) * 1e12,
+                                                                   rel=0.01)
+
+
 @pytest.mark.parametrize("values", [{"typical": 1.2, "slow": 2.5}, {"slow": 2.5, "typical": 1.2}])
 def test_worst_corner_in_either_order(values):
     assert integration.worst_corner(values, larger_is_worse=True) == ("slow", 2.5)
