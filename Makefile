@@ -56,7 +56,7 @@ crossings:
 	@status=0; \
 	$(SIM) $(CROSSING_CONFIG) cell_taps bias_dc --at range_high=0,1 --samples 0 \
 		-j $(JOBS) --out $(CROSSINGS)/blocks || status=1; \
-	$(SIM) $(CROSSING_CONFIG) sparams headroom --samples 0 -j $(JOBS) --out $(CROSSINGS)/amplifier || status=1; \
+	$(SIM) $(CROSSING_CONFIG) sparams headroom eye --samples 0 -j $(JOBS) --out $(CROSSINGS)/amplifier || status=1; \
 	worst=$$($(PYTHON) -m gielink.corners --config $(CROSSING_CONFIG) --pick gain_high,gain_low \
 		$(CROSSINGS)/amplifier) || exit 1; \
 	$(SIM) $(CROSSING_CONFIG) sparams --corner $$worst --samples $(SAMPLES) -j $(JOBS) \
@@ -97,11 +97,11 @@ power-down:
 	rm -rf $(POWER_DOWN)
 	$(SIM) $(CONFIG) power_down --samples 0 -j $(JOBS) --out $(POWER_DOWN)
 
-# from the folders of make corners, crossings, model-corners and switching, each of
-# which must be there. CI does not run it.
+# from the folders of make corners, crossings, model-corners, switching and power-down,
+# each of which must be there. CI does not run it.
 datasheet:
 	$(PYTHON) -m gielink.datasheet --corners $(CORNERS) --crossings $(CROSSINGS) \
-		--model $(MODEL)/corners --switching $(SWITCHING) --out doc
+		--model $(MODEL)/corners --switching $(SWITCHING) --power-down $(POWER_DOWN) --out doc
 
 # the layout also writes the rail geometry, from which the rail netlist follows
 gds:
