@@ -97,15 +97,18 @@ SWITCH_FIGURES = {
         ("switch_to_low_ns", "Switching time from the high to the low range", "ns", ".2f"),
         ("icell_high_ma", "Collector line current of the four cells, high range", "mA", ".3f"),
         ("icell_low_ma", "Collector line current of the four cells, low range", "mA", ".3f"),
+        ("reversal_to_high_pct", "Largest move against the step, low to high range", "%", ".2f"),
+        ("reversal_to_low_pct", "Largest move against the step, high to low range", "%", ".2f"),
     ),
 }
 
 POWER_DOWN_FIGURES = {
     "power_down": (
-        ("idd_pd_ua", "Supply current in power-down, IREF not included", "uA", ".2f"),
+        ("idd_pd_ua", "Supply current in power-down, IREF not included", "uA", ".3g"),
         ("s11_pd_max_db", "Worst S11 in power-down, 0.1 to 12 GHz", "dB", ".1f"),
         ("s22_pd_max_db", "Worst S22 in power-down, 0.1 to 12 GHz", "dB", ".1f"),
         ("wake_ns", "Wake-up time, PD falling to cell current within 1%", "ns", ".1f"),
+        ("icell_min_ma", "Least cell current after wake-up", "mA", ".3f"),
     ),
 }
 
