@@ -7,7 +7,11 @@ into the design, and the test or run that covers it. Where the covering run
 belongs to later work, the table names that work and the finding stays open.
 Findings 9 to 11 came from the review of the first transistor-level cut,
 whose failing cases were simulated on the committed circuit. Finding 12 came
-from the RANGE switching testbench of the drawn core.
+from the RANGE switching testbench of the drawn core, and findings 13, 14 and
+17 from the review of the drawn amplifier and of the plan for its
+power-down mode. The figures below without a commit come from the runs of
+``make corners``, ``make switching``, ``make power-down``, ``make rails`` and
+``make crossings`` on commit 5e92ba4.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +114,8 @@ from the RANGE switching testbench of the drawn core.
      - Every deck includes the supply-grid model (benches/supply_grid.inc)
        and returns its ports, load, reference and RANGE to the chip's rails.
        The core carries four damped decoupling units of 6.5 pF and 12 ohm
-       (26 pF and 3 ohm in all), placed at the ends of the cell row.
+       (26 pF and 3 ohm in all), one in each cell's column since the
+       return was redrawn (finding 13).
      - Every locked row, on the extracted core at every corner, in CI. The
        first cut's case is in Design failures, section "Supply loop
        resonance with the supply-grid model".
@@ -140,19 +145,64 @@ from the RANGE switching testbench of the drawn core.
        (Crossings of the corners): 2.5 sigma stays inside 2 to 6 dB with
        0.59 and 0.38 dB to spare; rows gain_low and gain_low_mismatch in CI.
    * - 12
-     - RANGE switching. When RANGE rises, the cell current first falls to
-       about half of its low-range value within 20 ns and regains it some
-       50 ns after the edge before it rises to the high range. It settles
-       within 1% in 222 ns at typical and 270 ns at cold, and the step back
-       to the low range in 65 and 79 ns at typical and slow. The range
-       switch joins the gate of the large high-range leg to the reference
-       gate, whose charge is the likely cause. It has not been isolated in
-       simulation.
+     - RANGE switching. When RANGE rose, the cell current first fell to
+       about half of its low-range value before it rose to the high range,
+       and settled within 1% after 222 ns at typical and 270 ns at cold.
+       The pass gate joined the high leg's gate, held at vcc, to the
+       reference gate, which rose from 1.43 to 1.62 V and turned the low leg
+       nearly off.
      - low
-     - None in this cut. The specification sets no switching time, and
-       RANGE selects a static gain range. The datasheet states the times. A
-       receive path that switches range while data is live would need a
-       small capacitor on the switched gate or a break-before-make switch.
+     - The high leg has a reference diode of its own, whose sink RANGE
+       steers between it and vcc, so the reference gate never moves. The
+       switched vcas lift gave way to a vcas share from the back
+       termination. Closed: the switch settles in 89 to 111 ns to the high
+       range and 56 to 77 ns to the low range, and the current moves back
+       against the step by at most 0.07% (to high) and 0.29% (to low) of
+       the step.
      - range_switch testbench at every locked corner (``make switching``),
-       figures in the datasheet, section RANGE switching. CI does not run
-       it.
+       figures reversal_to_high_pct and reversal_to_low_pct, in the
+       datasheet, section RANGE switching. CI does not run it.
+   * - 13
+     - Ground return. With the vss rail split at the cell pitch into 30 pH
+       segments, decoupling at the ends of the row and the ports returned to
+       opposite ends, K fell below 1 near 36 GHz and a kick still rang 7 ns
+       later. Extraction gives capacitance only, so no bench saw it.
+     - high
+     - A Metal5 vss plane over the core, stitched to every cell, a damped
+       decoupling unit in each cell's column, a three-strip TopMetal2 vcc
+       bus, and the collector-line capacitors returned to vcc. A rail model
+       estimated from the drawn geometry (8.3 pH of plane and 13.1 pH of
+       bus a cell pitch, with the mutual inductance of every pair of pieces)
+       runs at twice its estimate: least K 6.02, S11 and S22 at most
+       -12.6 dB, ringing at most 0.18% of the kick's peak 3 ns after it. At
+       four times the estimate K is still 2.38.
+     - Rows rails_stability, rails_s11, rails_s22 and rails_ringing in
+       ``signoff run``, every locked corner and both ranges; ``make rails``
+       for twice and four times the estimate. signoff/pending keeps the
+       missing inductance extraction as a 'tool:' item.
+   * - 14
+     - The eye testbench stopped with 'Timestep too small' at 18.4 ns at the
+       crossing of HBT wcs with res and cap bcs, 85 C and 2.375 V. An
+       accepted time point had landed 0.37 fs before a corner of the PWL
+       pattern source, and no step down to the minimum converged there.
+     - medium
+     - The pattern is a behavioural pwl() source, which sets no
+       breakpoints. Levels, 15 ps edges, rate, step limit and the opening's
+       definition are unchanged, and the locked corners moved by at most
+       0.31 points. Closed: the eye runs at every crossing, least EYE_WORST.
+     - ``make crossings`` (Crossings of the corners, section Eye at the
+       crossings); row eye_high in CI at the locked corners.
+   * - 17
+     - Power-down. Pulling vcas to vss would leave the 3.2 kohm from vcc
+       into the vcas stack drawing about 0.8 mA, and the reference copy
+       another 100 uA, against 10 uA; the mirror gate's 7 pF slews for about
+       90 ns on wake-up.
+     - high
+     - PD lifts both mirror gates to vcc, breaks both reference sinks and
+       the vcas diode stack, and grounds vb. The vcas share now comes from
+       the back-termination node, which carries no current in power-down.
+       Power-down current at most 1.9 nA (hot), S11 and S22 at most -15.3
+       and -19.0 dB, wake-up at most 179 ns (cold).
+     - Rows power_down_current, power_down_s11, power_down_s22 and wake_up
+       in ``signoff run``, every locked corner and both ranges; ``make
+       power-down``.

@@ -287,3 +287,20 @@ the 55 um pitch, so the grid is 11 um. The deck also flagged a 0.38 um
 TopMetal1 tab where the collector riser met the line-capacitor plate
 (TM1.a), an off-grid base line capacitor, and a collector capacitor's vcc tie
 1.555 um from its plate (TM1.b). Each was mended where it was drawn.
+
+Eye run stopped at a crossing
+-----------------------------
+
+At the crossing of HBT wcs with res and cap bcs, 85 C and 2.375 V, the eye
+testbench on the extracted core stopped with 'Timestep too small' at
+18.4 ns. The PWL pattern source puts a breakpoint at every corner of the
+pattern, and an accepted time point had landed 0.37 fs before the corner at
+18400 ps, so ngspice had to take a step far below any that converged. More
+Newton iterations, the KLU solver and minbreak did not help, and the
+trapezoidal method or a 1 ps step finished only because their points did not
+fall that close to a corner. A small change of the terminations made the
+same stop appear at typical. The pattern is now a behavioural source holding
+pwl() of time, which sets no breakpoints, with the same levels, edges and
+rate. The locked corners' openings moved by at most 0.31 points against the
+PWL source (run at every locked corner before and after on the earlier
+core).

@@ -19,17 +19,23 @@ settings for a high range near 11.3 dB and a low range near 4.0 dB.
  vcc --50R-- ct ---LLL---+---LLL---+---LLL---+---LLL---+---LLL---- out
         0.25n     0.5n      0.5n      0.5n     0.25n
 
- iref, range --> gl_bias --> vb, vcas (to every cell)
+ iref, range, pd --> gl_bias --> vb, vcas (to every cell)
 ```
 
 Each cell is four Nx = 4 npn13G2 common-emitter devices, each on its own
 rppd emitter resistor, under an Nx = 2 common-base device. The cell takes its
 signal from the base tap through a 2.47 pF cap_cmim into a 5 kohm rppd base
 resistor from vb. gl_bias mirrors IREF through sg13_hv devices into a replica
-of eight npn13G2 instances, which sets vb, and builds vcas from a VBE stack.
-An sg13_hv switch on RANGE adds the second current leg. Four damped units of
-6.5 pF and 12 ohm decouple vcc to vss inside the core. The coils are lumped
-models with a Q of 15 at 10 GHz and sit outside gl_core.
+of eight npn13G2 instances, which sets vb, and builds vcas from a VBE stack
+that also takes a share of the back-termination node's DC level. The
+high-range current leg has a reference diode of its own, and RANGE steers
+that diode's sink between it and vcc, so the cell current moves
+monotonically when the range changes. PD high turns off every leg that draws
+from vcc. The base-line capacitors return to vss and the collector-line
+capacitors to vcc, the rail of the collector line's terminations and load.
+Each cell has a damped decoupling unit of 6.5 pF and 12 ohm beside it, and
+a Metal5 vss plane covers the core. The coils are lumped models with a Q of
+15 at 10 GHz and sit outside gl_core.
 
 ## Operating conditions
 
@@ -39,7 +45,8 @@ models with a Q of 15 at 10 GHz and sit outside gl_core.
 | Temperature | -20 to 85 C |
 | IREF | 100 uA at 27 C, proportional to absolute temperature |
 | RANGE | CMOS level, 1 kohm source; high selects the high range |
-| Supply-grid model | vcc and vss each fed through 100 pH from the supply, with the input port, the output load, IREF and RANGE returned to the chip's own vcc and vss |
+| PD | CMOS level, 1 kohm source; high powers the amplifier down, low in normal operation |
+| Supply-grid model | vcc and vss each fed through 100 pH from the supply, with the input port, the output load, IREF, RANGE and PD returned to the chip's own vcc and vss |
 | Input | 50-ohm source, DC level 0 V |
 | Output load | 50 ohm returned to vcc |
 
@@ -51,50 +58,54 @@ and the rail that the port returns to.
 
 The rows hold on the extracted core: gl_core is drawn by layout/gl_core.py,
 extracted with its wiring capacitance, and simulated inside the coils in
-every testbench. Figures are untrimmed. The typical and worst extracted
-figures come from `make corners` on commit 8d853c8 on 2026-12-22
-(build/corners/corners.md, copied to doc/corners_table.md), the least and
-greatest of the 30 mismatch samples from the same run. The schematic column
-is the worst over the same corners from `signoff sim signoff/gielink.toml
-sparams eye supply noise compression headroom --schematic` on the same commit
-and day. The schematic carries no wiring, so its base taps are about 40 fF
-lighter than the drawn ones.
+every testbench. Figures are untrimmed. The typical and worst figures come
+from `make corners` on commit 5e92ba4 on 2026-12-23 (build/corners/corners.md,
+copied to doc/corners_table.md), the least and greatest of the 30 mismatch
+samples from the same run. The power-down rows come from `make power-down`,
+the model row from `make model-corners` and the rail rows from `make rails`,
+all on the same commit and day. The schematic was not rerun on this commit.
 
-| Row | Limit | Typical, high | Typical, low | Worst extracted (corner) | Worst schematic (corner) |
-|---|---|---|---|---|---|
-| S21 at 1 GHz, high range | at least 9 dB | 11.40 dB | | 11.18 dB (hot) | 11.27 dB (hot) |
-| S21 at 1 GHz, low range | 2 to 6 dB | | 4.16 dB | 3.68 to 4.56 dB (hot, cold) | 3.77 to 4.65 dB (hot, cold) |
-| -3 dB bandwidth, high range | at least 14 GHz | 30.7 GHz | | 24.6 GHz (slow) | 26.1 GHz (slow) |
-| -3 dB bandwidth, low range | at least 14 GHz | | 30.2 GHz | 15.7 GHz (slow) | 24.0 GHz (slow) |
-| S11, 0.1 to 12 GHz | at most -8 dB | -25.0 dB | -24.5 dB | -20.2 dB (slow, low) | -15.0 dB (fast, high) |
-| S22, 0.1 to 12 GHz | at most -8 dB | -19.8 dB | -19.8 dB | -16.2 dB (slow, high) | -16.5 dB (slow, high) |
-| Rollett K, 0.1 to 60 GHz | above 1 | 9.14 | 33.0 | 7.41 (fast, high) | 13.6 (hot, high) |
-| PRBS7 eye opening, high range | at least 55% | 91.5% | | 83.4% (slow) | 91.5% (slow) |
-| Supply current (the limit holds for the high range) | at most 14 mA at typical | 10.35 mA | 3.09 mA | typical only | 10.35 mA |
-| S21 with mismatch, high range, 30 samples | at least 9 dB | | | 11.26 dB | 11.28 dB |
-| S21 with mismatch, low range, 30 samples | 2 to 6 dB | | | 3.84 to 4.64 dB | 3.78 to 4.61 dB |
-| Noise figure at 5 GHz, high range (stretch) | at most 6 dB | 3.93 dB | | 4.60 dB (slow) | 4.50 dB (slow) |
-| Output 1 dB compression at 2 GHz (stretch) | at least -10 dBm | 1.52 dBm | | -0.32 dBm (cold) | -0.26 dBm (cold) |
-| Least VCB of any cell npn13G2 | at least 0 V | 0.171 V | 0.244 V | 0.097 V (cold, high) | not run |
-| Greatest VCE of any cell npn13G2 | at most 1.45 V | 1.291 V | 1.283 V | 1.392 V (fast, high) | not run |
-| Model S21 against transistors, 0.1 to 10 GHz | within 0.5 dB | 0.043 dB | 0.066 dB | 0.094 dB (slow, low) | not run |
+| Row | Limit | Typical, high | Typical, low | Worst (corner) |
+|---|---|---|---|---|
+| S21 at 1 GHz, high range | at least 9 dB | 11.22 dB | | 11.00 dB (hot) |
+| S21 at 1 GHz, low range | 2 to 6 dB | | 3.98 dB | 3.50 to 4.37 dB (hot, cold) |
+| -3 dB bandwidth, high range | at least 14 GHz | 30.7 GHz | | 28.9 GHz (slow) |
+| -3 dB bandwidth, low range | at least 14 GHz | | 30.2 GHz | 23.3 GHz (slow) |
+| S11, 0.1 to 12 GHz | at most -8 dB | -25.0 dB | -24.5 dB | -20.2 dB (slow, low) |
+| S22, 0.1 to 12 GHz | at most -8 dB | -23.1 dB | -23.1 dB | -19.1 dB (slow, both) |
+| Rollett K, 0.1 to 60 GHz | above 1 | 8.51 | 30.5 | 7.29 (hot, high) |
+| PRBS7 eye opening, high range | at least 55% | 92.5% | | 88.8% (slow) |
+| Supply current (the limit holds for the high range) | at most 14 mA at typical | 10.41 mA | 3.16 mA | typical only |
+| S21 with mismatch, high range, 30 samples | at least 9 dB | | | 11.04 dB |
+| S21 with mismatch, low range, 30 samples | 2 to 6 dB | | | 3.50 to 4.50 dB |
+| Noise figure at 5 GHz, high range (stretch) | at most 6 dB | 3.97 dB | | 4.62 dB (slow) |
+| Output 1 dB compression at 2 GHz (stretch) | at least -10 dBm | 1.25 dBm | | -0.57 dBm (cold) |
+| Least VCB of any cell npn13G2 | at least 0 V | 0.185 V | 0.243 V | 0.091 V (cold, high) |
+| Greatest VCE of any cell npn13G2 | at most 1.45 V | 1.272 V | 1.275 V | 1.391 V (fast, low) |
+| Model S21 against transistors, 0.1 to 10 GHz | within 0.5 dB | 0.051 dB | 0.084 dB | 0.121 dB (slow, low) |
+| Supply current in power-down, IREF excluded | at most 10 uA | 0.13 nA | 0.13 nA | 1.9 nA (hot) |
+| S11 in power-down, 0.1 to 12 GHz | at most -8 dB | -20.1 dB | -20.1 dB | -15.3 dB (fast) |
+| S22 in power-down, 0.1 to 12 GHz | at most -8 dB | -23.0 dB | -23.0 dB | -19.0 dB (slow) |
+| Wake-up, PD falling to every cell within 1% | at most 500 ns | 118 ns | 145 ns | 179 ns (cold, low) |
+| Rollett K with the rail model at 2x, 0.1 to 60 GHz | above 1 | 8.32 | 20.1 | 6.02 (fast, high) |
+| S11 and S22 with the rail model at 2x, 0.1 to 12 GHz | at most -8 dB | -15.1 dB | -16.1 dB | -12.6 dB (S11, fast, high) |
+| Ringing 3 to 5 ns after a 30 ps kick, rail model at 2x | at most 1% of the peak | 0.14% | 0.11% | 0.18% (slow, high) |
 
-Each cell carries 2.21 mA in the high range and 0.593 mA in the low range at
-typical. The model row comes from `make model-corners` (the model bench at
-every locked corner) on commit 254b526, and `signoff run` in CI on that
-commit gave the same worst figure. The model bench always takes the
-extracted core, so the row has no schematic column. A rerun of `make
-corners` on commit 254b526, from which the datasheet is written, gave the
-same table as the run on 8d853c8. The mismatch rows draw 30 fixed-seed samples at typical. The last
-two rows are the project's own and are measured with -10 dBm out at 2 GHz in
-both ranges. Their testbench probes the drawn core's flat net names, so it
-did not run on the schematic.
+Each cell carries 2.21 mA in the high range and 0.591 mA in the low range at
+typical. The mismatch rows draw 30 fixed-seed samples at typical. The rows
+from the least VCB down are the project's own. The headroom rows are
+measured with -10 dBm out at 2 GHz in both ranges, and their testbench
+probes the drawn core's flat net names. The power-down and wake-up rows hold
+in both ranges. The rail rows come from the schematic core with the
+estimated rail model of the section Ground return, not from the extraction.
 
-The low-range bandwidth is least at slow, where the terminations are 10%
-high and the line capacitors high, so S21 falls from its 1 GHz value towards
-the lower line impedance from a few GHz on. The crossings of the corners,
-with their mismatch runs, are in doc/crossings.rst. The worst high-range
-crossing gives 10.43 dB, and the low range stays within 3.08 to 5.05 dB.
+The low-range bandwidth is least at slow, where the rppd terminations stand
+15% above the loaded line impedance, so S21 falls from its 1 GHz value by
+about 2 dB between 2 and 8 GHz. Returning the collector-line capacitors to
+vcc took the supply loop out of the collector line's shunt path and raised
+the figure from 15.7 to 23.3 GHz (Design failures, section Low-range
+bandwidth at slow). The crossings of the corners, with their mismatch runs
+and the eye at every crossing, are in doc/crossings.rst.
 
 ![S21 of both ranges at typical](doc/plots/s21.png)
 ![PRBS7 eye at 20 Gb/s, high range, typical](doc/plots/eye.png)
@@ -102,6 +113,65 @@ crossing gives 10.43 dB, and the low range stays within 3.08 to 5.05 dB.
 The plots of S21, K and the eye are copied from the output of `make typ` on
 commit 8d853c8 on 2026-12-22 (extracted core), which writes them with
 `python3 -m gielink.plots`.
+
+## Ground return
+
+Extraction gives capacitance only, so the inductance of the core's vss plane
+and vcc bus is estimated from the drawn geometry, and a testbench of the
+project's own (bench rails, benches/rails.sp) carries it. `make gds` writes
+the drawn return into build/gds/gl_core_rails.json, and
+`python3 -m gielink.rails netlist` turns it into build/rails/gl_core_rails.spice:
+gl_core's devices exactly as in ip/gl_core.spice, each with its vss and vcc
+moved to the rail node nearest to where it joins the drawn rail, and the
+rails cut into pieces between those nodes. Each piece is the partial
+self-inductance of a bar of uniform current,
+
+    L(l, w, t) = mu0 / (4 pi w^2 t^2) * int int int int dV dV' / r
+               = mu0 / (pi w^2 t^2) * int_0^w int_0^t (w - u)(t - v) F(l, sqrt(u^2 + v^2)) dv du
+    F(l, d)    = 2 (l asinh(l / d) - sqrt(l^2 + d^2) + d)
+
+evaluated by quadrature, and every pair of pieces in line is coupled by its
+mutual inductance, M = (L(b2 - a1) - L(b1 - a1) - L(b2 - a2) + L(b1 - a2)) / 2
+for pieces from a1 to a2 and from b1 to b2. The resistance of the rails and
+the mutual inductance between the plane and the bus are left out.
+
+| Rail | Drawn as | One 55 um cell pitch | Whole rail |
+|---|---|---|---|
+| vss | Metal5 plane with a Metal4 band under the decoupling row, 179.7 um effective width, 0.49 um thick | 8.3 pH | 84.5 pH |
+| vcc | three TopMetal2 strips, 79.7 um in all, 3.0 um thick | 13.1 pH | 115.8 pH |
+
+The testbench returns the input port to the core's vss pin at the input end
+and the output load to the vcc rail at the output end, and scales every
+piece by `.param rail_scale`, which the rows set to 2. At twice the estimate
+and at every locked corner, in both ranges, the least K is 6.02, S11 and
+S22 stay at or below -12.6 dB and the ringing 3 ns after a 30 ps kick is at
+most 0.18% of the kick's peak response (the rail rows of the results). At
+four times the estimate (`make rails`) the least K is 2.38, at fast in the
+high range, and S11 reaches -10.5 dB there. signoff/pending keeps the
+missing inductance extraction as a 'tool:' item.
+
+## Power-down
+
+PD high lifts both mirror gates of gl_bias to vcc, breaks the two reference
+sinks and the vcas diode stack with sg13_hv switches, and grounds vb. The
+cells then carry no current, while the rppd terminations keep both ports
+matched. The bench's reference current still flows and returns to vss. The
+power-down testbench (benches/power_down.sp) reads S11 and S22 with PD held
+high, the supply current from a transient, and the time from PD falling
+until every cell's current is within 1% of its final value.
+
+| Mode | RANGE | PD | Supply current at typical |
+|---|---|---|---|
+| High range | high | low | 10.41 mA |
+| Low range | low | low | 3.16 mA |
+| Power-down | either | high | 0.13 nA |
+
+The power-down current is at most 1.9 nA (hot) and the wake-up at most
+179 ns (cold, low range) over the locked corners, from `make power-down` on
+commit 5e92ba4. RANGE switching settles within 1% in 89 to 111 ns to the
+high range and 56 to 77 ns to the low range, and the cell current never moves
+back against the step by more than 0.29% of it (`make switching`, same
+commit).
 
 ## Model
 
@@ -119,32 +189,33 @@ the worst S21 difference up to 10 GHz.
 
 `make model RANGE=hi PRBS=15` runs the bench at typical (CORNER= picks
 another locked corner) and prints the model's figures. At typical, from
-`make model` with RANGE=hi and RANGE=lo on commit 254b526 (the model's
+`make model` with RANGE=hi and RANGE=lo on commit 5e92ba4 (the model's
 PRBS7 eye from `python3 -m gielink.model --prbs 7` on the same run folder,
-the transistors' S-parameters from the same runs, their noise figure and eye
-from `make corners`):
+the transistors' S-parameters, noise figure and eye from `make corners` on
+the same commit):
 
 | Figure | Model, high | Transistors, high | Model, low | Transistors, low |
 |---|---|---|---|---|
-| S21 at 1 GHz | 11.37 dB | 11.40 dB | 4.15 dB | 4.16 dB |
+| S21 at 1 GHz | 11.19 dB | 11.22 dB | 3.97 dB | 3.98 dB |
 | -3 dB bandwidth | 31.0 GHz | 30.7 GHz | 30.3 GHz | 30.2 GHz |
-| Noise figure at 5 GHz | 3.55 dB | 3.93 dB | 4.67 dB | not run |
-| PRBS7 eye opening, 20 Gb/s | 89.3% | 91.5% | not run | not run |
-| PRBS15 eye opening, 20 Gb/s | 73.5% | not run | 75.4% | not run |
+| Noise figure at 5 GHz | 3.59 dB | 3.97 dB | 4.73 dB | not run |
+| PRBS7 eye opening, 20 Gb/s | 96.2% | 92.5% | not run | not run |
+| PRBS15 eye opening, 20 Gb/s | 79.9% | not run | 79.4% | not run |
 
 The model's noise figure is 0.4 dB below the transistors'. The model leaves
 out the noise of the bias block, of the 5 kohm base feeds and of the cascode
-devices, which the transistors carry. Over PRBS15 the eye closes to
-73.5% because runs of up to 15 equal bits droop on the cells' coupling
-corner, which the 127-bit pattern of the transistor eye testbench does not
-reach.
+devices, which the transistors carry. The model's PRBS7 eye is 3.7 points
+above the transistors', whose large-signal run the linear model does not
+follow. Over PRBS15 the eye closes to 79.9% because runs of up to 15 equal
+bits droop on the cells' coupling corner, which the 127-bit pattern of the
+transistor eye testbench does not reach.
 
 In the sweep that the same `make model RANGE=hi` run prints, the
 gain-bandwidth product of the model grows with the number of identical cells
-up to about 180 GHz at nine to ten cells and then falls, because the loss of
-the base line grows with every section and its cells' input resistance. Four
-cells give 114.8 GHz (the transistors 114.0 GHz). The datasheet holds the
-sweep, its plot and the model at every corner.
+up to about 200 GHz at ten to eleven cells and then falls, because the loss
+of the base line grows with every section and its cells' input resistance.
+Four cells give 112.4 GHz (the transistors 111.7 GHz). The datasheet holds
+the sweep, its plot and the model at every corner.
 
 ## Planted faults
 
@@ -201,12 +272,13 @@ drawn from build/gds/gl_core.gds by layout/plot_layout.py.
 | `make typ` | Both ranges at typical through `signoff sim`: S-parameters with Touchstone files, the 20 Gb/s PRBS7 eye and PNG plots of S21, S11, S22, K and the eye under build/typ |
 | `make corners` | S-parameters, eye, supply, noise, compression and headroom at every locked corner, then 30 mismatch samples of S21 in both ranges at typical, with Touchstone files and the table corners.md (and .csv) under build/corners |
 | `make crossings` | The cell tap, bias, S-parameter, headroom and eye testbenches at every corner of tools/crossings.toml, then 30 mismatch samples of S21 at the corner of least high-range S21 and at the one whose low-range S21 lies nearest an end of its window, with the table crossings.md (and .csv) under build/crossings. CI does not run it |
-| `make gds` | Draws build/gds/gl_core.gds from the netlists with the kit's PCells and gdstk |
-| `make core` | `make gds`, then `signoff run signoff/gl_core.toml`: DRC, LVS, extraction and the tap capacitance row of gl_core |
+| `make gds` | Draws build/gds/gl_core.gds from the netlists with the kit's PCells and gdstk, with the abstract build/lef/gl_core.lef and the drawn return build/gds/gl_core_rails.json, from which it writes the rail netlist build/rails/gl_core_rails.spice |
+| `make core` | `make gds`, then `signoff run signoff/gl_core.toml`: DRC, LVS, the abstract view, extraction and the tap capacitance row of gl_core |
 | `make model RANGE=hi PRBS=15 [CORNER=typical]` | The model bench at one locked corner, then the model's S21 at 1 GHz, -3 dB bandwidth, noise figure at 5 GHz and vertical eye opening of PRBS7, PRBS15 or PRBS31 (one period or 2^20 bits, whichever is shorter) at 20 Gb/s and 40 mVpp in, then the gain-bandwidth sweep over 1 to 12 cells with its plot, under build/model/CORNER |
 | `make model-corners` | The model bench at every locked corner, under build/model/corners |
 | `make switching` | The RANGE switching testbench at every locked corner, under build/range_switch |
-| `make power-down` | The power-down testbench at every locked corner, under build/power_down |
+| `make power-down` | The power-down testbench at every locked corner in both ranges, under build/power_down |
+| `make rails` | The rail testbench at every locked corner in both ranges, with the rail model at twice and four times its estimate, under build/rails/runs |
 | `make datasheet` | doc/datasheet.rst and its plots from the folders above, the crossings included. CI does not run it |
 | `make test` | pytest on the product Python, `make gds`, then `signoff run` on every configuration in signoff/ |
 | `make tables` | Regenerates the npn13G2 fT and gm tables and the cell tap capacitances under tables/ |
@@ -239,10 +311,13 @@ signoff/pending, which CI prints.
 | vss | supply | ground |
 | iref | input | reference current, 100 uA at 27 C, proportional to absolute temperature |
 | range | input | CMOS level, high selects the high-gain range |
+| pd | input | CMOS level, high powers down; both ports stay terminated in 50 ohms |
 
 ## Open items
 
-signoff/pending lists no open figure and no unbuilt part. The decoupling
-units stand at the ends of the cell row rather than beside each cell. RANGE
-switching dips the cell current before it settles (finding 12 of
-doc/design_review.rst).
+signoff/pending lists no open figure and no unbuilt part. It keeps one
+'tool:' item: signoff's extraction gives capacitance only, so the rails'
+inductance is estimated from the drawn geometry and the rail testbench
+stands in for its extraction. The rail model leaves out the rails'
+resistance and the mutual inductance between the vss plane and the vcc bus.
+The schematic was not rerun after the return was redrawn.
