@@ -111,7 +111,7 @@ and the eye at every crossing, are in doc/crossings.rst.
 ![PRBS7 eye at 20 Gb/s, high range, typical](doc/plots/eye.png)
 
 The plots of S21, K and the eye are copied from the output of `make typ` on
-commit 8d853c8 on 2026-12-22 (extracted core), which writes them with
+commit 5e92ba4 on 2026-12-23 (extracted core), which writes them with
 `python3 -m gielink.plots`.
 
 ## Ground return
