@@ -16,11 +16,11 @@ A capacitor from a port to the rail that the port returns to is a shunt
 admittance across that port, so it is cascaded in front of port 1 or behind
 port 2 as an exact network.
 """
-import os
 
 import numpy as np
 import skrf
 
+from .plots import read_network
 from . import FigureError, worst
 
 BAND = (0.1e9, 12e9)
@@ -33,14 +33,7 @@ PORTS = {"in": 1, "out": 2}
 
 def read(path):
     """Two-port skrf.Network of a Touchstone file, on 50 ohms and covering the band."""
-    if not os.path.isfile(path):
-        raise FigureError(f"{path}: file not found")
-    try:
-        network = skrf.Network(path)
-    except Exception as error:
-        raise FigureError(f"{path}: not a readable Touchstone file ({error})") from None
-    if network.nports != 2:
-        raise FigureError(f"{path}: {network.nports} ports, 2 expected")
+    network = read_network(path)
     if len(network.f) < 2:
         raise FigureError(f"{path}: fewer than two frequencies")
     if not np.allclose(network.z0, Z0):
