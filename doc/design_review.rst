@@ -104,7 +104,8 @@ power-down mode. The figures below without a commit come from the runs of
      - Closed at the locked corners by row eye_high in CI, on the extracted
        core. The cell tap testbench of ``make crossings`` gives a coupling
        corner of 17.5 MHz at fast, and 24.7 MHz at the crossing of HBT wcs
-       with res and cap bcs at 85 C, where the eye was not run.
+       with res and cap bcs at 85 C, where the eye opens 96.0% (finding
+       14).
    * - 9
      - Supply feed. With vcc and vss each fed through 100 pH, the collector
        line's signal current rings in the supply loop against the core's
@@ -189,7 +190,8 @@ power-down mode. The figures below without a commit come from the runs of
      - The pattern is a behavioural pwl() source, which sets no
        breakpoints. Levels, 15 ps edges, rate, step limit and the opening's
        definition are unchanged, and the locked corners moved by at most
-       0.31 points. Closed: the eye runs at every crossing, least EYE_WORST.
+       0.31 points. Closed: the eye runs at every crossing, least 88.7% (slow_2v625) and 96.0% at this
+       crossing.
      - ``make crossings`` (Crossings of the corners, section Eye at the
        crossings); row eye_high in CI at the locked corners.
    * - 17

@@ -760,7 +760,7 @@ def modes_rows(supply, power_down, wanted):
     for (corner, _), value in power_down.items():
         values[corner] = max(value, values.get(corner, value))
     corner, value = integration.worst_corner({name: values[name] for name in wanted}, larger_is_worse=True)
-    rows.append(["Power-down", "high", "either", f"{values[TYPICAL]:.2f} uA", f"{value:.2f} uA ({corner})"])
+    rows.append(["Power-down", "high", "either", f"{values[TYPICAL]:.3g} uA", f"{value:.3g} uA ({corner})"])
     return rows
 
 
@@ -806,12 +806,11 @@ def switching_section(folder, config, wanted):
         "The range_switch testbench steps RANGE from vss to vcc and back, through 1 kohm with 100 ps",
         "edges, and watches the collector line's current, which is the sum of the four cell currents.",
         "The switching time runs from the RANGE edge until that current stays within 1% of its final",
-        "value. After RANGE rises, the current first falls to about half of its low-range value",
-        "within 20 ns and regains it only some 50 ns after the edge, before it rises to the high",
-        "range, so the switch to the high range takes several times longer than the switch back. The",
-        "range switch joins the gate of the large high-range mirror leg to the reference gate, whose",
-        "charge is the likely cause. It has not been isolated in simulation. No specification limit",
-        "applies to the switching time, and the pin selects a static range.", ""]
+        "value. The current moves monotonically but for the largest move against the step, which",
+        "the table gives in percent of the step. The high-range leg has a reference diode of its own,",
+        "whose sink RANGE steers between it and vcc, so the reference of the low-range leg never",
+        "moves. No specification limit applies to the switching time, and the pin selects a static",
+        "range.", ""]
     text += list_table(["Corner"] + [with_unit(words, unit) for _, words, unit, _ in columns], rows)
     text += [f"Source: extracted layout, {folder}.", ""]
     return text, []
