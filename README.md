@@ -241,7 +241,10 @@ largest pad capacitance at each port), RANGE switching time, the model and
 the core area. `python3 -m gielink.datasheet` (`make datasheet`) writes it
 and its plots from the run folders of `make corners`, `make crossings`,
 `make model-corners`, `make switching` and `make power-down`, and stops with
-an error when any of them is missing.
+an error when any of them is missing. The committed datasheet and its plots
+come from `make datasheet` on commit 72ff02f on 2026-12-23, reading the run
+folders that those targets wrote on commit 5e92ba4 the same day, whose
+circuits, layout and testbenches are those of 72ff02f.
 
 ## Layout
 
