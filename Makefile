@@ -17,9 +17,18 @@ SAMPLES := 30
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: typ corners crossings model model-corners switching rails power-down datasheet tables test pytest signoff clean gds core
+.PHONY: typ corners crossings model model-arguments model-corners switching rails power-down datasheet tables test pytest signoff clean gds core
 
-typ:
+# pip installs requirements.txt once, when one of its packages is missing
+PACKAGES := build/python-packages.stamp
+
+$(PACKAGES): requirements.txt
+	@$(PYTHON) -c "import numpy, scipy, skrf, matplotlib, gdstk, pytest" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(dir $@) && touch $@
+
+# every target that simulates the core draws it first, since the benches take the extracted core
+typ: gds
 	rm -rf $(TYP)
 	$(SIM) $(CONFIG) sparams eye --corner typical --samples 0 -j $(JOBS) --out $(TYP)/sim
 	cp $(TYP)/sim/spec/sparams/typical_range_high_1/gielink.s2p $(TYP)/gielink_high.s2p
@@ -30,7 +39,7 @@ typ:
 # signoff sim exits 1 on a missed row as well as on a failed run. Its status is
 # kept until the table is written, and the table fails by itself on a run
 # folder that is missing or incomplete.
-corners:
+corners: gds
 	rm -rf $(CORNERS)
 	@status=0; \
 	corners=$$($(PYTHON) -m gielink.corners --config $(CONFIG) --list) || exit 1; \
@@ -51,7 +60,7 @@ corners:
 	exit $$status
 
 # every corner of the crossing configuration, typical and the locked corners included
-crossings:
+crossings: gds
 	rm -rf $(CROSSINGS)
 	@status=0; \
 	$(SIM) $(CROSSING_CONFIG) cell_taps bias_dc --at range_high=0,1 --samples 0 \
@@ -69,59 +78,63 @@ crossings:
 	exit $$status
 
 # the model bench at one corner, then the model's figures for RANGE (hi or lo) and PRBS (7, 15 or 31)
-model:
-	@case "$(RANGE)" in hi|lo) ;; *) echo "make model: RANGE must be hi or lo" >&2; exit 2;; esac
-	@case "$(PRBS)" in 7|15|31) ;; *) echo "make model: PRBS must be 7, 15 or 31" >&2; exit 2;; esac
+model: model-arguments gds
 	rm -rf $(MODEL)/$(CORNER)
 	$(SIM) $(CONFIG) model --corner $(CORNER) --samples 0 --out $(MODEL)/$(CORNER)
 	$(PYTHON) -m gielink.model --run $(MODEL)/$(CORNER)/spec/model/$(CORNER) --range $(RANGE) --prbs $(PRBS) \
 		--out $(MODEL)/$(CORNER)
 
+model-arguments:
+	@case "$(RANGE)" in hi|lo) ;; *) echo "make model: RANGE must be hi or lo" >&2; exit 2;; esac
+	@case "$(PRBS)" in 7|15|31) ;; *) echo "make model: PRBS must be 7, 15 or 31" >&2; exit 2;; esac
+
 # the model bench at every locked corner, for the datasheet
-model-corners:
+model-corners: gds
 	rm -rf $(MODEL)/corners
 	$(SIM) $(CONFIG) model --samples 0 -j $(JOBS) --out $(MODEL)/corners
 
 # the RANGE switching bench at every locked corner, for the datasheet
-switching:
+switching: gds
 	rm -rf $(SWITCHING)
 	$(SIM) $(CONFIG) range_switch --samples 0 -j $(JOBS) --out $(SWITCHING)
 
-# the rail model at twice and four times its estimate, every locked corner and both ranges
+# both rail cases at twice and four times the estimate, every locked corner and both ranges
 rails: gds
 	rm -rf $(RAILS)/runs
-	$(SIM) $(CONFIG) rails --samples 0 --at rail_scale=2,4 --at range_high=0,1 -j $(JOBS) --out $(RAILS)/runs
+	$(SIM) $(CONFIG) rails rails_pins --samples 0 --at rail_scale=2,4 --at range_high=0,1 -j $(JOBS) \
+		--out $(RAILS)/runs
 
 # power-down current, match and wake-up at every locked corner, for the datasheet
-power-down:
+power-down: gds
 	rm -rf $(POWER_DOWN)
 	$(SIM) $(CONFIG) power_down --samples 0 -j $(JOBS) --out $(POWER_DOWN)
 
 # from the folders of make corners, crossings, model-corners, switching and power-down,
 # each of which must be there. CI does not run it.
-datasheet:
+datasheet: $(PACKAGES)
 	$(PYTHON) -m gielink.datasheet --corners $(CORNERS) --crossings $(CROSSINGS) \
 		--model $(MODEL)/corners --switching $(SWITCHING) --power-down $(POWER_DOWN) --out doc
 
 # the layout also writes the rail geometry, from which the rail netlist follows
-gds:
+gds: $(PACKAGES)
 	$(PYTHON) layout/gl_core.py
 	$(PYTHON) -m gielink.rails netlist --geometry build/gds/gl_core_rails.json --out build/rails/gl_core_rails.spice
 
 core: gds
 	signoff run signoff/gl_core.toml
 
-tables:
+tables: $(PACKAGES)
 	$(PYTHON) tables/npn13g2_ft.py
 	$(PYTHON) tables/cell_taps.py
 
-pytest:
+# the tests read the written abstract, so the core is drawn first
+pytest: gds
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	@set -e; for config in $(SIGNOFF_CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
-test: pytest gds signoff
+test: pytest signoff
 
 clean:
 	rm -rf build

@@ -26,7 +26,13 @@ rp2 p2 out 50
 
 xdut in out vcc vss iref range pd vccr vssr gielink_rails scale={rail_scale}
 
+* start guess for the bias, the collector line and the cascodes' emitters. From the
+* bias guess alone the operating point at slow in the high range ran into a NaN in
+* the hbt self-heating.
 .nodeset v(xdut.xcore.vb)=0.95 v(xdut.xcore.vcas)=1.9
+.nodeset v(xdut.xcore.x1.m)=1.0 v(xdut.xcore.x2.m)=1.0 v(xdut.xcore.x3.m)=1.0 v(xdut.xcore.x4.m)=1.0
+.nodeset v(xdut.ct)={vdd-0.1} v(xdut.c1)={vdd-0.1} v(xdut.c2)={vdd-0.1} v(xdut.c3)={vdd-0.1}
+.nodeset v(xdut.c4)={vdd-0.1} v(out)={vdd-0.1}
 
 .control
 set num_threads=1

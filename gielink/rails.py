@@ -22,9 +22,12 @@ lower the loop's Q or its inductance, are left out.
 Commands:
 
     python3 -m gielink.rails netlist --geometry G --core ip/gl_core.spice --top ip/gielink.spice --out F
-        writes gl_core_rails and gielink_rails with the rail pieces added
-    python3 -m gielink.rails
-        post script of the bench: prints the figures below
+        writes gl_core_rails and gielink_rails with the rail pieces added, and
+        gl_core_pins and gielink_pins, in which every drawn supply pin joins the
+        core's own vcc or vss port
+    python3 -m gielink.rails [--return vccr|vcc]
+        post script of the benches rails and rails_pins: prints the figures below,
+        with the output port returned to vccr (default) or to vcc
 
 Figures:
 
@@ -51,10 +54,23 @@ from .sparams import network
 
 MU0 = 4e-7 * math.pi
 
-# port 2 returns to the vcc rail at the output end
-PORT_VECTORS = ("frequency", "v(p1,vss)", "v(in,vss)", "v(p2,vccr)", "v(out,vccr)")
+# wiring of a base and a collector tap in fF, the extracted loaded capacitance less the
+# schematic's in the taps testbench of signoff/gl_core.toml at typical, high range
+# (199.1 against 144.7 fF and 200.0 against 156.2 fF)
+WIRE_FF = {"b": 54.5, "c": 43.8}
+
+# port 2 returns to the node given by --return: vccr, the vcc rail at the output end
+# (benches/rails.sp), or vcc, the drawn pin beside the output (benches/rails_pins.sp)
+RETURNS = ("vccr", "vcc")
 KICK_FILE = "rails_kick.txt"
-KICK_VECTORS = ("time", "v(out,vccr)", "v(p1,vss)")
+
+
+def port_vectors(node):
+    return ("frequency", "v(p1,vss)", "v(in,vss)", f"v(p2,{node})", f"v(out,{node})")
+
+
+def kick_vectors(node):
+    return ("time", f"v(out,{node})", "v(p1,vss)")
 # kick source of benches/rails.sp, which must repeat these
 KICK_AT = 1e-9
 KICK_WIDTH = 30e-12
@@ -157,15 +173,36 @@ def nearest(nodes, x):
     return min(range(len(nodes)), key=lambda k: abs(nodes[k] - x))
 
 
-def rail_node(rail, index, output):
-    """The first node is the core's own pin, and the one nearest the output is a port too."""
-    if index == 0:
-        return rail
-    return f"{rail}r" if index == output else f"{rail}_{index}"
+def node_names(rail, name, pins, output_um):
+    """Rail node names: name_k, and name_pink at a pin, which joins the core's own port.
+
+    Without pins, the node nearest feed_um (else the first) is the port and the one
+    nearest the output is the port vccr or vssr.
+    """
+    nodes = rail["nodes_um"]
+    names = [f"{name}_{k}" for k in range(len(nodes))]
+    if pins:
+        if not rail.get("pins_um"):
+            raise FigureError(f"rail {name} has no pins_um")
+        for x in rail["pins_um"]:
+            names[nearest(nodes, x)] = f"{name}_pin{nearest(nodes, x)}"
+        return names
+    feed = nearest(nodes, rail["feed_um"]) if "feed_um" in rail else 0
+    names[feed] = name
+    output = nearest(nodes, output_um)
+    if output == feed:
+        raise FigureError(f"the output returns to the {name} pin's own node, so the rail model has no length")
+    names[output] = f"{name}r"
+    return names
 
 
-def core_netlist(core_text, geometry):
-    """gl_core_rails: gl_core with each instance's vss and vcc moved to its nearest rail node."""
+def core_netlist(core_text, geometry, pins=False):
+    """gl_core with each instance's vss and vcc moved to its nearest rail node.
+
+    gl_core_rails takes the supply at the left-edge pins and has a port at the node
+    nearest the output on each rail; gl_core_pins joins every drawn supply pin to the
+    core's own port, as a supply grid that reaches each pin does.
+    """
     header, body = subckt_body(core_text, "gl_core")
     ports = header[2:]
     for needed in ("vss", "vcc"):
@@ -173,13 +210,12 @@ def core_netlist(core_text, geometry):
             raise FigureError(f"gl_core has no port {needed}")
     places = {name.lower(): x for name, x in geometry["places_um"].items()}
     rails = {"vss": geometry["vss"], "vcc": geometry["vcc"]}
-    output = {}
-    for name, rail in rails.items():
-        output[name] = nearest(rail["nodes_um"], geometry["output_um"])
-        if output[name] == 0:
-            raise FigureError(f"the output returns to the {name} pin's own node, so the rail model has no length")
+    names = {name: node_names(rail, name, pins, geometry["output_um"]) for name, rail in rails.items()}
 
-    lines = [f".subckt gl_core_rails {' '.join(ports)} vccr vssr scale=1"]
+    if pins:
+        lines = [f".subckt gl_core_pins {' '.join(ports)} scale=1"]
+    else:
+        lines = [f".subckt gl_core_rails {' '.join(ports)} vccr vssr scale=1"]
     used = set()
     for line in body:
         fields = line.split()
@@ -193,8 +229,7 @@ def core_netlist(core_text, geometry):
         moved = []
         for field in fields[1:]:
             if field in rails and "=" not in field:
-                index = nearest(rails[field]["nodes_um"], places[name])
-                moved.append(rail_node(field, index, output[field]))
+                moved.append(names[field][nearest(rails[field]["nodes_um"], places[name])])
             else:
                 moved.append(field)
         lines.append(" ".join([fields[0]] + moved))
@@ -202,37 +237,62 @@ def core_netlist(core_text, geometry):
     if unused:
         raise FigureError(f"the rail geometry places {', '.join(unused)}, which gl_core does not hold")
 
+    # the drawn wiring of each tap, which the schematic lacks, onto the vss plane beside it
+    lines.append("")
+    lines.append("* estimated wire load of every line tap")
+    taps = 0
+    for line in body:
+        fields = line.split()
+        if fields and fields[0].lower() in places and re.fullmatch(r"[bc]\d", fields[1]) \
+                and "cap_cmim" in fields:
+            load = WIRE_FF[fields[1][0]]
+            node = names["vss"][nearest(rails["vss"]["nodes_um"], places[fields[0].lower()])]
+            lines.append(f"cwire{fields[1]} {fields[1]} {node} {load:g}f")
+            taps += 1
+    if taps != 8:
+        raise FigureError(f"gl_core has {taps} line capacitors on its taps, the wire loads need 8")
+
     lines.append("")
     lines.append("* rail pieces, each scaled by scale, and their coupling")
     for name, rail in rails.items():
         matrix = inductance_matrix(rail)
         count = len(matrix)
         for index in range(count):
-            a, b = rail_node(name, index, output[name]), rail_node(name, index + 1, output[name])
+            a, b = names[name][index], names[name][index + 1]
             lines.append(f"l{name}{index + 1} {a} {b} {{scale*{matrix[index, index]:.4e}}}")
         for i in range(count):
             for j in range(i + 1, count):
                 coupling = matrix[i, j] / math.sqrt(matrix[i, i] * matrix[j, j])
                 lines.append(f"k{name}{i + 1}_{j + 1} l{name}{i + 1} l{name}{j + 1} {coupling:.4f}")
-    lines.append(".ends gl_core_rails")
+    if pins:
+        # the rail between two pins closes a loop of inductors through the grid outside,
+        # so each pin joins the port through 1 mohm to keep the dc solution defined
+        lines.append("")
+        lines.append("* pins onto the core's own ports")
+        for name in rails:
+            for node in (n for n in names[name] if "_pin" in n):
+                lines.append(f"r{node} {node} {name} 1m")
+    lines.append(".ends gl_core_pins" if pins else ".ends gl_core_rails")
     return lines
 
 
-def top_netlist(top_text):
-    """gielink_rails: gielink around gl_core_rails."""
+def top_netlist(top_text, pins=False):
+    """gielink_rails around gl_core_rails, or gielink_pins around gl_core_pins."""
     header, body = subckt_body(top_text, "gielink")
-    lines = [f".subckt gielink_rails {' '.join(header[2:])} vccr vssr scale=1"]
+    name, extra = ("gielink_pins", []) if pins else ("gielink_rails", ["vccr", "vssr"])
+    lines = [f".subckt {name} {' '.join(header[2:] + extra)} scale=1"]
     found = False
     for line in body:
         fields = line.split()
         if fields and fields[-1].lower() == "gl_core":
-            lines.append(" ".join(fields[:-1] + ["vccr", "vssr", "gl_core_rails", "scale={scale}"]))
+            core = "gl_core_pins" if pins else "gl_core_rails"
+            lines.append(" ".join(fields[:-1] + extra + [core, "scale={scale}"]))
             found = True
         else:
             lines.append(line)
     if not found:
         raise FigureError("gielink holds no gl_core instance")
-    lines.append(".ends gielink_rails")
+    lines.append(f".ends {name}")
     return lines
 
 
@@ -245,9 +305,14 @@ def netlist(core_text, top_text, geometry):
         rail = geometry[name]
         lines.append(f"* {name}: {rail['metal']} {rail['width_um']:g} um wide, {rail['thickness_um']:g} um thick, "
                      f"nodes at x = {', '.join(f'{x:g}' for x in rail['nodes_um'])} um")
-    lines.append(f"* the output port returns at x = {geometry['output_um']:g} um, the input port at the pins")
+        if rail.get("pins_um"):
+            lines.append(f"* {name} pins at x = {', '.join(f'{x:g}' for x in rail['pins_um'])} um")
+    lines.append(f"* gielink_rails returns the output port at x = {geometry['output_um']:g} um, the input port at the pins")
     lines.append("")
-    return "\n".join(lines + core_netlist(core_text, geometry) + [""] + top_netlist(top_text)) + "\n"
+    lines += core_netlist(core_text, geometry) + [""] + top_netlist(top_text)
+    if geometry["vss"].get("pins_um") and geometry["vcc"].get("pins_um"):
+        lines += [""] + core_netlist(core_text, geometry, pins=True) + [""] + top_netlist(top_text, pins=True)
+    return "\n".join(lines) + "\n"
 
 
 def read_geometry(path):
@@ -321,10 +386,13 @@ def ringing(time, output, drive):
 
 
 def measure(argv=None):
-    args = parser(__doc__.splitlines()[0]).parse_args(argv)
+    command = parser(__doc__.splitlines()[0])
+    command.add_argument("--return", dest="node", choices=RETURNS, default="vccr",
+                         help="node that the output port returns to")
+    args = command.parse_args(argv)
     folder = run_folder(args)
-    figures = sparams_figures(network(folder, PORT_VECTORS))
-    time, output, drive = spicedata.read_vectors(os.path.join(folder, KICK_FILE), KICK_VECTORS,
+    figures = sparams_figures(network(folder, port_vectors(args.node)))
+    time, output, drive = spicedata.read_vectors(os.path.join(folder, KICK_FILE), kick_vectors(args.node),
                                                  minimum_rows=round(STOP / LARGEST_STEP))
     ring, peak = ringing(time, output, drive)
     figures.update({"ringing_pct": ring, "kick_peak_mv": peak * 1e3})

@@ -33,10 +33,10 @@ xcb4 b4 vss cap_cmim w=5.375e-6 l=5.375e-6
 * returned to vcc, the rail of the line's terminations and load, so the line's
 * shunt current closes through the vcc bus and the local decoupling rather than
 * through the vss plane that the cells and the base line share
-xcc1 c1 vcc cap_cmim w=9.965e-6 l=9.965e-6
-xcc2 c2 vcc cap_cmim w=9.965e-6 l=9.965e-6
-xcc3 c3 vcc cap_cmim w=9.965e-6 l=9.965e-6
-xcc4 c4 vcc cap_cmim w=9.965e-6 l=9.965e-6
+xcc1 c1 vcc cap_cmim w=9.955e-6 l=9.955e-6
+xcc2 c2 vcc cap_cmim w=9.955e-6 l=9.955e-6
+xcc3 c3 vcc cap_cmim w=9.955e-6 l=9.955e-6
+xcc4 c4 vcc cap_cmim w=9.955e-6 l=9.955e-6
 
 * terminations, 50 ohm at typical
 * wide rppd for the 4.4 ma of dc in the back termination

@@ -7,11 +7,25 @@ from pathlib import Path
 
 import gdstk
 
+from density import CUT_BELOW, cuts_ma, need_cuts, need_wire, wire_ma
+
 ROOT = Path(__file__).resolve().parent.parent
 DEVICES = ROOT / "build/gds/devices"
 OUTPUT = ROOT / "build/gds/gl_core.gds"
 LEF = ROOT / "build/lef/gl_core.lef"
 RAILS = ROOT / "build/gds/gl_core_rails.json"
+
+# currents at hot in the high range (ff, 2.625 V, 85 C), mA, with a little margin over
+# signoff sim signoff/gielink.toml supply --corner hot --at range_high=1 on the extracted
+# core: 12.58 mA from the supply, 2.66 mA a cell, 5.48 mA in the back termination and
+# 1.93 mA into the bias block. vss also returns the 0.12 mA of IREF. Each supply pin is
+# sized to carry its net's whole current alone.
+SUPPLY_MA = {"vcc": 12.6, "vss": 12.7}
+# control pins, which leave the bias block straight down to the core's lower edge
+CONTROL = ("iref", "range", "pd")
+CELL_MA = 2.7
+TERMINATION_MA = 5.5
+BIAS_MA = 2.0
 
 # metal stack, lowest first
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
@@ -218,15 +232,41 @@ def vias(cell, box, upper):
         for j in range(rows):
             x, y = snap(left + i * pitch), snap(bottom + j * pitch)
             cell.add(gdstk.rectangle((x, y), (x + size, y + size), layer=layer))
+    return columns * rows
 
 
 def stack(cell, box, lower, upper):
-    """Pads on every metal from lower to upper over box, joined by via arrays."""
+    """Pads on every metal from lower to upper over box, joined by via arrays.
+
+    Returns the via count of each level, keyed by the metal above it.
+    """
     first, last = METALS.index(lower), METALS.index(upper)
     for level in METALS[first:last + 1]:
         rect(cell, level, box)
-    for level in METALS[first + 1:last + 1]:
-        vias(cell, box, level)
+    return {level: vias(cell, box, level) for level in METALS[first + 1:last + 1]}
+
+
+# supply paths, sized by the maximum current densities of the SG13G2 process specification
+# (section Process control parameters), which the module density holds
+
+# every check made while drawing: (what, largest current, current at hot), in mA
+CHECKED = []
+
+
+def carries(what, level, width, current):
+    """A wire of this width on level must carry current (mA) at hot."""
+    need_wire(what, LEF_LAYER[level], width, current)
+    CHECKED.append((f"{what}, {LEF_LAYER[level]} {width:.3g} um", wire_ma(LEF_LAYER[level], width), current))
+
+
+def feeds(what, counts, current):
+    """Every via level of a stack or array must carry current (mA) at hot."""
+    if isinstance(counts, int):
+        raise TypeError("feeds takes the counts of stack() or {metal: count}")
+    for level, count in counts.items():
+        cut = CUT_BELOW[LEF_LAYER[level]]
+        need_cuts(what, cut, count, current)
+        CHECKED.append((f"{what}, {count} {cut}", cuts_ma(cut, count), current))
 
 
 def hull(*boxes):
@@ -334,14 +374,19 @@ def draw_cascode(library, subckts):
         emitter = q.pin("e")
         e_x = center(emitter)[0]
         # emitter down to the left contact of its resistor
+        # metal2 along the whole contact, since its own metal1 strip is too narrow for the current
+        share = CELL_MA / len(quad)
         rect(cell, "m2", (e_x - 0.5, low[3] - 1.2, e_x + 0.5, emitter[1] + 0.2))
         rect(cell, "m2", (low[0], low[3] - 1.2, e_x + 0.5, low[3] - 0.2))
-        vias(cell, (low[0], low[3] - 1.2, low[2], low[3] - 0.2), "m2")
+        feed = (low[0] - 0.3, low[1], low[2], low[3] - 0.2)
+        rect(cell, "m2", feed)
+        carries("emitter feed", "m2", feed[2] - feed[0], share)
+        feeds("emitter feed", {"m2": vias(cell, (low[0], low[1], low[2], feed[3]), "m2")}, share)
         # far contact down to the rail, and up to the plane below the emitter run
         rect(cell, "m1", (high[0], rail[3] - 0.1, high[2], high[1] + 0.5))
         stitch = (high[0], high[1] + 0.5, high[0] + 0.62, low[3] - 1.6)
         rect(cell, "m1", stitch)
-        stack(cell, stitch, "m1", "m5")
+        feeds("degeneration to the plane", stack(cell, stitch, "m1", "m5"), share)
         seeds["m4"].append(stitch)
         seeds["m5"].append(stitch)
         # base strip out to the left, up to the bi bus
@@ -356,7 +401,7 @@ def draw_cascode(library, subckts):
         vias(cell, (collector[0] + 0.3, collector[1], collector[2] - 0.3, collector[3]), "m2")
         vias(cell, (collector[0] + 0.3, collector[1], collector[2] - 0.3, collector[3]), "m3")
     m_bus = hull(*collectors)
-    m_bus = (m_bus[0], m_bus[1], m_bus[2], m_bus[3] + 0.6)
+    m_bus = (m_bus[0], m_bus[1], m_bus[2], m_bus[3] + 1.0)
     rect(cell, "m3", m_bus)
 
     # bias resistor up the left side, vb at the top
@@ -370,12 +415,17 @@ def draw_cascode(library, subckts):
     cb_device = device(cascode)
     cb_width = cb_device.bbox[2] - cb_device.bbox[0]
     cb_x = left + pitch - cb_width / 2
-    cb_y = m_bus[3] + 3.6
+    cb_y = m_bus[3] + 3.2
     qc = Placed(cb_device, cell, cb_x, cb_y)
+    # the whole cell current passes from the common-base emitter down to the quad
     emitter = qc.pin("e")
     e_x = center(emitter)[0]
-    rect(cell, "m3", (e_x - 0.6, m_bus[1], e_x + 0.6, emitter[3]))
-    vias(cell, (e_x - 0.6, emitter[1], e_x + 0.6, emitter[3]), "m3")
+    drop = (e_x - 1.0, m_bus[1], e_x + 1.0, emitter[3])
+    rect(cell, "m3", drop)
+    carries("cell emitter drop", "m3", drop[2] - drop[0], CELL_MA)
+    feeds("cell emitter drop", {"m3": vias(cell, (drop[0], emitter[1], drop[2], emitter[3]), "m3")}, CELL_MA)
+    # the common-base device sits over the first gap, so three quarters pass one way
+    carries("cell collector bus", "m3", m_bus[3] - m_bus[1], CELL_MA * 3 / 4)
     collector = qc.pin("c")
     base = qc.pin("b")
 
@@ -403,20 +453,26 @@ def draw_cascode(library, subckts):
 
     # rail stitched up to the plane, clear of the bi riser on metal4
     riser = (pad[0] - 0.6, pad[0] + 2.6)
+    up = {}
     for low_x, high_x in ((rail[0] + 0.3, riser[0]), (riser[1], strap[0] - 0.4)):
         box = (low_x, rail[1], high_x, rail[3])
-        stack(cell, box, "m3", "m5")
+        for level, count in stack(cell, box, "m3", "m5").items():
+            up[level] = up.get(level, 0) + count
         seeds["m4"].append(box)
         seeds["m5"].append(box)
+    feeds("cell rail to the plane", up, CELL_MA)
+    for level in ("m1", "m2", "m3"):
+        carries("cell rail", level, rail[3] - rail[1], CELL_MA / 3)
 
-    # collector up to the topmetal1 tap
+    # collector up to the topmetal1 tap, with four topvia1 for the cell current
     c_x = center(collector)[0]
     rect(cell, "m2", collector)
-    vias(cell, collector, "m2")
-    riser = (c_x - 0.9, collector[1], c_x + 0.9, collector[3] + 4.0)
+    feeds("cell collector", {"m2": vias(cell, collector, "m2")}, CELL_MA)
+    riser = (c_x - 1.2, collector[1], c_x + 1.2, collector[3] + 4.0)
     rect(cell, "m2", riser)
-    c_pad = (riser[0], riser[3] - 1.8, riser[2], riser[3])
-    stack(cell, c_pad, "m2", "tm1")
+    carries("cell collector riser", "m2", riser[2] - riser[0], CELL_MA)
+    c_pad = (riser[0], riser[3] - 2.4, riser[2], riser[3])
+    feeds("cell collector pad", stack(cell, c_pad, "m2", "tm1"), CELL_MA)
 
     ports["vcas"] = ("m4", vcas_pad)
     ports["vb"] = ("m1", high)
@@ -429,31 +485,35 @@ def draw_cascode(library, subckts):
 class Trunks:
     """Vertical metal3 trunks at the left of the bias block, one a net."""
 
-    def __init__(self, cell, nets, x0=0.6, pitch=1.5, width=0.8):
+    def __init__(self, cell, nets, x0=0.2, space=0.7, width=0.8, wide=None):
         self.cell = cell
-        self.x = {net: x0 + i * pitch for i, net in enumerate(nets)}
-        self.width = width
+        self.widths = {net: (wide or {}).get(net, width) for net in nets}
+        self.x = {}
+        left = x0
+        for net in nets:
+            self.x[net] = left + self.widths[net] / 2
+            left += self.widths[net] + space
         self.span = {}
-        self.right = x0 + len(nets) * pitch
+        self.right = left - space + 1.1
 
     def join(self, net, y, x_to, level="m2", height=0.6):
         """A horizontal run from the trunk of net to x_to at height y."""
-        x = self.x[net]
-        run = (min(x - self.width / 2, x_to), y - height / 2, max(x + self.width / 2, x_to), y + height / 2)
+        x, half = self.x[net], self.widths[net] / 2
+        run = (min(x - half, x_to), y - height / 2, max(x + half, x_to), y + height / 2)
         rect(self.cell, level, run)
-        tap = (x - self.width / 2, y - height / 2, x + self.width / 2, y + height / 2)
-        if level == "m2":
-            vias(self.cell, tap, "m3")
-        else:
-            vias(self.cell, tap, "m4")
+        tap = (x - half, y - height / 2, x + half, y + height / 2)
+        count = vias(self.cell, tap, "m3" if level == "m2" else "m4")
         low, high = self.span.get(net, (y, y))
         self.span[net] = (min(low, y - height / 2), max(high, y + height / 2))
-        return run
+        return run, count
+
+    def box(self, net):
+        low, high = self.span[net]
+        return (self.x[net] - self.widths[net] / 2, low, self.x[net] + self.widths[net] / 2, high)
 
     def draw(self):
-        for net, (low, high) in self.span.items():
-            x = self.x[net]
-            rect(self.cell, "m3", (x - self.width / 2, low, x + self.width / 2, high))
+        for net in self.span:
+            rect(self.cell, "m3", self.box(net))
 
 
 def gate_contacts(cell, placed):
@@ -562,7 +622,9 @@ def draw_bias(library, subckts):
     for d in spec.values():
         if d["model"] in ("sg13_hv_nmos", "sg13_hv_pmos"):
             nets += [net for net in d["nodes"][:3] if net not in nets]
-    trunks = Trunks(cell, nets)
+    # the vcc trunk feeds every pmos leg of the block
+    trunks = Trunks(cell, nets, wide={"vcc": 1.2})
+    carries("bias vcc trunk", "m3", trunks.widths["vcc"], BIAS_MA)
     x0 = trunks.right + 1.5
 
     def device(name, **override):
@@ -810,29 +872,36 @@ def draw_bias(library, subckts):
         stack(cell, pad, "m4", "m5")
         trunks.join(net, tab_y, pad[2], level="m4")
         cap_x = placed.bbox[2] + 6.5
-    rail = (trunks.x["vss"] - 0.4, -1.6, block_right, 0.4)
+    # vss trunk onto the plane, stopping short of the control pins' exits below the trunks
+    exit_x = min(trunks.box(net)[0] for net in CONTROL)
+    rail = (trunks.box("vss")[0], -1.6, exit_x - 2.0, 0.4)
     rect(cell, "m5", rail)
-    stack(cell, (rail[0], rail[1], rail[0] + 0.8, rail[3]), "m3", "m5")
+    down = stack(cell, (rail[0], rail[1], rail[0] + trunks.widths["vss"], rail[3]), "m3", "m5")
     seeds["m5"].append(rail)
+
+    # the vss trunk returns the mirrors and switches, about a third of the block's current,
+    # because the replica returns through its own stitched rails
+    carries("bias vss trunk", "m3", trunks.widths["vss"], BIAS_MA / 3)
+    feeds("bias vss trunk to the plane", down, BIAS_MA / 3)
 
     # replica rails stitched up to the plane
     for band in (rail_low, rail_high):
         box = (band[0] + 0.6, band[1] + 0.2, band[2] - 0.6, band[3] - 0.2)
-        stack(cell, box, "m2", "m5")
+        feeds("replica rail to the plane", stack(cell, box, "m2", "m5"), BIAS_MA)
         seeds["m4"].append(box)
         seeds["m5"].append(box)
 
     # pins on the trunks
     trunks.draw()
     for net in nets:
-        low, high = trunks.span[net]
-        x = trunks.x[net]
-        ports[net] = ("m3", (x - 0.4, low, x + 0.4, high))
+        ports[net] = ("m3", trunks.box(net))
     return Block(cell, ports, seeds)
 
 
 # vss plane
 
+# depth of every edge pin
+EDGE = 2.0
 PLANE_SPACE = 1.0
 HOLE = 3.0
 HOLE_PITCH = 11.0
@@ -871,12 +940,13 @@ def corners(box):
     return [(box[0], box[1]), (box[2], box[1]), (box[0], box[3]), (box[2], box[3])]
 
 
-def fill(cell, level, region, seeds):
-    """Region on level, clear of every island of metal that holds no vss seed."""
+def fill(cell, level, region, seeds, clear=()):
+    """Region on level, clear of every island of metal that holds no vss seed and of the clear boxes."""
     shapes = cell.get_polygons(layer=LAYER[level], datatype=0)
     islands = gdstk.boolean(shapes, [], "or")
     points = [center(b) for b in seeds]
     others = [island for island in islands if not any(gdstk.inside(points, [island]))]
+    others += [gdstk.rectangle(box[:2], box[2:]) for box in clear]
     keepout = gdstk.offset(others, PLANE_SPACE, join="miter", use_union=True)
     area = gdstk.boolean(gdstk.rectangle(region[:2], region[2:]), keepout, "not")
     # an opening drops the slivers left between close keepouts
@@ -960,24 +1030,40 @@ def complement(outer, holes):
     return rects
 
 
-def write_lef(path, name, size, pins):
+def write_lef(path, name, size, pins, drawn):
+    """Abstract of the core: pins on their metals, every other place obstructed.
+
+    pins maps a net to its rectangles, [(level, box)]. Over each pin rectangle the
+    metals above are left unobstructed wherever nothing of theirs is drawn (drawn
+    maps a level to the flattened polygons), so a via can land on the pin from above.
+    """
     def number(v):
         return f"{round(v, 3):g}"
 
     def line(box):
         return "        RECT " + " ".join(number(v) for v in box) + " ;"
 
+    def clear(level, box):
+        area = gdstk.rectangle(box[:2], box[2:])
+        near = [p for p in drawn[level] if overlaps(box_of(p), grow(box, 0.1))]
+        return not near or not gdstk.boolean(near, [area], "and")
+
     text = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
             f"MACRO {name}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
             f"  SIZE {number(size[0])} BY {number(size[1])} ;"]
-    for pin, (level, box) in pins.items():
+    for pin, rects in pins.items():
         direction, use = PIN_USE.get(pin, ("INOUT", "ANALOG"))
-        text += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT",
-                 f"      LAYER {LEF_LAYER[level]} ;", line(box), "    END", f"  END {pin}"]
+        text += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
+        for level, box in rects:
+            text += [f"      LAYER {LEF_LAYER[level]} ;", line(box)]
+        text += ["    END", f"  END {pin}"]
     text.append("  OBS")
+    rects = [(level, box) for entries in pins.values() for level, box in entries]
     for level in METALS:
+        holes = [box for pin_level, box in rects if pin_level == level]
+        holes += [box for pin_level, box in rects
+                  if METALS.index(pin_level) < METALS.index(level) and clear(level, box)]
         text.append(f"    LAYER {LEF_LAYER[level]} ;")
-        holes = [box for pin_level, box in pins.values() if pin_level == level]
         text += [line(box) for box in complement((0.0, 0.0, size[0], size[1]), holes)]
     text += ["  END", f"END {name}", "", "END LIBRARY", ""]
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -1017,6 +1103,7 @@ def draw_core(library, subckts, cascode, bias):
     assert len(decaps) == len(cells), "one decoupling unit a cell"
     places = {}
     joints = {"vss": [], "vcc": []}
+    ties = []
 
     # floorplan: base line below the cells, decoupling row and collector line above them
     cell_w = cascode.bbox[2]
@@ -1085,6 +1172,7 @@ def draw_core(library, subckts, cascode, bias):
             stack(top, tie, "m5", "tm2")
             rect(top, "tm2", (tie[0], strips[2][1] - 1.0, tie[2], tie[3]))
             joints["vcc"].append(center(tie)[0])
+            ties.append(tie)
         plate = cap.pin("top")
         rect(top, "tm1", (c_pad[0], c_pad[1], c_pad[2], jog[1]))
         rect(top, "tm1", (x, jog[0], c_pad[2], jog[1]))
@@ -1136,14 +1224,19 @@ def draw_core(library, subckts, cascode, bias):
     # collector-line back termination in the left column, under the top vcc strip
     r = Placed(termination, top, 2.4, strips[2][0] + 1.0, rotation=90)
     near, far = ends(r, 0)
+    # both ends take the dc of the collector line from the whole length of their contacts
     ct_pad = (near[0] - 2.2, near[1], near[2], near[3])
     rect(top, "m1", ct_pad)
-    stack(top, (ct_pad[0], ct_pad[1], ct_pad[0] + 2.2, ct_pad[3]), "m1", "tm1")
+    feeds("back termination, line end", stack(top, (ct_pad[0], ct_pad[1], ct_pad[0] + 2.2, ct_pad[3]), "m1", "tm1"),
+          TERMINATION_MA)
     rect(top, "tm1", (ct_pad[0], ct_pad[1], ct_pad[0] + 2.2, height))
+    carries("back termination riser", "tm1", 2.2, TERMINATION_MA)
     ports["ct"] = ("tm1", (ct_pad[0], height - 1.0, ct_pad[0] + 2.2, height))
     vcc_pad = (far[0], far[1], far[2] + 2.2, far[3])
     rect(top, "m1", vcc_pad)
-    stack(top, (vcc_pad[2] - 2.2, vcc_pad[1], vcc_pad[2], vcc_pad[3]), "m1", "tm2")
+    feeds("back termination, vcc end", stack(top, (vcc_pad[2] - 2.2, vcc_pad[1], vcc_pad[2], vcc_pad[3]), "m1", "tm2"),
+          TERMINATION_MA)
+    carries("back termination contact", "m1", far[3] - far[1], TERMINATION_MA)
     assert first - vcc_pad[2] >= 1.64, "termination too close to the first riser"
     places[collector_end] = center(r.bbox)[0]
     joints["vcc"].append(vcc_pad[2] - 1.1)
@@ -1187,20 +1280,48 @@ def draw_core(library, subckts, cascode, bias):
         trunk_x = bias_x + center(box)[0]
         rect(top, "m3", (trunk_x - 0.4, bias_y + box[1], trunk_x + 0.4, y + 0.5))
         vias(top, (trunk_x - 0.4, y - 0.5, trunk_x + 0.4, y + 0.5), "m4")
+    # bias block's vcc: its trunk up to the lowest strip
     level, box = bias.ports["vcc"]
-    trunk_x = bias_x + center(box)[0]
-    high = strips[0][0] + 3.0
-    rect(top, "m3", (trunk_x - 0.4, bias_y + box[1], trunk_x + 0.4, high))
-    vias(top, (trunk_x - 0.4, high - 2.2, trunk_x + 0.4, high), "m4")
-    stack(top, (trunk_x - 0.95, high - 2.2, trunk_x + 0.95, high), "m4", "tm2")
+    trunk = (bias_x + box[0], bias_y + box[1], bias_x + box[2], strips[0][0] + 3.0)
+    rect(top, "m3", trunk)
+    drop = {"m4": vias(top, (trunk[0], trunk[3] - 2.4, trunk[2], trunk[3]), "m4")}
+    trunk_x = center(trunk)[0]
+    drop.update(stack(top, (trunk_x - 1.2, trunk[3] - 2.4, trunk_x + 1.2, trunk[3]), "m4", "tm2"))
+    feeds("bias vcc drop", drop, BIAS_MA)
     joints["vcc"].append(trunk_x)
+
+    # vcc bus: the strips run the whole length of the core, so each end is a pin
     for strip in strips:
-        rect(top, "tm2", (0.0, strip[0], trunk_x + 0.95, strip[1]))
-    for net in ("iref", "range", "pd"):
+        rect(top, "tm2", (0.0, strip[0], width, strip[1]))
+        carries("vcc strip", "tm2", strip[1] - strip[0], SUPPLY_MA["vcc"])
+    edges = {"vcc": [("tm2", (0.0, a, EDGE, b)) for a, b in strips]
+             + [("tm2", (width - EDGE, a, width, b)) for a, b in strips]}
+
+    # vcc pin beside the output, for the load's return: a tab from the top strip to the
+    # upper edge, right of the last collector-line capacitor's tie. Under 30 um wide, so
+    # the tab and strip hold no plate that needs slits.
+    tab = (ties[-1][2] + 3.0, strips[2][1] - 1.0, ties[-1][2] + 31.0, height)
+    rect(top, "tm2", tab)
+    edges["vcc"].append(("tm2", (tab[0], height - EDGE, tab[2], height)))
+    joints["vcc"].append(center(tab)[0])
+
+    # control pins: each trunk runs straight down to the lower edge on metal3, with the plane
+    # kept off the run. The runs pass under the bias block's vb and vcas joins on metal4 (y 3.5
+    # and 13.1) and its vcc join of the switch row, cross the replica's vss join and the mirror
+    # rows' buses on metal2, and range and pd also pass under the switch row's metal4 joins.
+    # They stay 17 um clear of the base-line termination and meet no line tap or cell input.
+    runs = []
+    for net in CONTROL:
         level, box = bias.ports[net]
-        ports[net] = (level, (box[0] + bias_x, box[1] + bias_y, box[2] + bias_x, box[3] + bias_y))
-    ports["vcc"] = ("tm2", (0.0, strips[1][0], 6.0, strips[1][1]))
-    ports["vss"] = ("m5", (0.0, 0.0, 6.0, 2.0))
+        run = (box[0] + bias_x, 0.0, box[2] + bias_x, box[1] + bias_y + 0.6)
+        rect(top, level, run)
+        runs.append(run)
+        ports[net] = (level, (run[0], 0.0, run[2], EDGE))
+    assert min(run[0] for run in runs) - ports["bt"][1][2] >= 15.0, "control pins too close to the base-line end"
+
+    # vss pins: the plane's left and right edges below the vcc strips
+    reach = (EDGE, strips[0][0] - 2.0)
+    edges["vss"] = [("m5", (0.0, reach[0], EDGE, reach[1])), ("m5", (width - EDGE, reach[0], width, reach[1]))]
 
     # vss plane, for the rail estimate (um; metal4 and metal5 0.49 thick, topmetal2 3.0)
     # metal5 covers the whole core less 1.0 around other nets' metal5 and 3 um holes on an
@@ -1214,33 +1335,49 @@ def draw_core(library, subckts, cascode, bias):
     # own plates. The vcc bus is three topmetal2 strips of 26.6 over the decoupling row,
     # which every decoupling plate and collector-line capacitor joins through topvias.
     region = (0.0, 0.0, width, height)
-    upper = fill(top, "m5", region, seeds["m5"])
+    upper = fill(top, "m5", region, seeds["m5"], clear=runs)
     lower = fill(top, "m4", band, seeds["m4"])
     stitch(top, lower, upper)
-    planes = [perforate(top, "m5", upper, [ports["vss"][1]]), perforate(top, "m4", lower)]
+    planes = [perforate(top, "m5", upper, [box for _, box in edges["vss"]]), perforate(top, "m4", lower)]
     for polygons in planes:
         top.add(*polygons)
+    for _, box in edges["vss"]:
+        solid = sum(p.area() for p in gdstk.boolean(planes[0], gdstk.rectangle(box[:2], box[2:]), "and"))
+        assert abs(solid - (box[2] - box[0]) * (box[3] - box[1])) < 1e-3, f"vss pin {box} is not solid plane"
+    for net, rects in edges.items():
+        for level, box in rects:
+            along = max(box[2] - box[0], box[3] - box[1])
+            carries(f"{net} pin at {box[:2]}", level, along, SUPPLY_MA[net])
 
     ports["vb"] = ("m4", (first, vb_y - 0.5, first + 2.0, vb_y + 0.5))
     ports["vcas"] = ("m4", (first, vcas_y - 0.5, first + 2.0, vcas_y + 0.5))
     for name, (level, box) in ports.items():
         label(top, level, box, name)
+    for name, rects in edges.items():
+        for level, box in rects:
+            label(top, level, box, name)
 
-    pins = {net: ports[net] for net in subckts["gl_core"]["ports"]}
-    write_lef(LEF, "gl_core", (width, height), pins)
+    pins = {net: edges.get(net) or [ports[net]] for net in subckts["gl_core"]["ports"]}
+    drawn = {level: top.get_polygons(layer=LAYER[level], datatype=0) for level in METALS}
+    write_lef(LEF, "gl_core", (width, height), pins, drawn)
 
     # drawn return for the rail estimate: widths averaged over the cell row, joints in x
     row = gdstk.rectangle((first, 0.0), (right, height))
     carried = sum(p.area() for polygons in planes for p in gdstk.boolean(polygons, row, "and"))
     assert set(places) == set(spec), "every instance placed once"
+    # pins in x: the left-edge pins feed the supply in the first rail case, every pin in the second
+    pins_x = {"vss": [EDGE / 2, width - EDGE / 2], "vcc": [EDGE / 2, center(tab)[0], width - EDGE / 2]}
     rails = {
-        "vss": {"metal": "Metal5", "width_um": round(carried / (right - first), 1), "thickness_um": 0.49,
-                "nodes_um": sorted(round(x, 2) for x in [center(ports["vss"][1])[0]] + joints["vss"])},
-        "vcc": {"metal": "TopMetal2", "width_um": round(sum(b - a for a, b in strips), 1), "thickness_um": 3.0,
-                "nodes_um": sorted(round(x, 2) for x in [center(ports["vcc"][1])[0]] + joints["vcc"])},
+        "vss": {"metal": "Metal5", "width_um": round(carried / (right - first), 1), "thickness_um": 0.49},
+        "vcc": {"metal": "TopMetal2", "width_um": round(sum(b - a for a, b in strips), 1), "thickness_um": 3.0},
         "output_um": round(center(ports[spec[cells[-1]]["nodes"][1]][1])[0], 2),
+        "return_um": round(center(tab)[0], 2),
         "places_um": {name: round(x, 2) for name, x in sorted(places.items())},
     }
+    for net in ("vss", "vcc"):
+        rails[net]["nodes_um"] = sorted({round(x, 2) for x in pins_x[net] + joints[net]})
+        rails[net]["pins_um"] = [round(x, 2) for x in pins_x[net]]
+        rails[net]["feed_um"] = round(EDGE / 2, 2)
     RAILS.write_text(json.dumps(rails, indent=1) + "\n")
     return top
 
@@ -1255,6 +1392,12 @@ def main():
     out.add(top, *top.dependencies(True))
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     out.write_gds(str(OUTPUT))
+
+    # the tightest supply paths against the kit's current density
+    tightest = sorted(set(CHECKED), key=lambda c: c[1] / c[2])[:4]
+    print(f"gl_core: {len(set(CHECKED))} supply paths sized for their current at hot; tightest:")
+    for what, limit, current in tightest:
+        print(f"  {what}: {limit:.3g} mA for {current:.3g} mA")
 
 
 if __name__ == "__main__":

@@ -82,6 +82,58 @@ def test_netlist_moves_every_rail_connection_to_its_node():
     assert "gielink_rails" in text and "gl_core_rails scale={scale}" in text
 
 
+def pinned():
+    geometry = json.loads(json.dumps(GEOMETRY))
+    geometry["vss"]["pins_um"] = [0, 400]
+    geometry["vcc"]["pins_um"] = [0, 205, 400]
+    return geometry
+
+
+def test_every_drawn_pin_joins_the_port():
+    text = rails.netlist(read(os.path.join(ROOT, "ip/gl_core.spice")), read(os.path.join(ROOT, "ip/gielink.spice")),
+                         pinned())
+    assert ".subckt gl_core_rails" in text and ".subckt gl_core_pins" in text
+    pins = text[text.index(".subckt gl_core_pins"):]
+    lines = [line.split() for line in pins.splitlines() if line and not line.startswith("*")]
+    assert lines[0][-1] == "scale=1" and "vccr" not in lines[0]
+    devices = {fields[0]: fields[1:] for fields in lines if fields[0][0] == "x"}
+    # the pins' nodes, not the old output ports
+    assert devices["xcd4"][0] == "vcc_pin4"
+    assert devices["xrtc"][1] == "vcc_pin0"
+    assert devices["xbias"][:2] == ["vcc_pin5", "vss_pin6"]
+    ties = {fields[0]: fields[1:] for fields in lines if fields[0].startswith("r") and "_pin" in fields[0]}
+    assert ties == {"rvss_pin0": ["vss_pin0", "vss", "1m"], "rvss_pin6": ["vss_pin6", "vss", "1m"],
+                    "rvcc_pin0": ["vcc_pin0", "vcc", "1m"], "rvcc_pin4": ["vcc_pin4", "vcc", "1m"],
+                    "rvcc_pin5": ["vcc_pin5", "vcc", "1m"]}
+    assert len([f for f in lines if f[0].startswith("lvcc")]) == 5
+    assert "gl_core_pins scale={scale}" in pins and ".subckt gielink_pins in out vcc vss iref range pd scale=1" in pins
+
+
+def test_pins_model_needs_pins_on_both_rails():
+    geometry = pinned()
+    del geometry["vcc"]["pins_um"]
+    text = rails.netlist(read(os.path.join(ROOT, "ip/gl_core.spice")), read(os.path.join(ROOT, "ip/gielink.spice")),
+                         geometry)
+    assert "gl_core_pins" not in text
+    with pytest.raises(FigureError, match="pins_um"):
+        rails.core_netlist(read(os.path.join(ROOT, "ip/gl_core.spice")), geometry, pins=True)
+
+
+def test_wire_load_on_every_tap_at_its_nearest_vss_node():
+    text = rails.netlist(read(os.path.join(ROOT, "ip/gl_core.spice")), read(os.path.join(ROOT, "ip/gielink.spice")),
+                         GEOMETRY)
+    core = text[:text.index(".ends gl_core_rails")]
+    loads = {fields[0]: fields[1:] for fields in (line.split() for line in core.splitlines())
+             if fields and fields[0].startswith("cwire")}
+    assert sorted(loads) == [f"cwire{line}{k}" for line in "bc" for k in range(1, 5)]
+    assert loads["cwireb2"] == ["b2", "vss_2", "54.5f"]
+    assert loads["cwirec4"] == ["c4", "vss_4", "43.8f"]
+    # a tap that lost its line capacitor has no place for its wire load
+    broken = read(os.path.join(ROOT, "ip/gl_core.spice")).replace("xcb3 b3 vss", "xcb3 n3 vss")
+    with pytest.raises(FigureError, match="7 line capacitors"):
+        rails.netlist(broken, read(os.path.join(ROOT, "ip/gielink.spice")), GEOMETRY)
+
+
 def test_unplaced_or_extra_instance_fails():
     core = read(os.path.join(ROOT, "ip/gl_core.spice"))
     top = read(os.path.join(ROOT, "ip/gielink.spice"))
@@ -149,5 +201,18 @@ def test_whole_post_script(tmp_path, capsys):
     assert rails.main(["--dir", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "ringing_pct = " in out and "k_min = " in out
+    # the pins case writes its vectors against vcc, which the default return does not read
+    assert rails.main(["--dir", str(tmp_path), "--return", "vcc"]) == 1
     (tmp_path / rails.KICK_FILE).unlink()
+    assert rails.main(["--dir", str(tmp_path)]) == 1
+
+
+def test_post_script_of_the_pins_case(tmp_path, capsys):
+    cases.write_pad(str(tmp_path))
+    time, output, drive = kick_record(0.003)
+    cases.write_wrdata(str(tmp_path / rails.KICK_FILE), [("time", time), ("v(out,vcc)", output),
+                                                          ("v(p1,vss)", drive)])
+    assert rails.main(["--dir", str(tmp_path), "--return", "vcc"]) == 0
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+    assert figures["ringing_pct"] == pytest.approx(100 * 0.003 / figures["kick_peak_mv"] * 1e3, rel=1e-3)
     assert rails.main(["--dir", str(tmp_path)]) == 1
