@@ -213,8 +213,8 @@ class Reader:
             raise self.error(f"{inside} has no RECT")
         return pin
 
-    def port(self, parent):
-        inside = f"PORT of {parent}"
+    def shapes(self, inside):
+        """LAYER and RECT statements up to END, as (layer, box)."""
         layer = None
         rects = []
         while True:
@@ -228,20 +228,11 @@ class Reader:
             else:
                 raise self.error(f"unknown statement {word} in {inside}")
 
+    def port(self, parent):
+        return self.shapes(f"PORT of {parent}")
+
     def obs(self, parent):
-        inside = f"OBS of {parent}"
-        layer = None
-        rects = []
-        while True:
-            word = self.word(inside)
-            if word == "LAYER":
-                layer = self.layer(inside)
-            elif word == "RECT":
-                rects.append((layer, self.rect(layer, inside)))
-            elif word == "END":
-                return rects
-            else:
-                raise self.error(f"unknown statement {word} in {inside}")
+        return self.shapes(f"OBS of {parent}")
 
 
 def read_lef(path):
