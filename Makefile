@@ -24,7 +24,8 @@ PACKAGES := build/python-packages.stamp
 
 $(PACKAGES): requirements.txt
 	@$(PYTHON) -c "import numpy, scipy, skrf, matplotlib, gdstk, pytest" 2>/dev/null || \
-		$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+		{ echo "make: installing the Python packages of requirements.txt with pip"; \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt; }
 	@mkdir -p $(dir $@) && touch $@
 
 # every target that simulates the core draws it first, since the benches take the extracted core

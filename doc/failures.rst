@@ -304,3 +304,65 @@ pwl() of time, which sets no breakpoints, with the same levels, edges and
 rate. The locked corners' openings moved by at most 0.31 points against the
 PWL source (run at every locked corner before and after on the earlier
 core).
+
+Collector pads short of topvia1
+-------------------------------
+
+When every supply path of the layout script was first held to the kit's
+current densities, the collector pad of each cell failed. Its 1.8 um square
+stack held a single TopVia1, 1.4 mA, for a cell current of 2.66 mA at hot.
+The same pass found the common-base emitter's Metal3 drop 1.2 um wide with
+six Via2 (2.4 mA), the bias block's vcc trunk 0.8 um wide (1.6 mA against
+1.93 mA) with one TopVia1 into the strip above it, and each degeneration
+resistor fed at one end of its 0.3 um Metal1 contact strip. The pad is now
+2.4 um square with four TopVia1, the drop 2 um wide over twelve Via2, the
+trunk 1.2 um with four TopVia1, and a Metal2 strap runs along each
+contact. The script now stops when a path falls short.
+
+Collector taps moved by the larger pads
+---------------------------------------
+
+The larger collector pads raised the extracted collector taps from 200.3 to
+201.2 fF at typical in the high range. The collector-line capacitors were
+trimmed from w = l = 9.965 um to 9.955 um, which gives 199.7 to 200.0 fF.
+A trim to 9.935 um first gave 199.4 fF, 1.7 fF down for 0.03 um, because the
+extracted step follows the PCell's drawn plate rather than the model's area
+term.
+
+Rail bench without the tap wiring
+---------------------------------
+
+The rail testbench builds its netlist from the schematic, which lacks the
+drawn wiring of each tap (54.5 fF on a base tap and 43.8 fF on a collector
+tap, the extracted loaded capacitance less the schematic's). Its low-range
+bandwidth at slow read 27.0 GHz against 23.3 GHz for the extracted core.
+The rail netlist now carries each tap's wiring as an estimated wire load to
+the vss node beside it, and the same case reads 24.3 GHz.
+
+Rail bench operating point at slow
+----------------------------------
+
+With the wire loads added, the first rail case lost its operating point at
+slow in the high range. Gmin and source stepping failed and the transient
+operating point ended with a NaN in the HBT self-heating, while the same
+circuit without the loads converged, so the start point sat at the edge of
+convergence. Both rail testbenches now also give a start guess for the
+collector line and for each cascode's emitter node.
+
+Loop of rail inductors between pins
+-----------------------------------
+
+In the rail case at the drawn pins, every stretch of rail between two pins
+of the same net closes a loop of inductors through the grid outside the
+core, whose DC solution is undefined. ngspice reported a singular matrix at
+the vcc rail's right-hand piece and the low range's operating point failed
+at typical. Each pin now joins the core's port through 1 mohm.
+
+User commands on a fresh clone
+------------------------------
+
+``make typ``, ``make model``, ``make corners``, ``make crossings``,
+``make model-corners``, ``make switching`` and ``make power-down`` stopped on a
+fresh clone because no GDS had been drawn, and only ``make test`` drew it
+first. Every target that simulates the core now depends on ``make gds``,
+which first installs the Python packages with pip when one is missing.

@@ -46,9 +46,13 @@ def main():
                                 linewidths=0.2, alpha=0.45, label=name)
         axes.add_collection(shapes)
     ports = {"b1", "b2", "b3", "b4", "bt", "c1", "c2", "c3", "c4", "ct", "vcc", "vss", "iref", "range", "pd"}
-    for text in top.labels:
-        if text.text in ports:
-            axes.annotate(text.text, text.origin, fontsize=7, ha="center", va="center", weight="bold")
+    # labels closer than their own width stand upright, so close pins stay readable
+    shown = [text for text in top.labels if text.text in ports]
+    for text in shown:
+        crowded = any(other is not text and abs(other.origin[0] - text.origin[0]) < 8
+                      and abs(other.origin[1] - text.origin[1]) < 3 for other in shown)
+        axes.annotate(text.text, text.origin, fontsize=7, ha="center", va="bottom" if crowded else "center",
+                      weight="bold", rotation=90 if crowded else 0)
     axes.set_xlim(x0 - 2, x1 + 2)
     axes.set_ylim(y0 - 2, y1 + 2)
     axes.set_aspect("equal")

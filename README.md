@@ -37,6 +37,22 @@ Each cell has a damped decoupling unit of 6.5 pF and 12 ohm beside it, and
 a Metal5 vss plane covers the core. The coils are lumped models with a Q of
 15 at 10 GHz and sit outside gl_core.
 
+## Quick start
+
+```
+make typ
+.ci/run
+```
+
+`make typ` draws the core, extracts it and runs both ranges at typical, with
+the S-parameters, the 20 Gb/s PRBS7 eye and their plots under build/typ.
+When one of the Python packages of requirements.txt is missing it installs
+them with pip first. It needs ngspice, signoff, KLayout's Python module and
+the PDK under `$PDK_ROOT` (section Tools). `.ci/run` installs what the tests
+use and runs `make test`, which draws the core, runs pytest and then
+`signoff run` on every configuration in signoff/. Both work as the first
+command on a fresh clone with an empty HOME.
+
 ## Operating conditions
 
 | Condition | Value |
@@ -59,7 +75,7 @@ and the rail that the port returns to.
 The rows hold on the extracted core: gl_core is drawn by layout/gl_core.py,
 extracted with its wiring capacitance, and simulated inside the coils in
 every testbench. Figures are untrimmed. The typical and worst figures come
-from `make corners` on commit 5e92ba4 on 2026-12-23 (build/corners/corners.md,
+from `make corners` on commit 6bfed66 on 2026-12-23 (build/corners/corners.md,
 copied to doc/corners_table.md), the least and greatest of the 30 mismatch
 samples from the same run. The power-down rows come from `make power-down`,
 the model row from `make model-corners` and the rail rows from `make rails`,
@@ -73,23 +89,26 @@ all on the same commit and day. The schematic was not rerun on this commit.
 | -3 dB bandwidth, low range | at least 14 GHz | | 30.2 GHz | 23.3 GHz (slow) |
 | S11, 0.1 to 12 GHz | at most -8 dB | -25.0 dB | -24.5 dB | -20.2 dB (slow, low) |
 | S22, 0.1 to 12 GHz | at most -8 dB | -23.1 dB | -23.1 dB | -19.1 dB (slow, both) |
-| Rollett K, 0.1 to 60 GHz | above 1 | 8.51 | 30.5 | 7.29 (hot, high) |
-| PRBS7 eye opening, high range | at least 55% | 92.5% | | 88.8% (slow) |
+| Rollett K, 0.1 to 60 GHz | above 1 | 8.25 | 29.8 | 7.06 (hot, high) |
+| PRBS7 eye opening, high range | at least 55% | 92.5% | | 88.7% (slow) |
 | Supply current (the limit holds for the high range) | at most 14 mA at typical | 10.41 mA | 3.16 mA | typical only |
-| S21 with mismatch, high range, 30 samples | at least 9 dB | | | 11.04 dB |
-| S21 with mismatch, low range, 30 samples | 2 to 6 dB | | | 3.50 to 4.50 dB |
+| S21 with mismatch, high range, 30 samples | at least 9 dB | | | 11.03 dB |
+| S21 with mismatch, low range, 30 samples | 2 to 6 dB | | | 3.58 to 4.41 dB |
 | Noise figure at 5 GHz, high range (stretch) | at most 6 dB | 3.97 dB | | 4.62 dB (slow) |
 | Output 1 dB compression at 2 GHz (stretch) | at least -10 dBm | 1.25 dBm | | -0.57 dBm (cold) |
 | Least VCB of any cell npn13G2 | at least 0 V | 0.185 V | 0.243 V | 0.091 V (cold, high) |
 | Greatest VCE of any cell npn13G2 | at most 1.45 V | 1.272 V | 1.275 V | 1.391 V (fast, low) |
-| Model S21 against transistors, 0.1 to 10 GHz | within 0.5 dB | 0.051 dB | 0.084 dB | 0.121 dB (slow, low) |
+| Model S21 against transistors, 0.1 to 10 GHz | within 0.5 dB | 0.052 dB | 0.084 dB | 0.120 dB (slow, low) |
 | Supply current in power-down, IREF excluded | at most 10 uA | 0.13 nA | 0.13 nA | 1.9 nA (hot) |
 | S11 in power-down, 0.1 to 12 GHz | at most -8 dB | -20.1 dB | -20.1 dB | -15.3 dB (fast) |
 | S22 in power-down, 0.1 to 12 GHz | at most -8 dB | -23.0 dB | -23.0 dB | -19.0 dB (slow) |
-| Wake-up, PD falling to every cell within 1% | at most 500 ns | 118 ns | 145 ns | 179 ns (cold, low) |
-| Rollett K with the rail model at 2x, 0.1 to 60 GHz | above 1 | 8.32 | 20.1 | 6.02 (fast, high) |
-| S11 and S22 with the rail model at 2x, 0.1 to 12 GHz | at most -8 dB | -15.1 dB | -16.1 dB | -12.6 dB (S11, fast, high) |
-| Ringing 3 to 5 ns after a 30 ps kick, rail model at 2x | at most 1% of the peak | 0.14% | 0.11% | 0.18% (slow, high) |
+| Wake-up, PD falling to every cell within 1% | at most 500 ns | 118.5 ns | 145 ns | 179 ns (cold, low) |
+| Rollett K with the rail model at 2x, 0.1 to 60 GHz | above 1 | 7.46 | 18.2 | 5.98 (fast, high) |
+| S11 and S22 with the rail model at 2x, 0.1 to 12 GHz | at most -8 dB | -16.8 dB | -20.4 dB | -15.5 dB (S11, fast, high) |
+| Ringing 3 to 5 ns after a 30 ps kick, rail model at 2x | at most 1% of the peak | 0.16% | 0.12% | 0.21% (slow, high) |
+| Rollett K, rail model at 2x, supplies and load at the drawn pins | above 1 | 12.4 | 31.2 | 9.37 (fast, high) |
+| S11 and S22, rail model at 2x, drawn pins, 0.1 to 12 GHz | at most -8 dB | -23.1 dB | -23.1 dB | -19.1 dB (S22, slow, low) |
+| Low-range bandwidth, rail model at 2x, drawn pins | at least 20 GHz | | 30.3 GHz | 24.3 GHz (slow) |
 
 Each cell carries 2.21 mA in the high range and 0.591 mA in the low range at
 typical. The mismatch rows draw 30 fixed-seed samples at typical. The rows
@@ -97,7 +116,8 @@ from the least VCB down are the project's own. The headroom rows are
 measured with -10 dBm out at 2 GHz in both ranges, and their testbench
 probes the drawn core's flat net names. The power-down and wake-up rows hold
 in both ranges. The rail rows come from the schematic core with the
-estimated rail model of the section Ground return, not from the extraction.
+estimated wire load of every tap and the estimated rail model of the section
+Ground return, not from the extraction.
 
 The low-range bandwidth is least at slow, where the rppd terminations stand
 15% above the loaded line impedance, so S21 falls from its 1 GHz value by
@@ -135,20 +155,41 @@ mutual inductance, M = (L(b2 - a1) - L(b1 - a1) - L(b2 - a2) + L(b1 - a2)) / 2
 for pieces from a1 to a2 and from b1 to b2. The resistance of the rails and
 the mutual inductance between the plane and the bus are left out.
 
-| Rail | Drawn as | One 55 um cell pitch | Whole rail |
+| Rail | Drawn as | One 55 um cell pitch | Whole rail, edge to edge |
 |---|---|---|---|
-| vss | Metal5 plane with a Metal4 band under the decoupling row, 179.7 um effective width, 0.49 um thick | 8.3 pH | 84.5 pH |
-| vcc | three TopMetal2 strips, 79.7 um in all, 3.0 um thick | 13.1 pH | 115.8 pH |
+| vss | Metal5 plane with a Metal4 band under the decoupling row, 179.6 um effective width, 0.49 um thick | 8.3 pH | 164.8 pH |
+| vcc | three TopMetal2 strips, 79.7 um in all, 3.0 um thick | 13.1 pH | 219.4 pH |
 
-The testbench returns the input port to the core's vss pin at the input end
-and the output load to the vcc rail at the output end, and scales every
-piece by `.param rail_scale`, which the rows set to 2. At twice the estimate
-and at every locked corner, in both ranges, the least K is 6.02, S11 and
-S22 stay at or below -12.6 dB and the ringing 3 ns after a 30 ps kick is at
-most 0.18% of the kick's peak response (the rail rows of the results). At
-four times the estimate (`make rails`) the least K is 2.38, at fast in the
-high range, and S11 reaches -10.5 dB there. signoff/pending keeps the
-missing inductance extraction as a 'tool:' item.
+The schematic lacks the drawn wiring of each tap, so the rail netlist adds
+it as an estimated wire load from the tap to the vss node beside it, 54.5 fF
+on a base tap and 43.8 fF on a collector tap (the extracted loaded
+capacitance at typical less the schematic's). Without it the low range's
+bandwidth at slow read 27.0 GHz, against 23.3 GHz on the extracted core.
+
+The rail testbench has two cases, and each scales every piece by
+`.param rail_scale`, which the rows set to 2. The first (bench rails,
+benches/rails.sp) feeds both supplies at the left-edge pins, returns the
+input port to the vss pin there and the output load to the vcc rail at the
+output end. The second (bench rails_pins, benches/rails_pins.sp) wires the
+core as its abstract offers it. Every drawn vcc and vss pin joins the chip's
+own rail, which the supply-grid model feeds, and the output load returns at
+the vcc pin on the upper edge beside c4. Each pin joins the port through
+1 mohm, because the rail between two pins closes a loop of inductors whose
+DC solution ngspice can't find otherwise.
+
+| Figure, rail model at 2x, every locked corner and both ranges | Limit | Feed at the left edge | Drawn pins |
+|---|---|---|---|
+| Least Rollett K, 0.1 to 60 GHz | above 1 | 5.98 (fast, high) | 9.37 (fast, high) |
+| Worst S11, 0.1 to 12 GHz | at most -8 dB | -15.5 dB (fast, high) | -20.2 dB (slow, low) |
+| Worst S22, 0.1 to 12 GHz | at most -8 dB | -18.7 dB (fast, low) | -19.1 dB (slow, low) |
+| Low-range bandwidth at slow | at least 20 GHz (drawn pins) | 24.3 GHz | 24.3 GHz |
+| Ringing 3 to 5 ns after a 30 ps kick | at most 1% of the peak (feed at the left edge) | 0.21% (slow, high) | 0.20% (slow, high) |
+
+At four times the estimate (`make rails`) the least K is 2.60 with the feed
+at the left edge and 4.14 at the drawn pins, both at fast in the high range,
+and S11 reaches -11.3 and -19.0 dB. The figures come from `make rails` on
+commit 6bfed66. signoff/pending keeps the missing inductance extraction as a
+'tool:' item.
 
 ## Power-down
 
