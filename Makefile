@@ -110,9 +110,15 @@ power-down: gds
 	rm -rf $(POWER_DOWN)
 	$(SIM) $(CONFIG) power_down --samples 0 -j $(JOBS) --out $(POWER_DOWN)
 
-# from the folders of make corners, crossings, model-corners, switching and power-down,
-# each of which must be there. CI does not run it.
+# from the folders of make corners, crossings, model-corners, switching and power-down.
+# A target whose folder has no table yet is run first, which takes about half an hour
+# on 8 cores for them all. CI does not run it.
 datasheet: $(PACKAGES)
+	@test -f $(CORNERS)/corners.md || $(MAKE) corners
+	@test -f $(CROSSINGS)/crossings.md || $(MAKE) crossings
+	@test -f $(MODEL)/corners/spec/values.csv || $(MAKE) model-corners
+	@test -f $(SWITCHING)/spec/values.csv || $(MAKE) switching
+	@test -f $(POWER_DOWN)/spec/values.csv || $(MAKE) power-down
 	$(PYTHON) -m gielink.datasheet --corners $(CORNERS) --crossings $(CROSSINGS) \
 		--model $(MODEL)/corners --switching $(SWITCHING) --power-down $(POWER_DOWN) --out doc
 

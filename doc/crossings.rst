@@ -60,7 +60,7 @@ Results
 -------
 
 Every figure below comes from one run of ``make crossings`` on commit
-5e92ba4 on 2026-12-23, with gl_core simulated from its extracted layout
+6bfed66 on 2026-12-23, with gl_core simulated from its extracted layout
 (the amplifier benches) and gl_cascode and gl_bias from their schematics
 (the cell tap and bias testbenches, which instantiate those blocks alone).
 The whole table of that run, with every figure of every corner, is
@@ -102,11 +102,11 @@ no crossing was added to signoff/gielink.toml as a corner.
      - at most -8 dB
    * - Rollett K, 0.1 to 60 GHz
      - hot, high range
-     - 7.29
+     - 7.06
      - above 1
    * - PRBS7 eye opening, high range
      - slow_2v625
-     - 88.7%
+     - 88.6%
      - at least 55%
    * - Least VCB of a cell npn13G2
      - cold, high range
@@ -152,47 +152,47 @@ The same run gave:
      - Settled output step
    * - typical (locked)
      - 92.5%
-     - 144.0 mV
+     - 143.9 mV
    * - slow (locked)
-     - 88.8%
-     - 146.3 mV
+     - 88.7%
+     - 146.2 mV
    * - fast (locked)
      - 96.0%
      - 142.1 mV
    * - cold (locked)
-     - 89.0%
+     - 88.9%
      - 149.2 mV
    * - hot (locked)
      - 96.2%
      - 140.0 mV
    * - slow_2v625
-     - 88.7%
+     - 88.6%
      - 146.9 mV
    * - cold_2v625
      - 88.9%
      - 149.9 mV
    * - fast_2v375
-     - 96.3%
-     - 141.1 mV
+     - 96.0%
+     - 141.3 mV
    * - hot_2v375
-     - 96.4%
-     - 139.2 mV
+     - 96.2%
+     - 139.4 mV
    * - hbtw_resb_cold
      - 96.7%
      - 130.9 mV
    * - hbtw_resb_hot
-     - 96.0%
+     - 95.8%
      - 128.1 mV
    * - hbtb_resw_cold
-     - 90.3%
-     - 159.4 mV
+     - 90.2%
+     - 159.3 mV
    * - hbtb_resw_hot
-     - 89.5%
-     - 157.7 mV
+     - 89.4%
+     - 157.6 mV
 
-The worst eye is 88.7% at slow_2v625, against the limit of at least 55%. At
+The worst eye is 88.6% at slow_2v625, against the limit of at least 55%. At
 hbtw_resb_hot, the crossing of the highest coupling corner, the eye opens
-96.0% on a settled step of 128.1 mV.
+95.8% on a settled step of 128.1 mV.
 
 Mismatch at the worst crossings
 -------------------------------
@@ -213,21 +213,21 @@ whose low-range S21 lies nearest an end of its window, in both ranges:
      - Nominal less 2.5 sigma
    * - hbtw_resb_hot
      - high
-     - 10.08 dB
-     - 10.43 dB
-     - 10.24 dB
-     - 0.092 dB
-     - 10.02 dB
+     - 10.07 dB
+     - 10.40 dB
+     - 10.22 dB
+     - 0.082 dB
+     - 10.05 dB
    * - hbtw_resb_hot
      - low
-     - 2.47 dB
-     - 3.37 dB
-     - 2.88 dB
-     - 0.227 dB
-     - 2.33 dB
+     - 2.54 dB
+     - 3.29 dB
+     - 2.86 dB
+     - 0.192 dB
+     - 2.42 dB
 
 The low range keeps 2.5 sigma of mismatch inside its 2 to 6 dB window at its
-worst crossing, with 0.33 dB to spare at the low end, and the high range
+worst crossing, with 0.42 dB to spare at the low end, and the high range
 stays above 10 dB. The low range's gain at typical fell from 4.16 to 3.98 dB
 when the return was redrawn and the RANGE switch rebuilt, which took 0.26 dB
 of the margin that the earlier core had there.

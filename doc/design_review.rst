@@ -9,9 +9,12 @@ Findings 9 to 11 came from the review of the first transistor-level cut,
 whose failing cases were simulated on the committed circuit. Finding 12 came
 from the RANGE switching testbench of the drawn core, and findings 13, 14 and
 17 from the review of the drawn amplifier and of the plan for its
-power-down mode. The figures below without a commit come from the runs of
-``make corners``, ``make switching``, ``make power-down``, ``make rails`` and
-``make crossings`` on commit 5e92ba4.
+power-down mode. Findings 20 to 22 came from the review of the robust core,
+read from its layout, abstract and commands on a fresh clone. The figures of
+findings 12 to 17 without a commit come from the runs of ``make corners``,
+``make switching``, ``make power-down``, ``make rails`` and
+``make crossings`` on commit 5e92ba4, those of findings 20 to 22 from the
+same targets on commit 6bfed66.
 
 .. list-table::
    :header-rows: 1
@@ -208,3 +211,52 @@ power-down mode. The figures below without a commit come from the runs of
      - Rows power_down_current, power_down_s11, power_down_s22 and wake_up
        in ``signoff run``, every locked corner and both ranges; ``make
        power-down``.
+   * - 20
+     - The control pins can't be reached. iref, range and pd were 0.8 um
+       Metal3 stubs inside the bias block, boxed in by Metal3 obstructions
+       in the abstract, with Metal4, the Metal5 plane and both top metals
+       obstructed above them, so no route or via could reach them without
+       a short to the plane.
+     - high
+     - Each control trunk runs straight down to the lower edge on Metal3
+       (x 251.1, 261.6 and 264.6 um, 0.8 um wide), with the plane cut away
+       over the run and a label at the boundary, 17 um from the base-line
+       termination. The abstract leaves the metals above every pin open
+       wherever nothing is drawn there.
+     - tests/test_abstract.py on the written abstract, which fails on a pin
+       that neither touches the boundary nor has a free column above it,
+       and refuses a planted abstract with a buried iref and every
+       truncation of a good one. Closed.
+   * - 21
+     - Supply pins. vss was one 6 by 2 um Metal5 stub and vcc one 6 by
+       26.6 um TopMetal2 strip, both at the input end, so 10 to 12.6 mA
+       crossed 2 to 6 um of Metal5 against the 2 mA a um of the SG13G2
+       process specification. The output load could only return to vcc
+       190 um of bus away from the output.
+     - medium
+     - vss is the plane's left and right edges (125 um of Metal5 each), vcc
+       the three TopMetal2 strips, now the core's whole length, at both
+       ends and a 28 um tab on the upper edge beside c4. The layout script
+       holds every supply pin, rail, strap and via array and the back
+       termination's path to its current at hot, which found the
+       collector pads with one TopVia1 for 2.66 mA, now four. A rail case
+       wires the core at its drawn pins with the load returned at the tab:
+       least K 9.37 (fast, high), S11 and S22 at most -19.1 dB, and
+       24.3 GHz of low-range bandwidth at slow, at twice the estimate.
+     - Rows rails_pins_stability, rails_pins_s11, rails_pins_s22 and
+       rails_pins_bandwidth_low in ``signoff run``, every locked corner and
+       both ranges; the supply-pin width check of tests/test_abstract.py;
+       ``make rails``. Closed.
+   * - 22
+     - The user's commands failed on a fresh clone. ``make typ`` and
+       ``make model RANGE=lo PRBS=15``, typed first, stopped because no GDS
+       had been drawn, and so did the other targets that simulate the core.
+     - medium
+     - Every target that simulates the core depends on ``make gds``, which
+       installs the Python packages with pip when one is missing. The
+       README opens its use with a quick start of ``make typ`` and
+       ``.ci/run``.
+     - ``make typ`` and ``make model RANGE=lo PRBS=15`` as the first
+       command on a fresh clone with an empty HOME and a Python without
+       the packages, on commit 6bfed66; ``.ci/run`` on a clean clone.
+       Closed.

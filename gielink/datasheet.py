@@ -34,6 +34,7 @@ RANGES = ("high", "low")
 NO_RANGE = corners.NO_RANGE
 SPREAD_FIGURE = "s21_1g_db"
 CORE = "gl_core"
+LAYOUT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "layout")
 VALUE_HEADER = ["row", "where", "value", "unit", "netlist"]
 PARAMETER = re.compile(r"^(\w+)=(\S+)$")
 FIGURE_IMAGE = re.compile(r"^\.\. figure:: plots/(\S+)$", re.MULTILINE)
@@ -513,6 +514,42 @@ def core_size(gds, report):
     except (KeyError, TypeError, ValueError) as error:
         problems.append(f"{report}: no {CORE}.area_um2 ({error})")
     raise FigureError("core area not readable: " + "; ".join(problems))
+
+
+# pins of the drawn core
+
+def core_pins(path):
+    """Rows of pin, metal, edge, positions and width along the edge, from the core's abstract."""
+    sys.path.insert(0, LAYOUT)
+    import abstract
+
+    try:
+        macro = abstract.read_lef(path)
+    except FileNotFoundError:
+        raise FigureError(f"{path}: abstract not found (make gds writes it)") from None
+    except abstract.LefError as error:
+        raise FigureError(str(error)) from None
+    buried = abstract.unreachable(macro)
+    if buried:
+        raise FigureError(f"{path}: " + "; ".join(f"pin {name} can't be wired ({why})" for name, why in buried.items()))
+    width, height = macro.size
+    rows = {}
+    for pin in macro.pins.values():
+        for layer, box in pin.rects:
+            along = abstract.edge_width(macro, box)
+            if along is None:
+                edge, span, along = "inside, open above", f"x {box[0]:.1f} to {box[2]:.1f}, y {box[1]:.1f} to {box[3]:.1f}", ""
+            elif box[0] <= 1e-3 or box[2] >= width - 1e-3:
+                edge = "left" if box[0] <= 1e-3 else "right"
+                span = f"y {box[1]:.1f} to {box[3]:.1f}"
+            else:
+                edge = "lower" if box[1] <= 1e-3 else "upper"
+                span = f"x {box[0]:.1f} to {box[2]:.1f}"
+            row = rows.setdefault((pin.name, layer, edge), [pin.name, layer, edge, [], set()])
+            row[3].append(span)
+            row[4].add(f"{along:.2f}" if along else "")
+    return [[name, layer, edge, ", ".join(spans), ", ".join(sorted(widths))]
+            for name, layer, edge, spans, widths in rows.values()]
 
 
 # sections
@@ -999,6 +1036,10 @@ def render(sheet):
     else:
         text += [f"gl_core covers {area / 1e6:.3f} mm2, from {origin}.", ""]
     text += figure_lines("gl_core_layout.png", "Layout of gl_core, drawn by layout/plot_layout.py from the GDS.")
+    text += ["Every pin of gl_core reaches its boundary. Positions run from the lower left corner, x along",
+             "the lines.", ""]
+    text += list_table(["Pin", "Metal", "Edge", "Position (um)", "Width along the edge (um)"], sheet["core_pins"])
+    text += [f"Source: {sheet['lef']}.", ""]
     return "\n".join(text).rstrip() + "\n"
 
 
@@ -1031,6 +1072,8 @@ def gather(args):
         "spread": spread,
         "crossings": crossing_data(args.crossings, args.crossing_config),
         "core": core_size(args.gds, args.core_report),
+        "core_pins": core_pins(args.lef),
+        "lef": args.lef,
         "switching": switching,
         "model": model_text,
         "jobs": jobs + switching_jobs + model_jobs + [lambda out: layout_plot(args.gds, out)],
@@ -1074,6 +1117,7 @@ def measure(argv=None):
     arguments.add_argument("--crossing-config", default="tools/crossings.toml", help="configuration of the crossings")
     arguments.add_argument("--readme", default="README.md", help="README with the block diagram and the pins")
     arguments.add_argument("--gds", default=f"build/gds/{CORE}.gds", help="layout of the core")
+    arguments.add_argument("--lef", default=f"build/lef/{CORE}.lef", help="abstract of the core")
     arguments.add_argument("--core-report", default=f"build/signoff/{CORE}/report.json",
                            help="report of signoff run on the core, read when the layout is not")
     args = arguments.parse_args(argv)

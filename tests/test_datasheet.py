@@ -12,7 +12,7 @@ from gielink import datasheet, model
 README = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "README.md")
 ARGS = ["--corners", "corners", "--crossings", "crossings", "--model", "model", "--switching", "switching",
         "--power-down", "power_down", "--out", "out", "--config", "gielink.toml", "--crossing-config", "crossings.toml", "--readme", README,
-        "--gds", "gl_core.gds", "--core-report", "report.json"]
+        "--gds", "gl_core.gds", "--core-report", "report.json", "--lef", "gl_core.lef"]
 PLOTS = ("sparams_s21.png", "sparams_s11.png", "sparams_s22.png", "sparams_k.png", "noise_figure.png",
          "compression.png", "eye_prbs7.png", "model_s21.png", "model_eye_prbs15.png", "model_gbw.png", "gl_core_layout.png")
 
@@ -50,6 +50,7 @@ def folder(case, monkeypatch):
     library = gdstk.Library()
     library.new_cell("gl_core").add(gdstk.rectangle((0, 0), (120, 40)))
     library.write_gds("gl_core.gds")
+    shutil.copy(os.path.join(cases.HERE, "lef_good", "edge.lef"), "gl_core.lef")
     return path
 
 
@@ -119,6 +120,22 @@ def test_missing_core_fails(folder, capsys):
     assert datasheet.main(ARGS) == 1
     assert "core area not readable: gl_core.gds: file not found; report.json: file not found" \
         in capsys.readouterr().err
+
+
+def test_core_pins_from_the_abstract(folder):
+    rows = {(row[0], row[2]): row for row in datasheet.core_pins("gl_core.lef")}
+    assert rows[("vss", "left")][1:] == ["Metal5", "left", "y 5.0 to 45.0", "40.00"]
+    assert rows[("sig", "lower")][3:] == ["x 20.0 to 22.0", "2.00"]
+    assert rows[("bias", "inside, open above")][3] == "x 50.0 to 51.0, y 20.0 to 30.0"
+
+
+def test_missing_or_buried_abstract_fails(folder, capsys):
+    os.remove("gl_core.lef")
+    assert datasheet.main(ARGS) == 1
+    assert "abstract not found" in capsys.readouterr().err
+    shutil.copy(os.path.join(cases.HERE, "lef_buried", "gl_core.lef"), "gl_core.lef")
+    assert datasheet.main(ARGS) == 1
+    assert "pin iref can't be wired" in capsys.readouterr().err
 
 
 def test_garbled_values_fail(folder, capsys):

@@ -131,7 +131,7 @@ and the eye at every crossing, are in doc/crossings.rst.
 ![PRBS7 eye at 20 Gb/s, high range, typical](doc/plots/eye.png)
 
 The plots of S21, K and the eye are copied from the output of `make typ` on
-commit 5e92ba4 on 2026-12-23 (extracted core), which writes them with
+commit b985ce2 on 2026-12-23 (extracted core), which writes them with
 `python3 -m gielink.plots`.
 
 ## Ground return
@@ -209,9 +209,9 @@ until every cell's current is within 1% of its final value.
 
 The power-down current is at most 1.9 nA (hot) and the wake-up at most
 179 ns (cold, low range) over the locked corners, from `make power-down` on
-commit 5e92ba4. RANGE switching settles within 1% in 89 to 111 ns to the
+commit 6bfed66. RANGE switching settles within 1% in 89 to 111 ns to the
 high range and 56 to 77 ns to the low range, and the cell current never moves
-back against the step by more than 0.29% of it (`make switching`, same
+back against the step by more than 0.27% of it (`make switching`, same
 commit).
 
 ## Model
@@ -230,24 +230,24 @@ the worst S21 difference up to 10 GHz.
 
 `make model RANGE=hi PRBS=15` runs the bench at typical (CORNER= picks
 another locked corner) and prints the model's figures. At typical, from
-`make model` with RANGE=hi and RANGE=lo on commit 5e92ba4 (the model's
-PRBS7 eye from `python3 -m gielink.model --prbs 7` on the same run folder,
+`make model RANGE=hi PRBS=15` on commit b985ce2 (the low range and the
+model's PRBS7 eye from `python3 -m gielink.model` on the same run folder,
 the transistors' S-parameters, noise figure and eye from `make corners` on
-the same commit):
+commit 6bfed66, whose circuits and layout are those of b985ce2):
 
 | Figure | Model, high | Transistors, high | Model, low | Transistors, low |
 |---|---|---|---|---|
 | S21 at 1 GHz | 11.19 dB | 11.22 dB | 3.97 dB | 3.98 dB |
-| -3 dB bandwidth | 31.0 GHz | 30.7 GHz | 30.3 GHz | 30.2 GHz |
+| -3 dB bandwidth | 31.0 GHz | 30.7 GHz | 30.4 GHz | 30.2 GHz |
 | Noise figure at 5 GHz | 3.59 dB | 3.97 dB | 4.73 dB | not run |
-| PRBS7 eye opening, 20 Gb/s | 96.2% | 92.5% | not run | not run |
-| PRBS15 eye opening, 20 Gb/s | 79.9% | not run | 79.4% | not run |
+| PRBS7 eye opening, 20 Gb/s | 96.5% | 92.5% | not run | not run |
+| PRBS15 eye opening, 20 Gb/s | 80.1% | not run | 79.3% | not run |
 
 The model's noise figure is 0.4 dB below the transistors'. The model leaves
 out the noise of the bias block, of the 5 kohm base feeds and of the cascode
-devices, which the transistors carry. The model's PRBS7 eye is 3.7 points
+devices, which the transistors carry. The model's PRBS7 eye is 3.9 points
 above the transistors', whose large-signal run the linear model does not
-follow. Over PRBS15 the eye closes to 79.9% because runs of up to 15 equal
+follow. Over PRBS15 the eye closes to 80.1% because runs of up to 15 equal
 bits droop on the cells' coupling corner, which the 127-bit pattern of the
 transistor eye testbench does not reach.
 
@@ -255,7 +255,7 @@ In the sweep that the same `make model RANGE=hi` run prints, the
 gain-bandwidth product of the model grows with the number of identical cells
 up to about 200 GHz at ten to eleven cells and then falls, because the loss
 of the base line grows with every section and its cells' input resistance.
-Four cells give 112.4 GHz (the transistors 111.7 GHz). The datasheet holds
+Four cells give 112.5 GHz (the transistors 111.8 GHz). The datasheet holds
 the sweep, its plot and the model at every corner.
 
 ## Planted faults
@@ -279,35 +279,85 @@ operating conditions, the supply current of each mode, both ranges at every
 locked corner with typical, worst and limit, mismatch, crossings, power-down,
 the figures for integration (gain flatness, group delay variation and the
 largest pad capacitance at each port), RANGE switching time, the model and
-the core area. `python3 -m gielink.datasheet` (`make datasheet`) writes it
-and its plots from the run folders of `make corners`, `make crossings`,
-`make model-corners`, `make switching` and `make power-down`, and stops with
-an error when any of them is missing. The committed datasheet and its plots
-come from `make datasheet` on commit 72ff02f on 2026-12-23, reading the run
-folders that those targets wrote on commit 5e92ba4 the same day, whose
-circuits, layout and testbenches are those of 72ff02f.
+the core area and the position of every pin of the drawn core.
+`python3 -m gielink.datasheet` writes it and its plots from the run folders
+of `make corners`, `make crossings`, `make model-corners`, `make switching`
+and `make power-down`, and from the abstract, and stops with an error when
+any of them is missing or a pin can't be wired. `make datasheet` runs first
+each of those targets whose folder holds no table yet. The committed
+datasheet and its plots come from `make datasheet` on commit DATASHEET on
+2026-12-23, reading the run folders that those targets wrote on commit
+6bfed66 the same day, whose circuits, layout and testbenches are those of
+DATASHEET.
 
 ## Layout
 
 ![gl_core layout](doc/plots/gl_core_layout.png)
 
-gl_core measures 392 um by 228 um, 0.089 mm2 (figure gl_core.area_um2 of
-`signoff run signoff/gl_core.toml` on commit a524031 on 2026-12-23, which
+gl_core measures 392.3 um by 228.2 um, 0.0895 mm2 (figure gl_core.area_um2
+of `signoff run signoff/gl_core.toml` on commit b985ce2 on 2026-12-23, which
 passed DRC with no error, LVS with 139 devices and 15 ports matched, the
-LEF abstract and extraction with 4257 fF of wiring). The four cells are one
-cell placed at a 55 um pitch in tap order. The base-line pins b1 to b4 and
-bt sit on the lower edge and the collector-line pins ct and c1 to c4 on the
-upper edge, for the coils outside the core. Each cell has its own damped
+LEF abstract and extraction with 4425 fF of wiring). The four cells are one
+cell placed at a 55 um pitch in tap order. Each cell has its own damped
 decoupling unit in its column, between the cell and the collector line,
-under a topmetal2 vcc bus of three strips. A metal5 vss plane covers the
-core, cut out around the coupling and decoupling plates, with a metal4 band
-under the decoupling row, and every cell, damper, termination and the bias
-block ties into it at its own pads. The bias block, with the replica in the
-cells' orientation, sits at the right. The extracted loaded capacitance of
-every tap is 199.1 to 200.9 fF at typical and 182 to 217 fF over the core's
-corners. The layout script also writes build/lef/gl_core.lef and the drawn
-return for the rail model, build/gds/gl_core_rails.json. The picture is
-drawn from build/gds/gl_core.gds by layout/plot_layout.py.
+under a TopMetal2 vcc bus of three strips that runs the whole length of the
+core. A Metal5 vss plane covers the core, cut out around the coupling and
+decoupling plates and over the control pins' runs, with a Metal4 band under
+the decoupling row, and every cell, damper, termination and the bias block
+ties into it at its own pads. The bias block, with the replica in the cells'
+orientation, sits at the right. The extracted loaded capacitance of every
+tap is 199.1 to 201.0 fF at typical and 182.3 to 217.3 fF over the core's
+corners, after the collector-line capacitors were trimmed for the larger
+collector pads (Design failures, section Collector taps moved by the larger
+pads). The picture is drawn from build/gds/gl_core.gds by
+layout/plot_layout.py.
+
+Every pin reaches the core's boundary, and the abstract leaves the metals
+above each pin unobstructed wherever nothing is drawn there, so a via can
+also land on it from above. The base-line pins sit on the lower edge and the
+collector-line pins on the upper edge, for the coils outside the core.
+IREF, RANGE and PD leave the bias block straight down to the lower edge on
+Metal3, under the bias block's Metal4 joins, with the plane cut away above
+each run. They keep 17 um from the base-line termination and cross no line
+tap or cell input. vcc and vss are long edge pins on both ends of the core.
+vcc also has a tab on the upper edge beside c4, where the output load
+returns. Positions are from build/lef/gl_core.lef (origin at the lower left
+corner, x along the lines).
+
+| Pin | Metal | Edge | Position (um) | Width (um) |
+|---|---|---|---|---|
+| b1, b2, b3, b4 | TopMetal1 | lower | x 36.6, 91.6, 146.6, 201.6, each to x + 5.0 | 5.04 |
+| bt | TopMetal1 | lower | x 231.6 to 233.8 | 2.2 |
+| ct | TopMetal1 | upper | x 0.4 to 2.6 | 2.2 |
+| c1, c2, c3, c4 | TopMetal1 | upper | x 11.4, 66.4, 121.4, 176.4, each to x + 8.8 | 8.82 |
+| iref | Metal3 | lower | x 251.1 to 251.9 | 0.8 |
+| range | Metal3 | lower | x 261.6 to 262.4 | 0.8 |
+| pd | Metal3 | lower | x 264.6 to 265.4 | 0.8 |
+| vcc | TopMetal2 | left and right | y 129.0 to 155.6, 158.6 to 185.1 and 188.1 to 214.7 on each | 26.6 each |
+| vcc | TopMetal2 | upper | x 194.8 to 222.8 | 28.0 |
+| vss | Metal5 | left and right | y 2.0 to 127.0 on each | 125.0 each |
+
+The supply paths are sized by the maximum DC current densities of the SG13G2
+process specification (section Process control parameters), 2 mA a um of
+width on Metal2 to Metal5, 15 and 16 mA a um on TopMetal1 and TopMetal2,
+0.4 mA a via from Via1 to Via4, 1.4 mA a TopVia1 and 10 mA a TopVia2. The
+layout script holds every supply pin, rail, strap and via array to its
+current at hot in the high range (ff, 2.625 V, 85 C: 12.58 mA from vcc,
+12.70 mA into vss with IREF, 2.66 mA a cell, 5.48 mA in the back
+termination and 1.93 mA into the bias block, the supply testbench at hot in
+`make corners` on commit 6bfed66) and stops when one falls short. Each supply pin rectangle carries its net's whole current
+alone: a vcc strip end 425 mA against 12.6 mA, the vcc tab 448 mA, and each
+vss edge 250 mA against 12.7 mA. The tightest paths are each cell's
+collector, 8 Via1 (3.2 mA) for 2.7 mA, and the bias block's 1.2 um Metal3
+vcc trunk, 2.4 mA for 2.0 mA. `make gds` prints the tightest of them.
+
+The layout script also writes build/lef/gl_core.lef and the drawn return
+for the rail model, build/gds/gl_core_rails.json. A test of the project's own
+(tests/test_abstract.py) reads the written abstract and fails when a pin
+neither touches the boundary nor has a column free of obstruction above it,
+or when a supply pin rectangle is off the boundary, obstructed, or too
+narrow for its current. It also refuses a planted abstract with a buried
+pin and every truncation of a good one.
 
 ## Commands
 
@@ -316,19 +366,21 @@ drawn from build/gds/gl_core.gds by layout/plot_layout.py.
 | `make typ` | Both ranges at typical through `signoff sim`: S-parameters with Touchstone files, the 20 Gb/s PRBS7 eye and PNG plots of S21, S11, S22, K and the eye under build/typ |
 | `make corners` | S-parameters, eye, supply, noise, compression and headroom at every locked corner, then 30 mismatch samples of S21 in both ranges at typical, with Touchstone files and the table corners.md (and .csv) under build/corners |
 | `make crossings` | The cell tap, bias, S-parameter, headroom and eye testbenches at every corner of tools/crossings.toml, then 30 mismatch samples of S21 at the corner of least high-range S21 and at the one whose low-range S21 lies nearest an end of its window, with the table crossings.md (and .csv) under build/crossings. CI does not run it |
-| `make gds` | Draws build/gds/gl_core.gds from the netlists with the kit's PCells and gdstk, with the abstract build/lef/gl_core.lef and the drawn return build/gds/gl_core_rails.json, from which it writes the rail netlist build/rails/gl_core_rails.spice |
+| `make gds` | Draws build/gds/gl_core.gds from the netlists with the kit's PCells and gdstk, holds every supply path to the kit's current density, and writes the abstract build/lef/gl_core.lef and the drawn return build/gds/gl_core_rails.json, from which it writes the rail netlist build/rails/gl_core_rails.spice |
 | `make core` | `make gds`, then `signoff run signoff/gl_core.toml`: DRC, LVS, the abstract view, extraction and the tap capacitance row of gl_core |
 | `make model RANGE=hi PRBS=15 [CORNER=typical]` | The model bench at one locked corner, then the model's S21 at 1 GHz, -3 dB bandwidth, noise figure at 5 GHz and vertical eye opening of PRBS7, PRBS15 or PRBS31 (one period or 2^20 bits, whichever is shorter) at 20 Gb/s and 40 mVpp in, then the gain-bandwidth sweep over 1 to 12 cells with its plot, under build/model/CORNER |
 | `make model-corners` | The model bench at every locked corner, under build/model/corners |
 | `make switching` | The RANGE switching testbench at every locked corner, under build/range_switch |
 | `make power-down` | The power-down testbench at every locked corner in both ranges, under build/power_down |
-| `make rails` | The rail testbench at every locked corner in both ranges, with the rail model at twice and four times its estimate, under build/rails/runs |
+| `make rails` | Both cases of the rail testbench (feed at the left edge, and supplies and load at the drawn pins) at every locked corner in both ranges, with the rail model at twice and four times its estimate, under build/rails/runs |
 | `make datasheet` | doc/datasheet.rst and its plots from the folders above, the crossings included. CI does not run it |
-| `make test` | pytest on the product Python, `make gds`, then `signoff run` on every configuration in signoff/ |
+| `make test` | `make gds`, pytest on the product Python and the written abstract, then `signoff run` on every configuration in signoff/ |
 | `make tables` | Regenerates the npn13G2 fT and gm tables and the cell tap capacitances under tables/ |
 
-`.ci/run` installs the Python packages, checks for KLayout's Python module,
-runs `make test` and prints its wall time.
+Every target that simulates the core runs `make gds` first, and `make gds`
+installs the Python packages of requirements.txt with pip when one of them
+is missing. `.ci/run` installs the Python packages, checks for KLayout's
+Python module, runs `make test` and prints its wall time.
 
 ## Tools
 
@@ -347,15 +399,17 @@ signoff/pending, which CI prints.
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| in | input | 50-ohm RF input, DC level 0 V from the base-line termination |
-| out | output | 50-ohm RF output, an open collector line biased from vcc through the back termination; the load returns to vcc |
-| vcc | supply | 2.375 to 2.625 V |
-| vss | supply | ground |
-| iref | input | reference current, 100 uA at 27 C, proportional to absolute temperature |
-| range | input | CMOS level, high selects the high-gain range |
-| pd | input | CMOS level, high powers down; both ports stay terminated in 50 ohms |
+| Pin | Direction | Function | On the drawn core |
+|---|---|---|---|
+| in | input | 50-ohm RF input, DC level 0 V from the base-line termination | through the first base-line coil to b1, lower edge |
+| out | output | 50-ohm RF output, an open collector line biased from vcc through the back termination; the load returns to vcc | through the last collector-line coil from c4, upper edge |
+| vcc | supply | 2.375 to 2.625 V | TopMetal2, left and right edges and a tab on the upper edge beside c4 |
+| vss | supply | ground | Metal5, left and right edges |
+| iref | input | reference current, 100 uA at 27 C, proportional to absolute temperature | Metal3, lower edge |
+| range | input | CMOS level, high selects the high-gain range | Metal3, lower edge |
+| pd | input | CMOS level, high powers down; both ports stay terminated in 50 ohms | Metal3, lower edge |
+
+The section Layout gives each pin's position and width.
 
 ## Open items
 
@@ -364,4 +418,7 @@ signoff/pending lists no open figure and no unbuilt part. It keeps one
 inductance is estimated from the drawn geometry and the rail testbench
 stands in for its extraction. The rail model leaves out the rails'
 resistance and the mutual inductance between the vss plane and the vcc bus.
-The schematic was not rerun after the return was redrawn.
+Its case at the drawn pins joins the pins of each net through the chip's
+rail with no inductance between them, so the grid that an integrator draws
+between the two ends of the core is taken as ideal. The schematic was not
+rerun after the core was redrawn.
