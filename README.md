@@ -285,10 +285,10 @@ of `make corners`, `make crossings`, `make model-corners`, `make switching`
 and `make power-down`, and from the abstract, and stops with an error when
 any of them is missing or a pin can't be wired. `make datasheet` runs first
 each of those targets whose folder holds no table yet. The committed
-datasheet and its plots come from `make datasheet` on commit DATASHEET on
+datasheet and its plots come from `make datasheet` on commit 0d051cb on
 2026-12-23, reading the run folders that those targets wrote on commit
 6bfed66 the same day, whose circuits, layout and testbenches are those of
-DATASHEET.
+0d051cb.
 
 ## Layout
 
