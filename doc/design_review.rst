@@ -258,5 +258,5 @@ same targets on commit 6bfed66.
        ``.ci/run``.
      - ``make typ`` and ``make model RANGE=lo PRBS=15`` as the first
        command on a fresh clone with an empty HOME and a Python without
-       the packages, on commit 6bfed66; ``.ci/run`` on a clean clone.
+       the packages, on commit ba43755; ``.ci/run`` on a clean clone.
        Closed.

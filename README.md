@@ -278,8 +278,8 @@ on the tree of commit 254b526. CI checks only that each row fails.
 operating conditions, the supply current of each mode, both ranges at every
 locked corner with typical, worst and limit, mismatch, crossings, power-down,
 the figures for integration (gain flatness, group delay variation and the
-largest pad capacitance at each port), RANGE switching time, the model and
-the core area and the position of every pin of the drawn core.
+largest pad capacitance at each port), RANGE switching time, the model, the
+core area and the position of every pin of the drawn core.
 `python3 -m gielink.datasheet` writes it and its plots from the run folders
 of `make corners`, `make crossings`, `make model-corners`, `make switching`
 and `make power-down`, and from the abstract, and stops with an error when
