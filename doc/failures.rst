@@ -334,8 +334,10 @@ Rail bench without the tap wiring
 
 The rail testbench builds its netlist from the schematic, which lacks the
 drawn wiring of each tap (54.5 fF on a base tap and 43.8 fF on a collector
-tap, the extracted loaded capacitance less the schematic's). Its low-range
-bandwidth at slow read 27.0 GHz against 23.3 GHz for the extracted core.
+tap, the extracted loaded capacitance less the schematic's). In the case at
+the drawn pins its low-range bandwidth at slow read 27.0 GHz against
+23.3 GHz for the extracted core (``signoff sim`` of the bench at slow on a
+working tree that was not committed).
 The rail netlist now carries each tap's wiring as an estimated wire load to
 the vss node beside it, and the same case reads 24.3 GHz.
 

@@ -98,6 +98,12 @@ class Reader:
             raise self.error(f"RECT {' '.join(words)} in {inside} has no area")
         return box
 
+    def closing(self, name, inside):
+        """The name after END, which must be the block's own."""
+        found = self.word(inside)
+        if found != name:
+            raise self.error(f"{inside} has no END, found END {found}")
+
     def unknown(self, word, inside, closing, child):
         # a missing bare END shows up one level out, as the name after the parent's END
         if word == closing and self.previous() == "END":
@@ -161,9 +167,7 @@ class Reader:
                 for layer, box in self.obs(inside):
                     obstructions.setdefault(layer, []).append(box)
             elif word == "END":
-                closing = self.word(inside)
-                if closing != name:
-                    raise self.error(f"END {closing} inside {inside}")
+                self.closing(name, inside)
                 break
             else:
                 raise self.unknown(word, inside, name, "OBS")
@@ -203,9 +207,7 @@ class Reader:
             elif word in ("PIN", "OBS"):
                 raise self.error(f"{inside} has no END before {word}")
             elif word == "END":
-                closing = self.word(inside)
-                if closing != name:
-                    raise self.error(f"{inside} has no END, found END {closing}")
+                self.closing(name, inside)
                 break
             else:
                 raise self.unknown(word, inside, name, "PORT")

@@ -1332,8 +1332,11 @@ def draw_core(library, subckts, cascode, bias):
     # y 125.7 to 218.5, carries the return, stitched to metal5 along both its edges and in
     # every neck. Cells tie in along their rail (y 60.8 to 63.1), their edge strap and the
     # far end of every degeneration resistor, dampers through the metal4 band under their
-    # own plates. The vcc bus is three topmetal2 strips of 26.6 over the decoupling row,
-    # which every decoupling plate and collector-line capacitor joins through topvias.
+    # own plates. Right of the cells the plane is solid but for its holes, about 210 wide on
+    # average, and 174 over the 17 um of the control pins' cut-outs, so the cell row's width
+    # stands for the whole rail within 3%. The vcc bus is three topmetal2 strips of 26.6 over
+    # the decoupling row and on over the bias block to the right edge, which every decoupling
+    # plate and collector-line capacitor joins through topvias.
     region = (0.0, 0.0, width, height)
     upper = fill(top, "m5", region, seeds["m5"], clear=runs)
     lower = fill(top, "m4", band, seeds["m4"])

@@ -118,12 +118,6 @@ def test_garbled_rect_is_refused(tmp_path, rect):
     ("    LAYER Metal2 ;", "    LAYER Via1 ;"),
     ("    LAYER TopMetal2 ;", "    LAYER nokit_top ;"),
     ("    LAYER Metal2 ;", "    LAYER Metal2 SPACING 0.21 ;"),
-])
-def test_unknown_layer_is_refused(tmp_path, old, new):
-    refused(tmp_path, old, new)
-
-
-@pytest.mark.parametrize("old, new", [
     ("  SIZE 100 BY 50 ;\n", ""),
     ("  SIZE 100 BY 50 ;", "  SIZE 100 50 ;"),
     ("  SIZE 100 BY 50 ;", "  SIZE 0 BY 50 ;"),
@@ -147,7 +141,7 @@ def test_unknown_layer_is_refused(tmp_path, old, new):
     ("END LIBRARY", "END LIBRARY\nMACRO extra"),
     ("VERSION 5.7 ;", "VERSION 5.7 ;\nUNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS"),
 ])
-def test_garbled_file_is_refused(tmp_path, old, new):
+def test_unknown_layer_or_garbled_file_is_refused(tmp_path, old, new):
     refused(tmp_path, old, new)
 
 

@@ -81,34 +81,34 @@ samples from the same run. The power-down rows come from `make power-down`,
 the model row from `make model-corners` and the rail rows from `make rails`,
 all on the same commit and day. The schematic was not rerun on this commit.
 
-| Row | Limit | Typical, high | Typical, low | Worst (corner) |
-|---|---|---|---|---|
-| S21 at 1 GHz, high range | at least 9 dB | 11.22 dB | | 11.00 dB (hot) |
-| S21 at 1 GHz, low range | 2 to 6 dB | | 3.98 dB | 3.50 to 4.37 dB (hot, cold) |
-| -3 dB bandwidth, high range | at least 14 GHz | 30.7 GHz | | 28.9 GHz (slow) |
-| -3 dB bandwidth, low range | at least 14 GHz | | 30.2 GHz | 23.3 GHz (slow) |
-| S11, 0.1 to 12 GHz | at most -8 dB | -25.0 dB | -24.5 dB | -20.2 dB (slow, low) |
-| S22, 0.1 to 12 GHz | at most -8 dB | -23.1 dB | -23.1 dB | -19.1 dB (slow, both) |
-| Rollett K, 0.1 to 60 GHz | above 1 | 8.25 | 29.8 | 7.06 (hot, high) |
-| PRBS7 eye opening, high range | at least 55% | 92.5% | | 88.7% (slow) |
-| Supply current (the limit holds for the high range) | at most 14 mA at typical | 10.41 mA | 3.16 mA | typical only |
-| S21 with mismatch, high range, 30 samples | at least 9 dB | | | 11.03 dB |
-| S21 with mismatch, low range, 30 samples | 2 to 6 dB | | | 3.58 to 4.41 dB |
-| Noise figure at 5 GHz, high range (stretch) | at most 6 dB | 3.97 dB | | 4.62 dB (slow) |
-| Output 1 dB compression at 2 GHz (stretch) | at least -10 dBm | 1.25 dBm | | -0.57 dBm (cold) |
-| Least VCB of any cell npn13G2 | at least 0 V | 0.185 V | 0.243 V | 0.091 V (cold, high) |
-| Greatest VCE of any cell npn13G2 | at most 1.45 V | 1.272 V | 1.275 V | 1.391 V (fast, low) |
-| Model S21 against transistors, 0.1 to 10 GHz | within 0.5 dB | 0.052 dB | 0.084 dB | 0.120 dB (slow, low) |
-| Supply current in power-down, IREF excluded | at most 10 uA | 0.13 nA | 0.13 nA | 1.9 nA (hot) |
-| S11 in power-down, 0.1 to 12 GHz | at most -8 dB | -20.1 dB | -20.1 dB | -15.3 dB (fast) |
-| S22 in power-down, 0.1 to 12 GHz | at most -8 dB | -23.0 dB | -23.0 dB | -19.0 dB (slow) |
-| Wake-up, PD falling to every cell within 1% | at most 500 ns | 118.5 ns | 145 ns | 179 ns (cold, low) |
-| Rollett K with the rail model at 2x, 0.1 to 60 GHz | above 1 | 7.46 | 18.2 | 5.98 (fast, high) |
-| S11 and S22 with the rail model at 2x, 0.1 to 12 GHz | at most -8 dB | -16.8 dB | -20.4 dB | -15.5 dB (S11, fast, high) |
-| Ringing 3 to 5 ns after a 30 ps kick, rail model at 2x | at most 1% of the peak | 0.16% | 0.12% | 0.21% (slow, high) |
-| Rollett K, rail model at 2x, supplies and load at the drawn pins | above 1 | 12.4 | 31.2 | 9.37 (fast, high) |
-| S11 and S22, rail model at 2x, drawn pins, 0.1 to 12 GHz | at most -8 dB | -23.1 dB | -23.1 dB | -19.1 dB (S22, slow, low) |
-| Low-range bandwidth, rail model at 2x, drawn pins | at least 20 GHz | | 30.3 GHz | 24.3 GHz (slow) |
+| Row | Limit | Typical, high | Typical, low | Worst (corner) | From |
+|---|---|---|---|---|---|
+| S21 at 1 GHz, high range | at least 9 dB | 11.22 dB | | 11.00 dB (hot) | extracted core |
+| S21 at 1 GHz, low range | 2 to 6 dB | | 3.98 dB | 3.50 to 4.37 dB (hot, cold) | extracted core |
+| -3 dB bandwidth, high range | at least 14 GHz | 30.7 GHz | | 28.9 GHz (slow) | extracted core |
+| -3 dB bandwidth, low range | at least 14 GHz | | 30.2 GHz | 23.3 GHz (slow) | extracted core |
+| S11, 0.1 to 12 GHz | at most -8 dB | -25.0 dB | -24.5 dB | -20.2 dB (slow, low) | extracted core |
+| S22, 0.1 to 12 GHz | at most -8 dB | -23.1 dB | -23.1 dB | -19.1 dB (slow, both) | extracted core |
+| Rollett K, 0.1 to 60 GHz | above 1 | 8.25 | 29.8 | 7.06 (hot, high) | extracted core |
+| PRBS7 eye opening, high range | at least 55% | 92.5% | | 88.7% (slow) | extracted core |
+| Supply current (the limit holds for the high range) | at most 14 mA at typical | 10.41 mA | 3.16 mA | typical only | extracted core |
+| S21 with mismatch, high range, 30 samples | at least 9 dB | | | 11.03 dB | extracted core |
+| S21 with mismatch, low range, 30 samples | 2 to 6 dB | | | 3.58 to 4.41 dB | extracted core |
+| Noise figure at 5 GHz, high range (stretch) | at most 6 dB | 3.97 dB | | 4.62 dB (slow) | extracted core |
+| Output 1 dB compression at 2 GHz (stretch) | at least -10 dBm | 1.25 dBm | | -0.57 dBm (cold) | extracted core |
+| Least VCB of any cell npn13G2 | at least 0 V | 0.185 V | 0.243 V | 0.091 V (cold, high) | extracted core |
+| Greatest VCE of any cell npn13G2 | at most 1.45 V | 1.272 V | 1.275 V | 1.391 V (fast, low) | extracted core |
+| Model S21 against transistors, 0.1 to 10 GHz | within 0.5 dB | 0.052 dB | 0.084 dB | 0.120 dB (slow, low) | model against the extracted core |
+| Supply current in power-down, IREF excluded | at most 10 uA | 0.13 nA | 0.13 nA | 1.9 nA (hot) | extracted core |
+| S11 in power-down, 0.1 to 12 GHz | at most -8 dB | -20.1 dB | -20.1 dB | -15.3 dB (fast) | extracted core |
+| S22 in power-down, 0.1 to 12 GHz | at most -8 dB | -23.0 dB | -23.0 dB | -19.0 dB (slow) | extracted core |
+| Wake-up, PD falling to every cell within 1% | at most 500 ns | 118.5 ns | 145 ns | 179 ns (cold, low) | extracted core |
+| Rollett K with the rail model at 2x, 0.1 to 60 GHz | above 1 | 7.46 | 18.2 | 5.98 (fast, high) | schematic with wire loads and the rail model |
+| S11 and S22 with the rail model at 2x, 0.1 to 12 GHz | at most -8 dB | -16.8 dB | -20.4 dB | -15.5 dB (S11, fast, high) | schematic with wire loads and the rail model |
+| Ringing 3 to 5 ns after a 30 ps kick, rail model at 2x | at most 1% of the peak | 0.16% | 0.12% | 0.21% (slow, high) | schematic with wire loads and the rail model |
+| Rollett K, rail model at 2x, supplies and load at the drawn pins | above 1 | 12.4 | 31.2 | 9.37 (fast, high) | schematic with wire loads and the rail model |
+| S11 and S22, rail model at 2x, drawn pins, 0.1 to 12 GHz | at most -8 dB | -23.1 dB | -23.1 dB | -19.1 dB (S22, slow, low) | schematic with wire loads and the rail model |
+| Low-range bandwidth, rail model at 2x, drawn pins | at least 20 GHz | | 30.3 GHz | 24.3 GHz (slow) | schematic with wire loads and the rail model |
 
 Each cell carries 2.21 mA in the high range and 0.591 mA in the low range at
 typical. The mismatch rows draw 30 fixed-seed samples at typical. The rows
@@ -160,11 +160,19 @@ the mutual inductance between the plane and the bus are left out.
 | vss | Metal5 plane with a Metal4 band under the decoupling row, 179.6 um effective width, 0.49 um thick | 8.3 pH | 164.8 pH |
 | vcc | three TopMetal2 strips, 79.7 um in all, 3.0 um thick | 13.1 pH | 219.4 pH |
 
-The schematic lacks the drawn wiring of each tap, so the rail netlist adds
-it as an estimated wire load from the tap to the vss node beside it, 54.5 fF
-on a base tap and 43.8 fF on a collector tap (the extracted loaded
-capacitance at typical less the schematic's). Without it the low range's
-bandwidth at slow read 27.0 GHz, against 23.3 GHz on the extracted core.
+The width of the vss plane is its average over the cell row. Over the bias
+block the plane averages about 210 um, and 174 um over the 17 um where it is
+cut away above the control pins, so the one width holds for the whole rail
+within 3%. The schematic lacks the drawn wiring of each tap, so the rail
+netlist adds it as an estimated wire load from the tap to the vss node
+beside it, 54.5 fF on a base tap and 43.8 fF on a collector tap. These are
+the extracted loaded capacitance at typical in the high range less the
+schematic's, from `signoff sim signoff/gl_core.toml taps --corner core_typical`
+with and without `--schematic` on commit 0c98c7a. Without the loads the
+low range's bandwidth at slow read 27.0 GHz in the case at the drawn pins
+(`signoff sim signoff/gielink.toml rails_pins --corner slow` on a working
+tree before the loads were added, which was not committed), against
+23.3 GHz on the extracted core.
 
 The rail testbench has two cases, and each scales every piece by
 `.param rail_scale`, which the rows set to 2. The first (bench rails,
@@ -349,7 +357,7 @@ termination and 1.93 mA into the bias block, the supply testbench at hot in
 alone: a vcc strip end 425 mA against 12.6 mA, the vcc tab 448 mA, and each
 vss edge 250 mA against 12.7 mA. The tightest paths are each cell's
 collector, 8 Via1 (3.2 mA) for 2.7 mA, and the bias block's 1.2 um Metal3
-vcc trunk, 2.4 mA for 2.0 mA. `make gds` prints the tightest of them.
+vcc trunk, 2.4 mA for 2.0 mA, as `make gds` on commit 0c98c7a prints them.
 
 The layout script also writes build/lef/gl_core.lef and the drawn return
 for the rail model, build/gds/gl_core_rails.json. A test of the project's own
