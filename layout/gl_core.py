@@ -26,6 +26,7 @@ CONTROL = ("iref", "range", "pd")
 CELL_MA = 2.7
 TERMINATION_MA = 5.5
 BIAS_MA = 2.0
+VSS_TRUNK_MA = 0.8
 
 # metal stack, lowest first
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
@@ -502,10 +503,10 @@ class Trunks:
         run = (min(x - half, x_to), y - height / 2, max(x + half, x_to), y + height / 2)
         rect(self.cell, level, run)
         tap = (x - half, y - height / 2, x + half, y + height / 2)
-        count = vias(self.cell, tap, "m3" if level == "m2" else "m4")
+        vias(self.cell, tap, "m3" if level == "m2" else "m4")
         low, high = self.span.get(net, (y, y))
         self.span[net] = (min(low, y - height / 2), max(high, y + height / 2))
-        return run, count
+        return run
 
     def box(self, net):
         low, high = self.span[net]
@@ -879,10 +880,10 @@ def draw_bias(library, subckts):
     down = stack(cell, (rail[0], rail[1], rail[0] + trunks.widths["vss"], rail[3]), "m3", "m5")
     seeds["m5"].append(rail)
 
-    # the vss trunk returns the mirrors and switches, about a third of the block's current,
-    # because the replica returns through its own stitched rails
-    carries("bias vss trunk", "m3", trunks.widths["vss"], BIAS_MA / 3)
-    feeds("bias vss trunk to the plane", down, BIAS_MA / 3)
+    # the vss trunk returns the three reference sinks (3 x 0.12 mA at hot) and the vcas stack
+    # (about 0.35 mA), taken as 0.8 mA, because the replica returns through its own stitched rails
+    carries("bias vss trunk", "m3", trunks.widths["vss"], VSS_TRUNK_MA)
+    feeds("bias vss trunk to the plane", down, VSS_TRUNK_MA)
 
     # replica rails stitched up to the plane
     for band in (rail_low, rail_high):
@@ -1374,7 +1375,6 @@ def draw_core(library, subckts, cascode, bias):
         "vss": {"metal": "Metal5", "width_um": round(carried / (right - first), 1), "thickness_um": 0.49},
         "vcc": {"metal": "TopMetal2", "width_um": round(sum(b - a for a, b in strips), 1), "thickness_um": 3.0},
         "output_um": round(center(ports[spec[cells[-1]]["nodes"][1]][1])[0], 2),
-        "return_um": round(center(tab)[0], 2),
         "places_um": {name: round(x, 2) for name, x in sorted(places.items())},
     }
     for net in ("vss", "vcc"):
