@@ -8,6 +8,10 @@ MODEL := build/model
 SWITCHING := build/range_switch
 RAILS := build/rails
 POWER_DOWN := build/power_down
+RX := build/rx/typ
+# plot name and run folder of each eye that make rx draws
+RX_EYES := 15mvpp_high:0.015_range_high_1 15mvpp_low:0.015_range_high_0 40mvpp_high:0.04_range_high_1 \
+	40mvpp_low:0.04_range_high_0 200mvpp_high:0.2_range_high_1 200mvpp_low:0.2_range_high_0
 RANGE ?= hi
 PRBS ?= 15
 CORNER ?= typical
@@ -17,7 +21,7 @@ SAMPLES := 30
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: typ corners crossings model model-arguments model-corners switching rails power-down datasheet tables test pytest signoff clean gds core
+.PHONY: typ rx corners crossings model model-arguments model-corners switching rails power-down datasheet tables test pytest signoff clean gds core
 
 # pip installs requirements.txt once, when one of its packages is missing
 PACKAGES := build/python-packages.stamp
@@ -36,6 +40,20 @@ typ: gds
 	cp $(TYP)/sim/spec/sparams/typical_range_high_0/gielink.s2p $(TYP)/gielink_low.s2p
 	$(PYTHON) -m gielink.plots --sparams $(TYP)/gielink_high.s2p $(TYP)/gielink_low.s2p \
 		--eye $(TYP)/sim/spec/eye/typical_range_high_1/eye.txt --out $(TYP)
+
+# the receive path at typical in both ranges, with the eyes at 15, 40 and 200 mvpp
+# and the 5 mvpp stretch case
+rx: gds
+	rm -rf $(RX)
+	@status=0; \
+	$(SIM) $(CONFIG) rx_sparams rx_eye --corner typical --samples 0 -j $(JOBS) --out $(RX)/sim || status=1; \
+	cp $(RX)/sim/spec/rx_sparams/typical_range_high_1/gielink_rx.s3p $(RX)/gielink_rx_high.s3p || exit 1; \
+	cp $(RX)/sim/spec/rx_sparams/typical_range_high_0/gielink_rx.s3p $(RX)/gielink_rx_low.s3p || exit 1; \
+	$(PYTHON) -m gielink.rxplots --sparams $(RX)/gielink_rx_high.s3p $(RX)/gielink_rx_low.s3p \
+		$(foreach case,$(RX_EYES),--eye $(word 1,$(subst :, ,$(case)))=$(RX)/sim/spec/rx_eye/typical_amp_$(word 2,$(subst :, ,$(case)))/rx_eye.txt) \
+		--out $(RX) || exit 1; \
+	if [ $$status != 0 ]; then echo "make rx: signoff sim exited non-zero, see its rows above"; fi; \
+	exit $$status
 
 # signoff sim exits 1 on a missed row as well as on a failed run. Its status is
 # kept until the table is written, and the table fails by itself on a run
@@ -126,6 +144,7 @@ datasheet: $(PACKAGES)
 gds: $(PACKAGES)
 	$(PYTHON) layout/gl_core.py
 	$(PYTHON) -m gielink.rails netlist --geometry build/gds/gl_core_rails.json --out build/rails/gl_core_rails.spice
+	$(PYTHON) -m gielink.rxloop --limiter ip/gl_limiter.spice --out build/rx/gl_limiter_loop.spice
 
 core: gds
 	signoff run signoff/gl_core.toml

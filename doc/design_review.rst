@@ -9,7 +9,10 @@ Findings 9 to 11 came from the review of the first transistor-level cut,
 whose failing cases were simulated on the committed circuit. Finding 12 came
 from the RANGE switching testbench of the drawn core, and findings 13, 14 and
 17 from the review of the drawn amplifier and of the plan for its
-power-down mode. Findings 20 to 22 came from the review of the robust core,
+power-down mode, and findings 15, 16, 18 and 19 from the review of the
+receive-path plan, whose figures come from ``signoff sim`` runs of the
+receive-path benches at every locked corner on the commit that added the
+limiting stage (named in the README's section Receive path). Findings 20 to 22 came from the review of the robust core,
 read from its layout, abstract and commands on a fresh clone. The figures of
 findings 12 to 17 without a commit come from the runs of ``make corners``,
 ``make switching``, ``make power-down``, ``make rails`` and
@@ -197,6 +200,33 @@ same targets on commit 6bfed66.
        crossing.
      - ``make crossings`` (Crossings of the corners, section Eye at the
        crossings); row eye_high in CI at the locked corners.
+   * - 15
+     - Low cut-off. The receive path was asked for 500 kHz, while every
+       amplifier cell is AC-coupled at 16 to 25 MHz, so the limiting stage
+       alone would have needed 32 pF in its DC reference and about 100 pF
+       in the offset loop.
+     - high
+     - The path's low cut-off is the amplifier's own, and the limiting
+       stage's corners sit at 2 MHz or less, taken from the stage alone.
+       The DC reference's corner is near 0.7 MHz and the offset loop
+       crosses unity at 69 kHz (typical). The row is met at typical
+       (1.68 MHz), cold and hot, and missed at slow (2.04 MHz) and fast
+       (3.94 MHz), where the npn13G2 self-heating shelf below 30 MHz takes
+       up to 3.1 dB (design failure notes, low cut-off).
+     - Row lim_low_cutoff in ``signoff run`` at every locked corner; open,
+       listed in signoff/pending.
+   * - 16
+     - Bandwidth. Four limiting stages of plain CML pairs reach 17.4 GHz,
+       and behind the amplifier's slow corners the path would fall to 11
+       to 16 GHz.
+     - high
+     - The gain stages carry capacitive emitter degeneration (8.7 ohm with
+       600 fF) and 43 fF of Miller cancellation from each base to the
+       opposite collector. The limiting stage alone gives 27.8 GHz at
+       typical and 21.3 GHz at slow, and the receive path 14.3 GHz at slow
+       in the low range.
+     - Rows lim_bandwidth and rx_bandwidth in ``signoff run``, every
+       locked corner and both ranges.
    * - 17
      - Power-down. Pulling vcas to vss would leave the 3.2 kohm from vcc
        into the vcas stack drawing about 0.8 mA, and the reference copy
@@ -211,6 +241,30 @@ same targets on commit 6bfed66.
      - Rows power_down_current, power_down_s11, power_down_s22 and wake_up
        in ``signoff run``, every locked corner and both ranges; ``make
        power-down``.
+   * - 18
+     - The eye at 5 mVpp. 43 dB of gain brings 5 mVpp only to the knee of
+       the limited swing, where a tanh model gives 42 to 75%.
+     - medium
+     - The eye and jitter rows are held at 15, 40 and 200 mVpp, and 5 mVpp
+       is a stretch row. The schematic path opens 88.1% at 5 mVpp (slow,
+       low range) and at least 90.4% at the held levels. At 200 mVpp in
+       the low range the amplifier's own compression spreads the crossings
+       by 0.23 UI at typical, over the 0.15 UI limit.
+     - Rows rx_eye, rx_jitter and the stretch row rx_eye_5mv in
+       ``signoff run``; rx_jitter at 200 mVpp in the low range is open and
+       listed in signoff/pending.
+   * - 19
+     - Driver VCE. With one follower before the driver, its off device
+       would hold two VBE, 1.72 to 1.90 V at cold, through every run of
+       equal bits.
+     - medium
+     - The driver is cascoded by Nx = 10 npn13G2 whose bases sit 0.16 V
+       below vcc, and its tail is an sg13_hv_nmos. Every npn13G2 of the
+       limiting stage is in the headroom rows: VCE at most 1.44 V (fast)
+       and base-collector forward bias at most 0.30 V (hot and slow) with
+       40 mVpp in.
+     - Rows rx_headroom_vce and rx_headroom_vbc in ``signoff run``, every
+       locked corner and both ranges.
    * - 20
      - The control pins can't be reached. iref, range and pd were 0.8 um
        Metal3 stubs inside the bias block, boxed in by Metal3 obstructions

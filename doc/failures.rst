@@ -368,3 +368,115 @@ User commands on a fresh clone
 fresh clone because no GDS had been drawn, and only ``make test`` drew it
 first. Every target that simulates the core now depends on ``make gds``,
 which first installs the Python packages with pip when one is missing.
+
+Limiting stage gain per stage
+-----------------------------
+
+The first gain stages, with 4 mA tails, rppd loads and emitter degeneration
+sized from the sheet resistance alone, gave a gain of 1.2 to 1.3 a stage at
+1 GHz. The rppd contact resistance (35 ohm um over the width, at each end)
+had doubled the degeneration. Because the limited swing must stay near
+0.24 V a side at typical, the stage's gain can't exceed I R / (2 Vt), about
+4.6, less the HBT's own emitter resistance. The stages now run 5 mA on
+2 x Nx = 3 a side, with 8.7 ohm of degeneration, and give 2.2 each.
+
+Driver tail in triode
+---------------------
+
+An sg13_hv_nmos tail of 240 um for 14 mA needed 1.3 V of gate drive, so at
+the 0.4 V left above vss at cold it sat deep in triode. It is now 960 um,
+with an overdrive near 0.3 V, mirrored from a 20 um diode.
+
+Offset loop without loop gain
+-----------------------------
+
+The first offset loop injected its current into the input pair's loads
+from an Nx = 1 bipolar pair behind 500 kohm filters. Its loop gain was 0.4:
+the pair's input resistance halved the sensed voltage and 48 ohm of load
+gave little voltage for its current. The loop now senses through 1 mohm of
+rhigh into an sg13_hv_nmos pair and sinks its correction at the input
+pair's bases, through the 20 kohm of the DC reference, which gives a loop
+gain of 11 from 6.8 uA.
+
+DC reference corner
+-------------------
+
+With 20 kohm into 4 pF the DC reference was meant to sit at 2 MHz, but the
+input pair's own input resistance (about 14 kohm) shunts the resistor, so
+the corner was 5 to 10 MHz. Both bases are now fed through 20 kohm, the
+signal side bypassed and the reference side decoupled by 27.3 pF each.
+
+Low cut-off of the limiting stage
+---------------------------------
+
+The low cut-off of the limiting stage alone misses its 2 MHz limit, and the
+row stays listed in signoff/pending. Below about 30 MHz the npn13G2 model's
+self-heating acts as extra emitter degeneration, and over the three gain
+stages and the driver it lowers the gain by 2.7 dB at typical and 3.1 dB at
+fast (-20 C) against the 1 GHz value, which leaves almost nothing of the
+3 dB for the DC reference and the offset loop. Three attempts were
+recorded (``signoff sim signoff/gielink.toml lim_sparams``):
+
+1. Nx = 4 gain stages, the first offset loop and a 5.4 pF reference:
+   13 MHz at typical.
+2. The offset loop at the bases and a 9.6 pF reference: 3.8 MHz at
+   typical.
+3. Nx = 6 a side, 8.7 ohm of degeneration, which dilutes the thermal term,
+   Nx = 10 in the driver and a 27.3 pF reference: 1.68 MHz at typical,
+   1.41 MHz at cold, 2.04 MHz at slow and 3.94 MHz at fast.
+
+A lower shelf needs lower power density or VCE in the gain stages, and the
+direct-coupled stages hold VCE at one VBE.
+
+Headroom of tails and bias
+--------------------------
+
+The first headroom run at typical found the cascode-base sink at 2.09 V of
+VCE, the base-current helper's reference at 1.88 V and the tails at 1.43 V.
+The sink is now an sg13_hv_nmos, the reference is diode-connected (the tails
+take 4% of its current as base current), and every tail drops 0.4 V rather
+than 0.2 V across its rppd. The driver's base-collector junction sat 0.35 V
+forward, so the cascode bases moved closer to vcc and the followers run
+denser than the cascode. At 2.625 V the followers' tails reached 1.46 V, and
+25 ohm above each takes 50 mV off.
+
+Input pair bases at slow
+------------------------
+
+At slow the pair's base current and the offset loop's sink dropped 0.5 V
+across the 40 kohm of the DC reference, and the input pair's tails were
+0.54 V forward-biased. The resistors are now 20 kohm, with the capacitors
+raised to keep the corner.
+
+Operating point with mismatch and at slow
+-----------------------------------------
+
+The offset run on the whole receive path lost the operating point in 2 of 8
+mismatch samples, in an npn13G2 of the extracted amplifier core, so the
+offset is now taken from the limiting stage alone. A start guess that also
+set the reference bases failed at slow, where they sit 0.3 V lower, and was
+dropped from it.
+
+Offset with one device a side
+-----------------------------
+
+With one Nx = 6 device a side the input-referred offset reached 0.82 mV over
+30 samples. Two instances a side, each drawing its own mismatch, brought it
+to 0.44 mV.
+
+Bandwidth at slow
+-----------------
+
+The limiting stage alone gave 17.3 GHz and the receive path 11.0 GHz in the
+low range at slow. The Miller cancellation went from 31 to 43 fF and the
+degeneration capacitor from 387 to 600 fF, for 21.3 and 14.3 GHz.
+
+Jitter at 200 mVpp in the low range
+-----------------------------------
+
+At 200 mVpp the amplifier's low range drives its cells far past their bias
+current, so its output swings about 480 mVpp, asymmetrically, and rests
+110 mV below its quiescent level. The limiting stage slices it at its
+average, and the zero crossings spread by 0.23 UI at typical. At that
+threshold the amplifier's own output already spreads by 0.34 UI. The row
+stays listed in signoff/pending.

@@ -130,9 +130,9 @@ def analyse(time, output, source):
     return Eye(polarity=polarity, latency=latency, phase=float(phases[index]), opening=float(opening), step=float(step))
 
 
-def read(folder):
-    path = os.path.join(folder, FILE)
-    return spicedata.read_vectors(path, VECTORS)
+def read(folder, name=FILE, vectors=VECTORS):
+    """time, output and source from the eye record ``name`` in ``folder``."""
+    return spicedata.read_vectors(os.path.join(folder, name), vectors)
 
 
 def measure(argv=None):

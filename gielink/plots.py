@@ -76,8 +76,8 @@ def sparameter_plots(paths, folder, labels=LABELS):
     return written
 
 
-def eye_plot(path, folder, name="eye.png", dpi=90, size=(7, 4.5)):
-    time, output, source = spicedata.read_vectors(path, eye.VECTORS)
+def eye_plot(path, folder, name="eye.png", dpi=90, size=(7, 4.5), vectors=eye.VECTORS, ylabel="v(out) less its mean (mV)"):
+    time, output, source = spicedata.read_vectors(path, vectors)
     found = eye.analyse(time, output, source)
 
     settled = time >= prbs.START + len(prbs.BITS) * prbs.UI
@@ -93,7 +93,7 @@ def eye_plot(path, folder, name="eye.png", dpi=90, size=(7, 4.5)):
     axes.axvline(0.0, color="black", linewidth=0.8)
     axes.set_xlim(-prbs.UI * 1e12, prbs.UI * 1e12)
     axes.set_xlabel("time from the sampling instant (ps)")
-    axes.set_ylabel("v(out) less its mean (mV)")
+    axes.set_ylabel(ylabel)
     axes.set_title(f"opening {found.opening_pct:.1f}% of {found.step * 1e3:.1f} mV, "
                    f"polarity {found.polarity:+d}, delay {found.delay * 1e12:.1f} ps")
     axes.grid(True, alpha=0.4)

@@ -40,35 +40,42 @@ GAIN_FREQUENCY = 1e9
 MATCH_BAND = (0.1e9, 12e9)
 STABILITY_BAND = (0.1e9, 60e9)
 
-# above this the two runs are too alike to tell the ports apart
+# above this the runs are too alike to tell the ports apart
 CONDITION_LIMIT = 1e9
 
 
-def network(folder, vectors=VECTORS):
-    """Two-port skrf.Network from the two runs in ``folder``."""
-    runs = []
-    for name in RUNS:
-        path = os.path.join(folder, name)
-        runs.append(spicedata.read_vectors(path, vectors, complex_values=True))
+def network(folder, vectors=VECTORS, runs=RUNS):
+    """skrf.Network from the runs in ``folder``, one a port, where run k drives port k.
 
-    frequency = runs[0][0].real
-    if len(runs[1][0]) != len(frequency) or not np.allclose(runs[1][0].real, frequency, rtol=1e-7, atol=0):
-        raise FigureError(f"{RUNS[0]} and {RUNS[1]} are on different frequency sweeps")
+    ``vectors`` names the scale and then the source node and the port voltage
+    of every port in turn.
+    """
+    ports = len(runs)
+    if len(vectors) != 1 + 2 * ports:
+        raise ValueError(f"{ports} runs need a scale and two vectors a port, got {vectors}")
+    columns = []
+    for name in runs:
+        path = os.path.join(folder, name)
+        columns.append(spicedata.read_vectors(path, vectors, complex_values=True))
+
+    frequency = columns[0][0].real
+    for name, run in zip(runs[1:], columns[1:]):
+        if len(run[0]) != len(frequency) or not np.allclose(run[0].real, frequency, rtol=1e-7, atol=0):
+            raise FigureError(f"{runs[0]} and {name} are on different frequency sweeps")
 
     # one column a run
-    voltage = np.empty((len(frequency), 2, 2), dtype=complex)
-    current = np.empty((len(frequency), 2, 2), dtype=complex)
-    for column, (_, p1, port_in, p2, port_out) in enumerate(runs):
-        voltage[:, 0, column] = port_in
-        voltage[:, 1, column] = port_out
-        current[:, 0, column] = (p1 - port_in) / PORT_RESISTANCE
-        current[:, 1, column] = (p2 - port_out) / PORT_RESISTANCE
+    voltage = np.empty((len(frequency), ports, ports), dtype=complex)
+    current = np.empty((len(frequency), ports, ports), dtype=complex)
+    for column, run in enumerate(columns):
+        for row, (source, port) in enumerate(zip(run[1::2], run[2::2])):
+            voltage[:, row, column] = port
+            current[:, row, column] = (source - port) / PORT_RESISTANCE
 
     condition = np.linalg.cond(current)
     if not np.all(np.isfinite(condition)) or np.max(condition) > CONDITION_LIMIT:
         worst_at = frequency[np.nanargmax(np.where(np.isfinite(condition), condition, np.inf))]
-        raise FigureError(f"port currents of the two runs are not independent near {worst_at:g} Hz "
-                          f"(both files from one drive?)")
+        raise FigureError(f"port currents of the {ports} runs are not independent near {worst_at:g} Hz "
+                          f"(two files from one drive?)")
 
     impedance = voltage @ np.linalg.inv(current)
     return skrf.Network.from_z(impedance, frequency=skrf.Frequency.from_f(frequency, unit="Hz"), z0=Z0)
@@ -99,13 +106,14 @@ def figures(two_port):
     }
 
 
-def write_touchstone(two_port, folder, name):
+def write_touchstone(measured, folder, name, runs=RUNS):
     if os.path.basename(name) != name or name in ("", ".", ".."):
         raise FigureError(f"Touchstone name {name!r} must be a plain file name, written into the run folder")
-    stem = name[:-4] if name.lower().endswith(".s2p") else name
-    two_port.comments = "gielink-ladder S-parameters from " + " and ".join(RUNS)
-    two_port.write_touchstone(filename=stem, dir=folder, form="ri")
-    return os.path.join(folder, stem + ".s2p")
+    suffix = f".s{measured.nports}p"
+    stem = name[:-len(suffix)] if name.lower().endswith(suffix) else name
+    measured.comments = "gielink-ladder S-parameters from " + ", ".join(runs[:-1]) + " and " + runs[-1]
+    measured.write_touchstone(filename=stem, dir=folder, form="ri")
+    return os.path.join(folder, stem + suffix)
 
 
 def measure(argv=None):

@@ -3,7 +3,8 @@
     python3 tests/cases/cases.py
 
 rewrites the small files kept in tests/cases.  The long waveforms (eye and
-compression) are written by the tests themselves into a temporary folder.
+compression) and the receive-path cases are written by the tests themselves
+into a temporary folder.
 """
 import os
 import sys
@@ -109,6 +110,77 @@ def write_noise(folder, extra_temperature, simulation_celsius):
     inoise = np.full(len(frequency), np.sqrt(density))
     write_wrdata(os.path.join(folder, "noise.txt"), [
         ("frequency", frequency), ("inoise_spectrum", inoise), ("onoise_spectrum", 3.0 * inoise)])
+
+
+# receive path whose band-pass gain is split unequally onto outp and outn to tell the outputs apart
+RX_FREQUENCY = np.geomspace(1e6, 60e9, 401)
+RX_LOW = 20e6
+RX_HIGH = 8e9
+RX_DELAY = 30e-12
+RX_GAIN_OUTP = 2.5
+RX_GAIN_OUTN = 1.5
+RX_REVERSE = (0.01, 0.03)
+RX_OUTPUT_COUPLING = 0.05
+RX_CAPACITANCE = (0.2e-12, 0.1e-12, 0.15e-12)
+RX_DRIVE = (1.0, 0.5 * np.exp(1j * np.pi / 6), 0.8 * np.exp(-1j * np.pi / 3))
+
+
+def rx_shape(frequency):
+    """Band-pass response of the receive path, one pole at each edge."""
+    frequency = np.asarray(frequency)
+    high_pass = 1j * frequency / RX_LOW / (1 + 1j * frequency / RX_LOW)
+    return high_pass / (1 + 1j * frequency / RX_HIGH) * np.exp(-2j * np.pi * frequency * RX_DELAY)
+
+
+def rx_sparameters(frequency, swapped=False):
+    """S of the receive path, with outp and outn exchanged if ``swapped``."""
+    frequency = np.atleast_1d(frequency)
+    s = np.zeros((len(frequency), 3, 3), dtype=complex)
+    for port, capacitance in enumerate(RX_CAPACITANCE):
+        y = 2j * np.pi * frequency * capacitance * PORT
+        s[:, port, port] = -y / (2 + y)
+    s[:, 1, 0] = RX_GAIN_OUTP * rx_shape(frequency)
+    s[:, 2, 0] = -RX_GAIN_OUTN * rx_shape(frequency)
+    s[:, 0, 1], s[:, 0, 2] = RX_REVERSE
+    s[:, 1, 2] = s[:, 2, 1] = RX_OUTPUT_COUPLING
+    if swapped:
+        order = [0, 2, 1]
+        s = s[:, order][:, :, order]
+    return s
+
+
+def write_rx_sparams(folder, frequency=RX_FREQUENCY, swapped=False):
+    """Three runs, each port driven in turn, with port voltages V = (1 + S) EMF / 2."""
+    s = rx_sparameters(frequency, swapped)
+    nodes = [("v(p1,vss)", "v(in,vss)"), ("v(p2,vcc)", "v(outp,vcc)"), ("v(p3,vcc)", "v(outn,vcc)")]
+    for driven, emf in enumerate(RX_DRIVE):
+        columns = [("frequency", frequency)]
+        for port, (source, node) in enumerate(nodes):
+            incident = emf / 2 if port == driven else 0
+            columns.append((source, np.full(len(frequency), 2 * incident, dtype=complex)))
+            columns.append((node, incident + s[:, port, driven] * emf / 2))
+        write_wrdata(os.path.join(folder, f"rx_drive{driven + 1}.txt"), columns)
+
+
+def write_rx_eye(path, amplitude, polarity, delay, shifts=(0.0,), ramp=20e-12, source_amplitude=0.15, step=1e-12):
+    """Differential NRZ output whose edges follow the pattern after ``delay``.
+
+    Transition k is a linear ramp of ``ramp`` centred on its bit edge plus
+    delay plus shifts[k % len(shifts)], so it crosses zero exactly there.
+    Returns the crossing times.
+    """
+    time = np.arange(0.0, prbs.STOP + 200e-12, step)
+    corners = np.array(prbs.corners(), dtype=float)
+    source = source_amplitude * np.interp(time, corners[:, 0] * 1e-12, corners[:, 1])
+
+    levels = np.where(np.asarray(prbs.PATTERN) == 1, 1.0, -1.0)
+    edges = np.nonzero(np.diff(levels))[0] + 1
+    centres = prbs.START + edges * prbs.UI + delay + np.resize(np.asarray(shifts, dtype=float), len(edges))
+    knots = np.stack([centres - ramp / 2, centres + ramp / 2], -1).ravel()
+    values = np.stack([levels[edges - 1], levels[edges]], -1).ravel()
+    output = polarity * amplitude * np.interp(time, knots, values)
+    write_wrdata(path, [("time", time), ("v(outp,outn)", output), ("v(p1,vss)", source)])
+    return centres
 
 
 def triangle(x):

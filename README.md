@@ -134,6 +134,77 @@ The plots of S21, K and the eye are copied from the output of `make typ` on
 commit b985ce2 on 2026-12-23 (extracted core), which writes them with
 `python3 -m gielink.plots`.
 
+## Receive path
+
+gielink_rx (ip/gielink_rx.spice) places the limiting stage gl_limiter behind
+the amplifier and turns its single-ended 50-ohm output into a differential
+CML signal for a deserializer. The limiting stage terminates the collector
+line with 50 ohms of rppd to vcc, as the amplifier's load did, and is
+DC-coupled to it.
+
+```
+ in --[gielink]-- mid --+-- 50R -- vcc
+                        |
+            20k || 27p  |  20k, 27p to vcc
+                  +-----+-----+
+                  | input pair|--[gain]--[gain]--[followers]--[driver + cascode]--> outp, outn
+                  +--^-----^--+                                      |      50R to vcc each side
+                     |     |                                         |
+                     +-----+------ gl_ocl: 2 x 1M, 10.8p, nmos pair <-+
+```
+
+| Block | File | Contents |
+|---|---|---|
+| gielink_rx | ip/gielink_rx.spice | gielink and gl_limiter |
+| gl_limiter | ip/gl_limiter.spice | input termination, DC reference of the input, input pair and two gain stages (each a gl_cml), emitter followers, the driver with its cascode and 50-ohm back terminations, offset loop, bias, damped decoupling |
+| gl_cml | ip/gl_cml.spice | one stage: 2 x Nx = 3 npn13G2 a side on 48-ohm rppd loads, 8.7 ohm with 600 fF of emitter degeneration, 43 fF of Miller cancellation, npn13G2 tails of 2.5 mA a side |
+| gl_ocl | ip/gl_ocl.spice | offset loop: rhigh low-pass of outp and outn, sg13_hv_nmos pair sinking its correction at the input pair's bases |
+| gl_lbias | ip/gl_lbias.spice | tail bias from IREFL: sg13_hv mirrors into an npn13G2 reference for the npn13G2 tails and an sg13_hv_nmos diode for the driver's 14 mA tail; power-down |
+
+Both bases of the input pair are fed from the input through 20 kohm, so the
+pair's base current drops the same voltage on each side. The signal side is
+bypassed by 27.3 pF and the reference side decoupled to vcc, so the pair
+sees the signal but not the range-dependent DC level. The offset loop
+divides the input pair's mismatch by its loop gain of about 11. Every stage
+is vcc-referenced and swings 0.24 V a side, so no base-collector junction is
+forward-biased by more than 0.3 V. The driver's tail is an sg13_hv_nmos
+because the common emitter sits only 0.4 V above vss at cold and 2.375 V.
+gl_limiter is not drawn yet, so its rows run on its schematic with
+estimated wire loads (10 to 30 fF on the signal nets).
+
+| Pin | Direction | Function |
+|---|---|---|
+| in | input | 50-ohm RF input of the amplifier |
+| outp, outn | output | differential CML, each side back-terminated by 50 ohms to vcc; the deserializer's 50-ohm loads return to vcc |
+| vcc, vss | supply | 2.375 to 2.625 V, and ground, for both blocks |
+| iref | input | the amplifier's reference, 100 uA at 27 C, PTAT |
+| irefl | input | the limiting stage's reference, 100 uA at 27 C, PTAT |
+| range | input | CMOS level, high selects the amplifier's high range |
+| pd | input | CMOS level, high powers down both blocks |
+
+The locked corners carry one reference current parameter, iref, so the
+receive-path testbenches feed IREFL with the same PTAT value. Every
+testbench feeds the input port from 50 ohms, loads outp and outn with
+50 ohms each to the chip's vcc, drives range and pd through 1 kohm and
+includes the supply-grid model. The offset loop's gain comes from
+benches/rx_loop.sp on a copy of gl_limiter that `make gds` writes with the
+loop opened for AC (gielink.rxloop).
+
+Results at typical, from `signoff sim signoff/gielink.toml` of the
+receive-path benches on commit RXCOMMIT (schematic gl_limiter, extracted
+gl_core):
+
+| Row | Limit | High range | Low range |
+|---|---|---|---|
+RXTABLE
+
+`make rx` runs the S-parameters and the eyes at typical in both ranges and
+draws the gain, the match and the eyes under build/rx/typ. The rows that
+miss at some corner are listed in signoff/pending: the limiting stage's low
+cut-off (2.04 MHz at slow and 3.94 MHz at fast, from the npn13G2
+self-heating shelf) and the jitter at 200 mVpp in the low range (0.23 UI at
+typical, from the amplifier's compression).
+
 ## Ground return
 
 Extraction gives capacitance only, so the inductance of the core's vss plane
@@ -371,6 +442,7 @@ pin and every truncation of a good one.
 
 | Command | Action |
 |---|---|
+| `make rx` | The receive path at typical in both ranges through `signoff sim`: its S-parameters with Touchstone files, the PRBS7 eyes at 5, 15, 40 and 200 mVpp, and PNG plots of the gain, the match and the eyes under build/rx/typ |
 | `make typ` | Both ranges at typical through `signoff sim`: S-parameters with Touchstone files, the 20 Gb/s PRBS7 eye and PNG plots of S21, S11, S22, K and the eye under build/typ |
 | `make corners` | S-parameters, eye, supply, noise, compression and headroom at every locked corner, then 30 mismatch samples of S21 in both ranges at typical, with Touchstone files and the table corners.md (and .csv) under build/corners |
 | `make crossings` | The cell tap, bias, S-parameter, headroom and eye testbenches at every corner of tools/crossings.toml, then 30 mismatch samples of S21 at the corner of least high-range S21 and at the one whose low-range S21 lies nearest an end of its window, with the table crossings.md (and .csv) under build/crossings. CI does not run it |
@@ -421,12 +493,14 @@ The section Layout gives each pin's position and width.
 
 ## Open items
 
-signoff/pending lists no open figure and no unbuilt part. It keeps one
-'tool:' item: signoff's extraction gives capacitance only, so the rails'
-inductance is estimated from the drawn geometry and the rail testbench
-stands in for its extraction. The rail model leaves out the rails'
-resistance and the mutual inductance between the vss plane and the vcc bus.
-Its case at the drawn pins joins the pins of each net through the chip's
-rail with no inductance between them, so the grid that an integrator draws
-between the two ends of the core is taken as ideal. The schematic was not
-rerun after the core was redrawn.
+signoff/pending lists what is not met or not built. Two receive-path rows
+miss at some corner: the limiting stage's low cut-off (slow and fast) and the
+jitter at 200 mVpp in the low range (every corner). gl_limiter is not drawn,
+so its layout, abstract and extraction are open, and every receive-path row
+holds its schematic. One 'tool:' item remains: signoff's extraction gives
+capacitance only, so the rails' inductance is estimated from the drawn
+geometry and the rail testbench stands in for its extraction. The rail model
+leaves out the rails' resistance and the mutual inductance between the vss
+plane and the vcc bus. Its case at the drawn pins joins the pins of each net
+through the chip's rail with no inductance between them, so the grid that an
+integrator draws between the two ends of the core is taken as ideal.
