@@ -11,8 +11,7 @@ from the RANGE switching testbench of the drawn core, and findings 13, 14 and
 17 from the review of the drawn amplifier and of the plan for its
 power-down mode, and findings 15, 16, 18 and 19 from the review of the
 receive-path plan, whose figures come from ``signoff sim`` runs of the
-receive-path benches at every locked corner on the commit that added the
-limiting stage (named in the README's section Receive path). Findings 20 to 22 came from the review of the robust core,
+receive-path benches at every locked corner on commit a02452f. Findings 20 to 22 came from the review of the robust core,
 read from its layout, abstract and commands on a fresh clone. The figures of
 findings 12 to 17 without a commit come from the runs of ``make corners``,
 ``make switching``, ``make power-down``, ``make rails`` and
@@ -246,8 +245,8 @@ same targets on commit 6bfed66.
        the limited swing, where a tanh model gives 42 to 75%.
      - medium
      - The eye and jitter rows are held at 15, 40 and 200 mVpp, and 5 mVpp
-       is a stretch row. The schematic path opens 88.1% at 5 mVpp (slow,
-       low range) and at least 90.4% at the held levels. At 200 mVpp in
+       is a stretch row. The schematic path opens at least 93.2% at 40 and
+       200 mVpp over the corners. At 200 mVpp in
        the low range the amplifier's own compression spreads the crossings
        by 0.23 UI at typical, over the 0.15 UI limit.
      - Rows rx_eye, rx_jitter and the stretch row rx_eye_5mv in

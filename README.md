@@ -191,12 +191,36 @@ benches/rx_loop.sp on a copy of gl_limiter that `make gds` writes with the
 loop opened for AC (gielink.rxloop).
 
 Results at typical, from `signoff sim signoff/gielink.toml` of the
-receive-path benches on commit RXCOMMIT (schematic gl_limiter, extracted
-gl_core):
+receive-path benches on commit a02452f (schematic gl_limiter, extracted
+gl_core), the offset from 30 fixed-seed samples. Over the locked corners the
+worst figures of the same runs are 40.6 dB of gain and 14.3 GHz of
+bandwidth (slow, low range), 21.3 GHz for the limiting stage alone (slow)
+and an eye of 93.2% (fast, 200 mVpp, high range) over the 40 and 200 mVpp
+runs. CI's `signoff run` prints every row at every corner.
 
 | Row | Limit | High range | Low range |
 |---|---|---|---|
-RXTABLE
+| Eye at outp - outn, PRBS7 20 Gb/s, 40 mVpp in | at least 70% | 98.8% | 99.4% |
+| Eye at 200 mVpp in | at least 70% | 95.0% | 96.3% |
+| Jitter (zero-crossing spread), 40 mVpp in | at most 0.15 UI | 0.047 UI | 0.077 UI |
+| Jitter, 200 mVpp in | at most 0.15 UI | 0.094 UI | 0.233 UI (open) |
+| Differential swing in limiting, 40 mVpp in | 500 to 1000 mVpp | 702 mVpp | 700 mVpp |
+| Gain, input port to outp - outn at 1 GHz | at least 38 dB (high range) | 42.0 dB | 34.3 dB |
+| -3 dB bandwidth of the path | at least 14 GHz | 29.4 GHz | 24.5 GHz |
+| -3 dB bandwidth of the limiting stage alone | at least 20 GHz | 27.8 GHz | |
+| Low cut-off of the limiting stage alone | at most 2 MHz | 1.69 MHz | |
+| Offset loop phase margin | at least 60 degrees | 89.0 degrees (loop gain 11.3, unity at 69 kHz) | |
+| Input-referred offset, 30 mismatch samples | at most 1 mV | 0.31 mV at most | |
+| Sensitivity, 14.1 x input rms noise from .noise (estimate for a bit error ratio of 1e-12) | at most 4 mVpp | 2.28 mVpp | 3.33 mVpp |
+| Least Rollett K, 0.1 to 60 GHz | above 1 | 367 | 913 |
+| Ringing 3 to 5 ns after a 30 ps kick | at most 1% | 0.13% | 0.11% |
+| S11, 0.1 to 12 GHz | at most -8 dB | -25.0 dB | -24.5 dB |
+| Differential S22, 0.1 to 12 GHz | at most -10 dB | -17.2 dB | -17.2 dB |
+| Supply current of the limiting stage | at most 35 mA | 34.0 mA | |
+| Supply current of the path | at most 50 mA (high range) | 44.4 mA | 37.1 mA |
+| Supply current in power-down | at most 10 uA | 0.09 uA | 0.09 uA |
+| Greatest VCE of the limiting stage's npn13G2, 40 mVpp in | at most 1.45 V | 1.25 V | 1.22 V |
+| Greatest base-collector forward bias, 40 mVpp in | at most 0.3 V | 0.24 V | 0.23 V |
 
 `make rx` runs the S-parameters and the eyes at typical in both ranges and
 draws the gain, the match and the eyes under build/rx/typ. The rows that
