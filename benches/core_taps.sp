@@ -35,7 +35,7 @@ ic4 0 c4 dc 0 ac 0
 * start guess for the bias, as in the amplifier benches
 .nodeset v(xdut.vb)=0.95 v(xdut.vcas)=1.9
 
-xdut b1 b2 b3 b4 bt c1 c2 c3 c4 ct vcc 0 iref range pd gl_core
+xdut b1 b2 b3 b4 bt c1 c2 c3 c4 ct vcc 0 iref range pd ref trim gl_core
 
 .control
 set num_threads=1

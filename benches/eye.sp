@@ -18,7 +18,7 @@ xprbs p1 vss prbs7_20g
 rp1 p1 in 50
 rp2 vcc out 50
 
-xdut in out vcc vss iref range pd gielink
+xdut in out vcc vss iref range pd ref trim gielink
 
 * start guess for the bias, since a mismatch draw at hot can leave the first
 * operating point singular while self-heating is still off

@@ -15,7 +15,7 @@ vp1 p1 vss dc 0 sin(0 {0.126-0.0715*range_high} 2e9)
 rp1 p1 in 50
 rp2 vcc out 50
 
-xdut in out vcc vss iref range pd gielink
+xdut in out vcc vss iref range pd ref trim gielink
 
 * start guess for the bias, since a mismatch draw at hot can leave the first
 * operating point singular while self-heating is still off

@@ -1,8 +1,9 @@
 gielink-ladder limiting stage alone, supply current
+.include ../ip/gielink.spice
 .include ../ip/gl_limiter.spice
 .include supply_grid.inc
 .param vdd=2.5 iref=100u
-.param irefl={iref}
+.param irefl=100u
 
 vsupply supply 0 pwl(0 0 100n {vdd})
 iirefl vss irefl dc {irefl}
@@ -16,7 +17,17 @@ rp1 p1 in 50
 rp2 vcc outp 50
 rp3 vcc outn 50
 
-xdut in outp outn vcc vss irefl pd gl_limiter
+xdut in ref trim outp outn vcc vss irefl pd gl_limiter
+
+* the amplifier gives ref and takes trim, as in the receive path, from a
+* supply of its own so that its current is not counted
+vsupplya vcca 0 pwl(0 0 100n {vdd})
+iiref vss iref dc {iref}
+vrefrange refrange vss pwl(0 0 100n {vdd})
+rrefrange refrange range 1k
+rrefin vss ain 50
+rrefout vcca aout 50
+xref ain aout vcca vss iref range pd ref trim gielink
 
 .control
 set num_threads=1

@@ -17,7 +17,7 @@ rp1 p1 in 50
 * the load's own noise belongs to the next stage
 rp2 vcc out 50 noisy=0
 
-xdut in out vcc vss iref range pd gielink
+xdut in out vcc vss iref range pd ref trim gielink
 
 * start guess for the bias, since a mismatch draw at hot can leave the first
 * operating point singular while self-heating is still off

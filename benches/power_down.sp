@@ -19,7 +19,7 @@ rp1 p1 in 50
 vp2 p2 vcc dc 0 ac 0
 rp2 p2 out 50
 
-xdut in out vcc vss iref range pd gielink
+xdut in out vcc vss iref range pd ref trim gielink
 
 * start guess for the powered-down bias, since the operating point of a core
 * with its cells off stalled at the slow corner

@@ -24,13 +24,15 @@ rp1 p1 in 50
 vp2 p2 vcc dc 0 ac 0
 rp2 p2 out 50
 
-xdut in out vcc vss iref range pd gielink_pins scale={rail_scale}
+* ref and trim are left open, since the core decouples ref to vcc and feeds trim from vb
+xdut in out vcc vss iref range pd ref trim gielink_pins scale={rail_scale}
 
-* start guess for the bias, the collector line and the cascodes' emitters. From the
+* start guess for the bias, the collector line, ref and the cascodes' emitters. From the
 * bias guess alone the operating point at slow in the high range ran into a NaN in
 * the hbt self-heating.
 .nodeset v(xdut.xcore.vb)=0.95 v(xdut.xcore.vcas)=1.9
 .nodeset v(xdut.xcore.x1.m)=1.0 v(xdut.xcore.x2.m)=1.0 v(xdut.xcore.x3.m)=1.0 v(xdut.xcore.x4.m)=1.0
+.nodeset v(xdut.xcore.xrep.m)=1.0 v(ref)={vdd-0.2}
 .nodeset v(xdut.ct)={vdd-0.1} v(xdut.c1)={vdd-0.1} v(xdut.c2)={vdd-0.1} v(xdut.c3)={vdd-0.1}
 .nodeset v(xdut.c4)={vdd-0.1} v(out)={vdd-0.1}
 

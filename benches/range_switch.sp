@@ -16,7 +16,7 @@ rpd pdrive pd 1k
 rp1 in vss 50
 rp2 vcc out 50
 
-xdut in out vcc vss iref range pd gielink
+xdut in out vcc vss iref range pd ref trim gielink
 
 * bias start guess, because self-heating stalls an operating point at zero current
 .nodeset v(xdut.xcore.vb)=0.95 v(xdut.xcore.vcas)=1.9

@@ -2,8 +2,7 @@ gielink-ladder receive path s-parameters
 .include ../ip/gielink_rx.spice
 .include supply_grid.inc
 .param vdd=2.5 iref=100u range_high=1
-* the locked corners carry one ptat reference, so irefl takes its value
-.param irefl={iref}
+.param irefl=100u
 
 * supply, references, range and pd
 vsupply supply 0 {vdd}

@@ -2,8 +2,7 @@ gielink-ladder receive path supply current, awake and powered down
 .include ../ip/gielink_rx.spice
 .include supply_grid.inc
 .param vdd=2.5 iref=100u range_high=1
-* the locked corners carry one ptat reference, so irefl takes its value
-.param irefl={iref}
+.param irefl=100u
 
 * supply ramp from zero, since an operating point at zero current stalls self-heating
 vsupply supply 0 pwl(0 0 100n {vdd})

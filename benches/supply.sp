@@ -15,7 +15,7 @@ rpd pdrive pd 1k
 rp1 in vss 50
 rp2 vcc out 50
 
-xdut in out vcc vss iref range pd gielink
+xdut in out vcc vss iref range pd ref trim gielink
 
 .control
 set num_threads=1

@@ -480,3 +480,64 @@ current, so its output swings about 480 mVpp, asymmetrically, and rests
 average, and the zero crossings spread by 0.23 UI at typical. At that
 threshold the amplifier's own output already spreads by 0.34 UI. The row
 stays listed in signoff/pending.
+
+Reference base out of headroom in the low range
+-----------------------------------------------
+
+The replica's first offset loop corrected at the reference base bn through
+1.5 kohm, with an nmos sink and a pmos source of 40 uA each. In the low range
+bn sits only 60 mV below vcc, where the pmos source falls into triode, so its
+current changed with RANGE. After a RANGE edge to the low range bn settled
+23 mV below ref, against a signal of +/-12 mV at the pair, and the output
+stayed stuck for the whole run at every corner. No current source can feed a
+node that close to vcc, so the loop now corrects the replica itself: its
+output is a bidirectional current of +/-40 uA into trim, the replica's base
+feed in gl_core, which sits near 0.9 V. bn takes ref through 200 ohm only.
+
+Offset loop transconductor in triode
+------------------------------------
+
+The first symmetrical transconductor of the offset loop took its inputs from
+a preamplifier with 16 kohm loads, 0.16 V below vcc. Its input pair's
+sources then sat above the drains under the pmos diodes, so the loop gain
+fell to 3.4 at slow and 4.6 at hot against 14 at typical. Loads of 50 kohm
+drop 0.5 V and keep the pair saturated, and the loop gain is now 20 to 74
+over the corners.
+
+Limiting stage alone chased its own reference
+---------------------------------------------
+
+The testbenches of the limiting stage alone set their input level from the
+reference ref. The loop moves ref, so the input followed it and the loop
+could never open a difference between the bases: at slow the output offset
+reached 52 mV. The input level is now taken from the amplifier's output,
+which the loop does not move.
+
+Thermal shelf of the limiting stage
+-----------------------------------
+
+Without the 20 kohm reference the low cut-off at the fast corner was 7.6 MHz.
+With self-heating switched off per group of devices (run only as a
+diagnosis), the gain pairs' self-heating accounted for 1.8 dB of the shelf
+below 10 MHz and the driver's for 1.1 dB. The gain stages' degeneration went
+from 8.7 to 13 ohm, and the low cut-off is now 0.16 to 0.75 MHz over the
+corners. A driver of nx = 14 lowered it further but left the operating
+point of 1 to 3 in 30 mismatch samples unsolved, so the driver stays at
+nx = 10.
+
+Sensitivity at hot in the low range
+-----------------------------------
+
+With 13 ohm in every pair the low range's sensitivity reached 4.29 mVpp at
+hot on the schematic core. At 10 GHz the input pair made half of the
+limiting stage's noise, most of it from its base resistance. The input pair
+now keeps 8.7 ohm and has nx = 5, with 900 fF across its degeneration to
+win back its bandwidth.
+
+Start guesses for the receive path
+----------------------------------
+
+The start guesses of the limiting stage were absolute voltages at typical.
+With the higher loop gain the operating point failed at hot, and in up to 5
+of 30 mismatch samples depending on which nodes were guessed. The guesses
+are now referred to vdd and leave the loop's own nodes free.

@@ -252,7 +252,7 @@ def core_deck(cells, range_name, vdd):
     for node in COLLECTOR_TAPS + ["ct"]:
         lines += [f"l{node} {node} feed 1", f"cac{node} {node} drive{node} 1", f"v{node} drive{node} 0 dc 0 ac 0"]
     lines += ["",
-              "xdut b1 b2 b3 b4 bt c1 c2 c3 c4 ct vcc 0 iref range pd gl_core",
+              "xdut b1 b2 b3 b4 bt c1 c2 c3 c4 ct vcc 0 iref range pd ref trim gl_core",
               ".nodeset v(xdut.vb)=0.95 v(xdut.vcas)=1.9",
               "",
               ".control",
@@ -306,7 +306,7 @@ rp1 p1 in 50
 vp2 p2 vcc dc 0 ac 0
 rp2 p2 out 50
 
-xdut in out vcc vss iref range pd gielink
+xdut in out vcc vss iref range pd ref trim gielink
 .nodeset v(xdut.xcore.vb)=0.95 v(xdut.xcore.vcas)=1.9
 
 .control

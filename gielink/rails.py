@@ -56,9 +56,9 @@ MU0 = 4e-7 * math.pi
 
 # wiring of a base and a collector tap in fF, the extracted loaded capacitance less the
 # schematic's at typical in the high range, from signoff sim signoff/gl_core.toml taps
-# --corner core_typical, with and without --schematic (199.1 against 144.7 fF and 200.0
+# --corner core_typical, with and without --schematic (199.9 against 145.7 fF and 200.1
 # against 156.2 fF)
-WIRE_FF = {"b": 54.5, "c": 43.8}
+WIRE_FF = {"b": 54.3, "c": 43.8}
 
 # port 2 returns to the node given by --return: vccr, the vcc rail at the output end
 # (benches/rails.sp), or vcc, the drawn pin beside the output (benches/rails_pins.sp)

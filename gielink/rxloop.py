@@ -1,40 +1,32 @@
 """Netlist of the limiting stage with its offset loop opened, for the loop-gain run.
 
 The offset loop gl_ocl senses outp and outn and corrects at the input pair's
-bases, which are the third and fourth nodes of its instance (bp and bn, here
-called X and Y).  gl_limiter_loop is gl_limiter with those two nodes of the
-instance moved to ocp and ocn, and with this break added:
+reference base, which is the third node of its instance (bn, here called X).
+gl_limiter_loop is gl_limiter with that node of the instance moved to oc, and
+with this break added:
 
-    lbreakp ocp X 1g          lbreakn ocn Y 1g
-    cbreakp ocp retp 1        cbreakn ocn retn 1
-    vretp retp vcc 0          vretn retn vcc 0
-    iinjp vcc X dc 0 ac 0.5   iinjn vcc Y dc 0 ac -0.5
+    lbreak oc X 1g
+    cbreak oc ret 1
+    vret ret vcc 0
+    iinj vcc X dc 0 ac 1
 
-The inductors carry the loop's DC, so the operating point is the closed
-loop's.  Over the sweep they are open and the capacitors are shorts, so the
-current of the loop's output returns to vcc through vretp and vretn, and the
-two current sources inject a differential test current
+The inductor carries the loop's DC, so the operating point is the closed
+loop's.  Over the sweep it is open and the capacitor is a short, so the
+current of the loop's output returns to vcc through vret, and the current
+source injects a test current of 1 A into X.  ngspice counts the branch
+current of a voltage source as the current that enters the source at its
+positive node.  The loop's output sinks from oc the current that cbreak
+carries from ret, -i(vret).  Closed, it would sink that current from X, so it
+returns i(vret) into X.  Negative feedback returns a current against the
+injected one, and the loop gain, real and positive at low frequency as
+gielink.loopgain takes it, is
 
-    i_inj = 0.5 A - (-0.5 A) = 1 A
+    T = -i(vret) / 1 A
 
-at X and Y.  ngspice counts the branch current of a voltage source as the
-current that enters the source at its positive node.  The loop's output
-sinks from ocp the current that cbreakp carries from retp, -i(vretp).  Closed,
-it would sink that current from X, so it returns i(vretp) into X and
-i(vretn) into Y, a differential current
-
-    i_ret = i(vretp) - i(vretn)
-
-Negative feedback returns a current against the injected one, and the loop
-gain, real and positive at low frequency as gielink.loopgain takes it, is
-
-    T = -i_ret / i_inj = (i(vretn) - i(vretp)) / 1 A
-
-For an instance xlim of gl_limiter_loop, ngspice names the sources
-v.xlim.vretp and v.xlim.vretn.  Because the break holds the loop's outputs at
-AC ground, their output resistance no longer loads X and Y, so T matches
-the loop's gain only while that resistance is far above the impedance at X
-and Y.
+For an instance xlim of gl_limiter_loop, ngspice names the source
+v.xlim.vret.  Because the break holds the loop's output at AC ground, its
+output resistance no longer loads X, so T matches the loop's gain only while
+that resistance is far above the impedance at X.
 
 The generated file includes the files that the source includes, with each
 path rewritten relative to the output's folder, so that the checkout can be
@@ -55,7 +47,7 @@ LIMITER = "gl_limiter"
 LOOP = "gl_ocl"
 OPENED = "gl_limiter_loop"
 SUPPLY = "vcc"
-BREAK_NODES = ("ocp", "ocn", "retp", "retn")
+BREAK_NODES = ("oc", "ret")
 
 
 def positional(fields):
@@ -79,23 +71,18 @@ def includes(text, source, output_folder):
     return paths
 
 
-def break_lines(x, y, supply):
+def break_lines(x, supply):
     return [
         "* offset loop opened for ac",
         "* The loop is opened at the offset loop's output for ac only. 1 GH keeps its dc path,",
         "* so the operating point is the closed loop's, and 1 F returns its ac current to",
-        f"* {supply} through vretp and vretn. iinjp and iinjn inject a differential test current",
-        f"* of 1 A at {x} and {y}, the nodes it drove, and the loop gain is",
-        "* T = -(i(vretp) - i(vretn)) / 1 A = i(vretn) - i(vretp), real and positive at low",
+        f"* {supply} through vret. iinj injects a test current of 1 A at {x}, the node it",
+        "* drove, and the loop gain is T = -i(vret) / 1 A, real and positive at low",
         "* frequency for negative feedback.",
-        f"lbreakp ocp {x} 1g",
-        f"lbreakn ocn {y} 1g",
-        "cbreakp ocp retp 1",
-        "cbreakn ocn retn 1",
-        f"vretp retp {supply} 0",
-        f"vretn retn {supply} 0",
-        f"iinjp {supply} {x} dc 0 ac 0.5",
-        f"iinjn {supply} {y} dc 0 ac -0.5",
+        f"lbreak oc {x} 1g",
+        "cbreak oc ret 1",
+        f"vret ret {supply} 0",
+        f"iinj {supply} {x} dc 0 ac 1",
     ]
 
 
@@ -120,9 +107,9 @@ def netlist(text, source, output_folder):
                           "the loop can be opened at one only")
     fields = body[loops[0]].split()
     nodes = positional(fields)[1:-1]
-    if len(nodes) < 4:
-        raise FigureError(f"{source}: {fields[0]} has {len(nodes)} nodes, the offset loop's outputs "
-                          "are its third and fourth")
+    if len(nodes) < 3:
+        raise FigureError(f"{source}: {fields[0]} has {len(nodes)} nodes, the offset loop's output "
+                          "is its third")
 
     # a node of the break that the limiter already uses would be shorted to it
     used = {field.lower() for line in body if not line.lstrip().startswith("*") for field in line.split()}
@@ -130,13 +117,13 @@ def netlist(text, source, output_folder):
     if taken:
         raise FigureError(f"{source}: {LIMITER} already has the nodes {', '.join(taken)} of the break")
 
-    x, y = nodes[2], nodes[3]
-    opened = fields[:3] + ["ocp", "ocn"] + fields[5:]
+    x = nodes[2]
+    opened = fields[:3] + ["oc"] + fields[4:]
 
     lines = [f"* generated by python3 -m gielink.rxloop from {source}; do not edit"]
     lines += [f".include {path}" for path in includes(text, source, output_folder)]
     lines += ["", f".subckt {OPENED} {' '.join(header[2:])}"]
-    lines += body[:loops[0]] + [" ".join(opened)] + break_lines(x, y, supply) + body[loops[0] + 1:]
+    lines += body[:loops[0]] + [" ".join(opened)] + break_lines(x, supply) + body[loops[0] + 1:]
     lines.append(f".ends {OPENED}")
     return "\n".join(lines) + "\n"
 

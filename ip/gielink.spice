@@ -2,7 +2,7 @@
 .include gl_core.spice
 .include gl_coil.spice
 
-.subckt gielink in out vcc vss iref range pd
+.subckt gielink in out vcc vss iref range pd ref trim
 .param lline=0.5n
 
 * base line
@@ -19,5 +19,5 @@ xlc2 c2 c3 gl_coil l={lline}
 xlc3 c3 c4 gl_coil l={lline}
 xlc4 c4 out gl_coil l={lline/2}
 
-xcore b1 b2 b3 b4 bt c1 c2 c3 c4 ct vcc vss iref range pd gl_core
+xcore b1 b2 b3 b4 bt c1 c2 c3 c4 ct vcc vss iref range pd ref trim gl_core
 .ends gielink

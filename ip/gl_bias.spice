@@ -1,9 +1,9 @@
 .subckt gl_bias vcc vss iref range pd vb vcas
 
 * copies of the cell's resistors
-* keep equal to xdega and xbias (both rppd) in gl_cascode
+* keep equal to xdega and to each bar of xbiasa and xbiasb (all rppd) in gl_cascode
 .param wdeg=20e-6 ldeg=3.01e-6
-.param wbase=2e-6 lbase=38.4e-6
+.param wbase=1e-6 lbase=38.4e-6
 
 * mirror ratios
 * high is the replica current over iref in the high range. It is set from a run
@@ -116,9 +116,11 @@ xrr8c er8b er8c vss rppd w={wdeg} l={ldeg}
 xrr8d er8c vss vss rppd w={wdeg} l={ldeg}
 
 * replica base feed, 2 x the cell's
-* drops the same voltage as the cell's 5 kohm, so beta does not move the cells
+* drops the same voltage as the cell's 20 kohm, so beta does not move the cells
 xrb1 vb rb1 vss rppd w={wbase} l={lbase}
-xrb2 rb1 rb vss rppd w={wbase} l={lbase}
+xrb2 rb1 rb2 vss rppd w={wbase} l={lbase}
+xrb3 rb2 rb3 vss rppd w={wbase} l={lbase}
+xrb4 rb3 rb vss rppd w={wbase} l={lbase}
 
 * vb decoupling, 4 pf
 xcvb vb vss cap_cmim w=51.6e-6 l=51.6e-6

@@ -1,13 +1,16 @@
 .subckt gl_cascode b c vb vcas vss
 
 * input coupling
-* 2.47 pF rather than 2 pF because the pair's input resistance (about 20 kohm)
-* shunts the 5 kohm bias resistor, and the corner must stay at 16 MHz (9.8 ns)
 * top plate on bi so that the bottom-plate substrate capacitance lands on the
 * base line, where the line capacitor absorbs it
 xcouple bi b cap_cmim w=40.5e-6 l=40.5e-6
-* 5.0 kohm, copied by the bias block for its base-current compensation
-xbias vb bi vss rppd w=2e-6 l=38.4e-6
+* 20 kohm in two bars, copied by the bias block for its base-current
+* compensation. Four times the first cut's 5 kohm, because the coupling corner
+* sets the path's error after long runs of equal bits: with the pair's own
+* input resistance across it the corner falls from 16 to about 6 MHz. The
+* capacitor stays as drawn, since its bottom plate loads the base line.
+xbiasa vb bm vss rppd w=1e-6 l=38.4e-6
+xbiasb bm bi vss rppd w=1e-6 l=38.4e-6
 
 * common-emitter quad
 * four instances, because every instance draws a 10% area mismatch whatever its nx

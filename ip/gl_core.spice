@@ -2,7 +2,7 @@
 .include gl_cascode.spice
 .include gl_bias.spice
 
-.subckt gl_core b1 b2 b3 b4 bt c1 c2 c3 c4 ct vcc vss iref range pd
+.subckt gl_core b1 b2 b3 b4 bt c1 c2 c3 c4 ct vcc vss iref range pd ref trim
 
 * gain cells, one instance each so every cell draws its own mismatch
 x1 b1 c1 vb vcas vss gl_cascode
@@ -12,6 +12,21 @@ x4 b4 c4 vb vcas vss gl_cascode
 
 xbias vcc vss iref range pd vb vcas gl_bias
 
+* reference for the limiting stage
+* a fifth cell on the same vb and vcas, its input on vss, so that its four
+* devices draw their own mismatch and it follows a range edge or a wake-up
+* exactly as the cells do. Its 100 ohm is the collector line's 25 ohm (back
+* termination and load) scaled by four, drawn as half of one termination bar.
+xrep vss ref trim vcas vss gl_cascode
+* 500 ohm, through which the limiting stage's offset loop moves the replica's
+* base by up to +/-20 mV with +/-40 uA, which moves ref by about -28 to +36 mV
+* in the high range and +/-20 mV in the low one at typical. trim sits near vb,
+* where a current can be fed both ways.
+xrtrim vb trim vss rppd w=2e-6 l=2.9e-6
+xrref vcc ref vss rppd w=10e-6 l=3.58e-6
+* 2 pF with its bottom plate on vcc, so ref follows vcc as the output does
+xcref ref vcc cap_cmim w=36.4e-6 l=36.4e-6
+
 * vcas share of the collector line's dc level
 * fed from the back-termination node rather than vcc, so vcas follows both the
 * supply and the line's 25 ohm drop. The cascode vce then grows less at 2.625 v
@@ -19,13 +34,13 @@ xbias vcc vss iref range pd vb vcas gl_bias
 xrshare ct vcas vss rppd w=2e-6 l=24.3e-6
 
 * base line capacitors
-* 44 ff: 200 ff per tap (l/z0^2) less 101 ff of cell input and 55 ff of drawn
+* 46 ff: 200 ff per tap (l/z0^2) less 99 ff of cell input and 54 ff of drawn
 * wiring, most of it the coupling capacitor's bottom plate, the cell's base node
 * and the tab over the vss plane
-xcb1 b1 vss cap_cmim w=5.375e-6 l=5.375e-6
-xcb2 b2 vss cap_cmim w=5.375e-6 l=5.375e-6
-xcb3 b3 vss cap_cmim w=5.375e-6 l=5.375e-6
-xcb4 b4 vss cap_cmim w=5.375e-6 l=5.375e-6
+xcb1 b1 vss cap_cmim w=5.5e-6 l=5.5e-6
+xcb2 b2 vss cap_cmim w=5.5e-6 l=5.5e-6
+xcb3 b3 vss cap_cmim w=5.5e-6 l=5.5e-6
+xcb4 b4 vss cap_cmim w=5.5e-6 l=5.5e-6
 
 * collector line capacitors
 * 150 ff: 200 ff less 6 ff of cascode output and 44 ff of drawn wiring, most of it

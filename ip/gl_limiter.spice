@@ -3,25 +3,25 @@
 .include gl_ocl.spice
 .include gl_lbias.spice
 
-.subckt gl_limiter in outp outn vcc vss irefl pd
+.subckt gl_limiter in ref trim outp outn vcc vss irefl pd
 
 * input termination, a copy of the amplifier's back termination
 xrterm in vcc vss rppd w=20e-6 l=3.58e-6
 
-* dc reference of the input
-* both bases are fed through 20 kohm, so the pair's base current drops the same
-* voltage on each side. The signal side is bypassed by 27.3 pF and the reference
-* side decoupled to vcc by the same. The pair's own 14 kohm of input resistance
-* shunts each resistor, so the corner is near 0.7 mhz rather than 0.3 mhz.
-* 20 kohm rather than more, because at slow the base current and the offset
-* loop's sink drop 0.25 v across it.
-xrsig in bp vss rppd w=1e-6 l=76.65e-6
-xcsig in bp cap_cmim w=135e-6 l=135e-6
-xrref in bn vss rppd w=1e-6 l=76.65e-6
-xcref bn vcc cap_cmim w=135e-6 l=135e-6
+* reference base
+* ref is the amplifier's replica of its own output level, so the signal base
+* takes in with nothing in series and no plate on it. 200 ohm and 6 pF to vcc
+* hold bn still against the pair's base-collector and miller capacitance, and
+* drop only about 1 mV of base current.
+xrref ref bn vss rppd w=4e-6 l=2.3e-6
+xcbn bn vcc cap_cmim w=63e-6 l=63e-6
 
 * input pair and gain stages, 5 ma each
-xin bp bn l1p l1n vcc vss vt gl_cml
+* the input pair's noise sets the low range's sensitivity, so it keeps 8.7 ohm
+* of degeneration (wdeg 23 um) and nx=5, whose smaller base resistance takes
+* 9% off the input noise at the hot corner. 900 fF across the degeneration
+* (wcdeg 24.5 um) wins back the bandwidth that its larger input costs.
+xin in bn l1p l1n vcc vss vt gl_cml wdeg=23e-6 nx=5 wcdeg=24.5e-6
 xg1 l1p l1n l2p l2n vcc vss vt gl_cml
 xg2 l2p l2n l3p l3n vcc vss vt gl_cml
 
@@ -40,7 +40,8 @@ xrftn ftn vss vss rppd w=8e-6 l=5.88e-6
 
 * driver
 * nx=10 holds 1.4 ma an emitter on the side that takes the whole tail, below the
-* peak of ft, and keeps the driver's thermal shelf under 1 db
+* peak of ft. Its self-heating takes 1.1 db off the gain below 10 mhz at the
+* fast corner, which the gain stages' degeneration leaves room for.
 xqdp dcp fp de vss npn13G2 Nx=10
 xqdn dcn fn de vss npn13G2 Nx=10
 * the tail is an sg13_hv_nmos, because at cold and 2.375 v the common emitter
@@ -64,8 +65,11 @@ xccd vcd vcc cap_cmim w=30e-6 l=30e-6
 xrbp outp vcc vss rppd w=20e-6 l=3.58e-6
 xrbn outn vcc vss rppd w=20e-6 l=3.58e-6
 
-* offset loop, sensing the outputs and correcting at the input pair's bases
-xocl outp outn bp bn vcc vss vt gl_ocl
+* offset loop
+* it corrects the reference through trim, the amplifier's replica base, rather
+* than at bn, because bn sits only 60 mV below vcc in the low range, where no
+* current source can feed it
+xocl outp outn trim vcc vss vn gl_ocl
 
 * bias
 xbias vcc vss irefl pd vt vn gl_lbias
@@ -75,6 +79,14 @@ xcd1 vcc vd1 cap_cmim w=49.8e-6 l=86.9e-6
 xrd1 vd1 vss vss rsil w=6e-6 l=9e-6
 xcd2 vcc vd2 cap_cmim w=49.8e-6 l=86.9e-6
 xrd2 vd2 vss vss rsil w=6e-6 l=9e-6
+
+* metal5 bottom plates of the mim capacitors, until the core is drawn
+* 7.136 aF/um2 of area and 27.5 aF/um of edge, the typical metal5-to-substrate
+* values of the kit's magic extraction rules. Plates on vss carry nothing.
+cbpccd vcc vss 9.72f
+cbpcbn vcc vss 35.26f
+cbpcd1 vd1 vss 38.40f
+cbpcd2 vd2 vss 38.40f
 
 * estimated wiring, until the core is drawn
 cwin in vss 20f

@@ -17,14 +17,17 @@ RAILS = ROOT / "build/gds/gl_core_rails.json"
 
 # currents at hot in the high range (ff, 2.625 V, 85 C), mA, with a little margin over
 # signoff sim signoff/gielink.toml supply --corner hot --at range_high=1 on the extracted
-# core: 12.58 mA from the supply, 2.66 mA a cell, 5.48 mA in the back termination and
-# 1.93 mA into the bias block. vss also returns the 0.12 mA of IREF. Each supply pin is
-# sized to carry its net's whole current alone.
-SUPPLY_MA = {"vcc": 12.6, "vss": 12.7}
+# core with its replica: 15.16 mA from the supply, 2.65 mA a cell and in the replica,
+# 5.60 mA in the back termination (5.45 mA into the line, 0.16 mA on to vcas) and 1.93 mA
+# into the bias block; the replica's and the back termination's currents from a copy of
+# that run with zero-volt sources in series. vss also returns the 0.12 mA of IREF. Each
+# supply pin is sized to carry its net's whole current alone.
+SUPPLY_MA = {"vcc": 15.2, "vss": 15.3}
 # control pins, which leave the bias block straight down to the core's lower edge
 CONTROL = ("iref", "range", "pd")
+# a cell's current, the replica's too
 CELL_MA = 2.7
-TERMINATION_MA = 5.5
+TERMINATION_MA = 5.7
 BIAS_MA = 2.0
 VSS_TRUNK_MA = 0.8
 
@@ -279,6 +282,36 @@ def center(box):
     return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
 
+def ends(placed, axis=1):
+    """The two contacts of a placed resistor, lower (or left, axis 0) first."""
+    return sorted([placed.pin("a"), placed.pin("b")], key=lambda b: b[axis])
+
+
+def series_bars(cell, devices, x, pitch, y):
+    """Resistor bars standing side by side in series, joined on metal1 alternately at the
+    top and the bottom. Returns the bars, the lower contact of the first bar and the free
+    contact of the last."""
+    bars = [Placed(device, cell, x + k * pitch, y) for k, device in enumerate(devices)]
+    for k, (one, other) in enumerate(zip(bars, bars[1:])):
+        side = 1 - k % 2
+        rect(cell, "m1", hull(ends(one)[side], ends(other)[side]))
+    return bars, ends(bars[0])[0], ends(bars[-1])[len(bars) % 2]
+
+
+def resistor_chain(spec, start, stop):
+    """Names of the resistors of spec in series from net start to net stop, in order."""
+    chain, net = [], start
+    while net != stop:
+        name = next((r for r, d in spec.items() if d["model"] in ("rppd", "rsil")
+                     and net in d["nodes"][:2] and r not in chain), None)
+        if name is None:
+            raise ValueError(f"no resistor chain from {start} to {stop}")
+        chain.append(name)
+        a, b = spec[name]["nodes"][:2]
+        net = b if a == net else a
+    return chain
+
+
 def label(cell, level, box, text):
     x, y = center(box)
     cell.add(gdstk.Label(text, (x, y), layer=LAYER[level], texttype=25))
@@ -321,9 +354,12 @@ def draw_cascode(library, subckts):
     pitch = npn.bbox[2] - npn.bbox[0]
     resistor = device(degeneration[quad[0]])
     standing = resistor.bbox[2] - resistor.bbox[0]
-    bias = device("xbias")
-    bias_width = bias.bbox[2] - bias.bbox[0]
-    left = bias_width + 1.2
+    # base feed: its bars side by side at the left, bodies 0.3 um apart, so that their
+    # implant and salicide-block layers overlap into one
+    base_feed = resistor_chain(spec, "vb", "bi")
+    bar = device(base_feed[0])
+    bar_pitch = bar.bbox[2] - bar.bbox[0] - 0.1
+    left = 0.4 + bar_pitch * (len(base_feed) - 1) + (bar.bbox[2] - bar.bbox[0]) + 0.5
     width = left + pitch * len(quad) + 0.6
 
     coupling = device("xcouple")
@@ -405,12 +441,18 @@ def draw_cascode(library, subckts):
     m_bus = (m_bus[0], m_bus[1], m_bus[2], m_bus[3] + 1.0)
     rect(cell, "m3", m_bus)
 
-    # bias resistor up the left side, vb at the top
-    rb = Placed(bias, cell, 0.4, bi_bus[1] - 0.2)
-    low, high = rb.pin("a"), rb.pin("b")
+    # base feed up the left side, bi at the bottom of the last bar beside the bi bus, and vb
+    # at the bottom of the first, carried on metal3 up over its own bar to the top, where
+    # the core's vb bus meets it. So the cell input keeps the short join of a single bar,
+    # and the riser loads vb, which is decoupled.
+    bars, vb_end, low = series_bars(cell, [device(name) for name in base_feed], 0.4, bar_pitch, bi_bus[1] - 0.2)
     stack(cell, (low[0], low[1] - 0.1, low[2], low[3] + 0.1), "m1", "m3")
     rect(cell, "m3", (low[0], bi_bus[1], bi_bus[0] + 1.0, bi_bus[3]))
     rect(cell, "m3", (low[0], low[1] - 0.1, low[2], bi_bus[3]))
+    stack(cell, (vb_end[0], vb_end[1] - 0.1, vb_end[2], vb_end[3] + 0.1), "m1", "m3")
+    top_contact = ends(bars[0])[1]
+    high = (vb_end[0], top_contact[1], vb_end[2], top_contact[3])
+    rect(cell, "m3", (vb_end[0], vb_end[1] - 0.1, vb_end[2], high[3] + 0.05))
 
     # common-base device above the quad
     cb_device = device(cascode)
@@ -476,7 +518,7 @@ def draw_cascode(library, subckts):
     feeds("cell collector pad", stack(cell, c_pad, "m2", "tm1"), CELL_MA)
 
     ports["vcas"] = ("m4", vcas_pad)
-    ports["vb"] = ("m1", high)
+    ports["vb"] = ("m3", high)
     ports["c"] = ("tm1", c_pad)
     return Block(cell, ports, seeds)
 
@@ -642,18 +684,6 @@ def draw_bias(library, subckts):
         strips = [source, drain, source] if per_unit == 2 else [drain, source]
         return [(dev, strips, gate)] * (fingers // per_unit)
 
-    def resistor_chain(start):
-        chain, net = [], start
-        for _ in range(len(spec)):
-            if net == "vss":
-                break
-            name = next(r for r, d in spec.items() if d["model"] in ("rppd", "rsil")
-                        and net in d["nodes"][:2] and r not in chain)
-            chain.append(name)
-            a, b = spec[name]["nodes"][:2]
-            net = b if a == net else a
-        return chain
-
     def pad_on(contact, lower, upper, grow=0.0):
         box = (contact[0], contact[1] - grow, contact[2], contact[3] + grow)
         stack(cell, box, lower, upper)
@@ -664,7 +694,7 @@ def draw_bias(library, subckts):
 
     # replica: npn row between two rows of degeneration chains
     replica = [n for n, d in spec.items() if d["model"] == "npn13G2" and d["nodes"][0] == "vb"]
-    chains = {name: resistor_chain(spec[name]["nodes"][2]) for name in replica}
+    chains = {name: resistor_chain(spec, spec[name]["nodes"][2], "vss") for name in replica}
     link = device(chains[replica[0]][0])
     link_w = link.bbox[2] - link.bbox[0]
     link_h = link.bbox[3] - link.bbox[1]
@@ -714,8 +744,7 @@ def draw_bias(library, subckts):
             b = min([second.pin("a"), second.pin("b")], key=lambda b: b[1]) if index % 2 else \
                 max([second.pin("a"), second.pin("b")], key=lambda b: b[1])
             rect(cell, "m1", hull(a, b))
-        ends = sorted([links[0].pin("a"), links[0].pin("b")], key=lambda b: b[1])
-        near = ends[0] if index % 2 else ends[1]
+        near = ends(links[0])[0] if index % 2 else ends(links[0])[1]
         if index % 2:
             rect(cell, "m2", (e_x - 0.6, emitter[1], e_x + 0.6, near[3]))
         else:
@@ -733,25 +762,21 @@ def draw_bias(library, subckts):
     trunks.join("vb", center(vb_bus)[1], x0 + 1.5)
 
     # base feed and vcas stack beside the replica
+    # the feed's bars stand side by side from rb to vb, joined alternately at the top and
+    # the bottom, 1.0 um apart so that each keeps its own salicide block
     group = replica_right + 2.0
-    feed = [n for n, d in spec.items() if d["model"] == "rppd" and "rb" in d["nodes"][:2]][0]
-    feed_top = [n for n, d in spec.items() if d["model"] == "rppd" and "vb" in d["nodes"][:2]][0]
+    feed = resistor_chain(spec, "rb", "vb")
     lift = [n for n, d in spec.items() if d["model"] == "rppd" and "vcas" in d["nodes"][:2]
             and "vcc" not in d["nodes"][:2]][0]
-    r_feed = Placed(device(feed), cell, group, 1.5)
-    r_top = Placed(device(feed_top), cell, group + 4.0, 1.5)
-    r_lift = Placed(device(lift), cell, group + 12.0, 1.5)
+    bar = device(feed[0])
+    bars, rb_end, vb_end = series_bars(cell, [device(name) for name in feed], group,
+                                       bar.bbox[2] - bar.bbox[0] + 1.0, 1.5)
+    r_lift = Placed(device(lift), cell, max(group + 12.0, bars[-1].bbox[2] + 3.0), 1.5)
 
-    def ends(placed):
-        return sorted([placed.pin("a"), placed.pin("b")], key=lambda b: b[1])
-
-    low, high = ends(r_feed)
-    pad = pad_on(low, "m1", "m3", 0.05)
+    pad = pad_on(rb_end, "m1", "m3", 0.05)
     rect(cell, "m3", (pad[0] - 0.0, pad[1], pad[2], rb_bus[3]))
     rect(cell, "m3", (rb_bus[0], rb_bus[1], pad[2], rb_bus[3]))
-    top_low, top_high = ends(r_top)
-    rect(cell, "m1", hull(high, top_high))
-    pad = pad_on(top_low, "m1", "m4", 0.05)
+    pad = pad_on(vb_end, "m1", "m4", 0.05)
     trunks.join("vb", center(pad)[1], pad[2], level="m4")
     l_low, l_high = ends(r_lift)
     pad = pad_on(l_high, "m1", "m4", 0.05)
@@ -792,7 +817,7 @@ def draw_bias(library, subckts):
     rect(cell, "m1", (rail_low[0], rail_low[1], down[2], -0.3))
     for i in range(3):
         Placed(ptap, cell, replica_right + 2 + 6 * i, -1.45)
-    region_top = max(rail_high[3], r_feed.bbox[3], q2.bbox[3]) + 1.0
+    region_top = max(rail_high[3], bars[0].bbox[3], q2.bbox[3]) + 1.0
 
     # mirror reference, switches, mirror legs
     nmos = [n for n, d in spec.items() if d["model"] == "sg13_hv_nmos"]
@@ -1013,7 +1038,8 @@ def perforate(cell, level, area, clear=()):
 LEF_LAYER = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4", "m5": "Metal5",
              "tm1": "TopMetal1", "tm2": "TopMetal2"}
 PIN_USE = {"vcc": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND"), "iref": ("INPUT", "ANALOG"),
-           "range": ("INPUT", "SIGNAL"), "pd": ("INPUT", "SIGNAL")}
+           "range": ("INPUT", "SIGNAL"), "pd": ("INPUT", "SIGNAL"), "ref": ("OUTPUT", "ANALOG"),
+           "trim": ("INPUT", "ANALOG")}
 
 
 def complement(outer, holes):
@@ -1084,14 +1110,13 @@ def draw_core(library, subckts, cascode, bias):
     def capacitor(net):
         return next(n for n, d in spec.items() if d["model"] == "cap_cmim" and d["nodes"][0] == net)
 
-    def ends(placed, axis=1):
-        return sorted([placed.pin("a"), placed.pin("b")], key=lambda b: b[axis])
-
     def add_seeds(found):
         for level, boxes in found.items():
             seeds[level] += boxes
 
-    cells = sorted((n for n, d in spec.items() if d["model"] == "gl_cascode"),
+    # the replica is the cell whose input is on vss; the others are the line's cells
+    replica = next(n for n, d in spec.items() if d["model"] == "gl_cascode" and d["nodes"][0] == "vss")
+    cells = sorted((n for n, d in spec.items() if d["model"] == "gl_cascode" and n != replica),
                    key=lambda n: spec[n]["nodes"][0])
     decaps = sorted(n for n, d in spec.items() if d["model"] == "cap_cmim" and d["nodes"][0] == "vcc")
     dampers = {n: next(r for r, d in spec.items() if d["model"] == "rsil" and spec[n]["nodes"][1] in d["nodes"])
@@ -1101,6 +1126,8 @@ def draw_core(library, subckts, cascode, bias):
                          and "vcc" in d["nodes"][:2])
     share = next(n for n, d in spec.items() if d["model"] == "rppd" and "ct" in d["nodes"][:2]
                  and "vcas" in d["nodes"][:2])
+    ref = spec[replica]["nodes"][1]
+    ref_load = next(n for n, d in spec.items() if d["model"] == "rppd" and ref in d["nodes"][:2])
     assert len(decaps) == len(cells), "one decoupling unit a cell"
     places = {}
     joints = {"vss": [], "vcc": []}
@@ -1117,7 +1144,9 @@ def draw_core(library, subckts, cascode, bias):
     right = first + pitch * len(cells)
     cell_y = 11.0
     bias_y = 2.0
-    bias_x = right + column + 1.0
+    # the replica's column lies between the base-line termination's and the bias block
+    replica_x = right + column
+    bias_x = replica_x + pitch + 1.0
     width = bias_x + bias.bbox[2]
 
     vb_y = cell_y + center(cascode.ports["vb"][1])[1]
@@ -1139,20 +1168,30 @@ def draw_core(library, subckts, cascode, bias):
     strips = [(plate_low + i * (strip_h + 3.0), plate_low + i * (strip_h + 3.0) + strip_h) for i in range(3)]
     ports = {}
 
-    for index, name in enumerate(cells):
-        b_net, c_net = spec[name]["nodes"][:2]
-        x = first + index * pitch
+    def at(key, x):
+        level, box = cascode.ports[key]
+        return level, (box[0] + x, box[1] + cell_y, box[2] + x, box[3] + cell_y)
+
+    def place_cell(name, x):
+        """A gain cell at x, stitched to the plane, with its vcas feed, and its vb feed where
+        its base feed hangs from vb."""
         top.add(gdstk.Reference(cascode.cell, (x, cell_y)))
         add_seeds(cascode.placed_seeds(x, cell_y))
         places[name] = x + cell_w / 2
         joints["vss"].append(x + cell_w / 2)
+        level, contact = at("vb", x)
+        if spec[name]["nodes"][2] == "vb":
+            stack(top, (contact[0], contact[1] - 0.05, contact[2], contact[3] + 0.05), level, "m4")
+        _, pad = at("vcas", x)
+        rect(top, "m4", (pad[0], pad[1], pad[2], vcas_y + 0.5))
 
-        def at(key):
-            level, box = cascode.ports[key]
-            return level, (box[0] + x, box[1] + cell_y, box[2] + x, box[3] + cell_y)
+    for index, name in enumerate(cells):
+        b_net, c_net = spec[name]["nodes"][:2]
+        x = first + index * pitch
+        place_cell(name, x)
 
         # base tap: line capacitor under the cell tab, pin on the edge
-        _, tab = at("b")
+        _, tab = at("b", x)
         cap = Placed(device(capacitor(b_net)), top, snap(center(tab)[0] - (b_cap.bbox[2] - b_cap.bbox[0]) / 2), 0.8)
         places[capacitor(b_net)] = center(cap.bbox)[0]
         seeds["m5"].append(cap.pin("bottom"))
@@ -1161,7 +1200,7 @@ def draw_core(library, subckts, cascode, bias):
         ports[b_net] = ("tm1", (plate[0], 0.0, plate[2], 1.0))
 
         # collector tap: riser up the channel at the column's left, line capacitor above the decoupling
-        _, c_pad = at("c")
+        _, c_pad = at("c", x)
         cap = Placed(device(capacitor(c_net)), top, x - 0.78, c_cap_y)
         places[capacitor(c_net)] = center(cap.bbox)[0]
         if spec[capacitor(c_net)]["nodes"][1] == "vss":
@@ -1199,14 +1238,8 @@ def draw_core(library, subckts, cascode, bias):
         for strip in strips:
             vias(top, (plate[0], strip[0], plate[2], strip[1]), "tm2")
 
-        # vb and vcas feeds
-        _, contact = at("vb")
-        stack(top, (contact[0], contact[1] - 0.05, contact[2], contact[3] + 0.05), "m1", "m4")
-        _, pad = at("vcas")
-        rect(top, "m4", (pad[0], pad[1], pad[2], vcas_y + 0.5))
-
         # rail on to the next cell
-        _, cell_rail = at("vss")
+        _, cell_rail = at("vss", x)
         for level in ("m1", "m2", "m3"):
             rect(top, level, (cell_rail[2] - 0.5, cell_rail[1], cell_rail[2] + pitch - cell_w + 0.5, cell_rail[3]))
 
@@ -1215,7 +1248,7 @@ def draw_core(library, subckts, cascode, bias):
     rail = (0.0, rail[1] + cell_y, bias_x - 1.0, rail[3] + cell_y)
     for level in ("m1", "m2", "m3"):
         rect(top, level, rail)
-    for box in ((rail[0] + 0.5, rail[1], first - 0.5, rail[3]), (right + 0.5, rail[1], bias_x - 1.5, rail[3])):
+    for box in ((rail[0] + 0.5, rail[1], first - 0.5, rail[3]), (right + 0.5, rail[1], replica_x - 0.5, rail[3])):
         stack(top, box, "m1", "m5")
         seeds["m4"].append(box)
         seeds["m5"].append(box)
@@ -1270,6 +1303,88 @@ def draw_core(library, subckts, cascode, bias):
     places[base_end] = center(r.bbox)[0]
     joints["vss"].append(center(ground)[0])
 
+    # replica cell in its own column, drawn and stitched to the plane as the cells are. Its
+    # input is on vss: the cell's tab, whose metal5 joins the coupling capacitor's bottom
+    # plate, seeds the plane, which then covers both.
+    place_cell(replica, replica_x)
+    _, tab = at("b", replica_x)
+    seeds["m5"].append(tab)
+
+    # ref rises on topmetal1 straight from the replica's collector pad to the upper edge, where
+    # its pin is the riser's end, as ct's is. Over the replica's own cell it passes above the
+    # vcas and vb joins on metal4, with the vss plane on metal5 between; above the cell it
+    # runs over its own capacitor, meets its load and passes under the three vcc strips on
+    # topmetal2, the rail it is decoupled to. Nothing else crosses it. It keeps 71 um from
+    # c4's pin and line capacitor, the nearest line tap, and 27 um from cell 4, the nearest
+    # cell input.
+    _, c_pad = at("c", replica_x)
+    riser = (c_pad[0], c_pad[1], c_pad[2], height)
+    rect(top, "tm1", riser)
+    carries("ref riser", "tm1", riser[2] - riser[0], CELL_MA)
+    ports[ref] = ("tm1", (riser[0], height - 1.0, riser[2], height))
+    assert riser[0] - max(ports[spec[n]["nodes"][1]][1][2] for n in cells) >= 30.0, "ref too close to the output tap"
+    assert riser[0] - (first + (len(cells) - 1) * pitch + cell_w) >= 20.0, "ref too close to the last cell"
+
+    # its capacitor over the column's right part, top plate on the riser, bottom plate on vcc
+    # through a topvia stack above the plate into the middle strip
+    decoupling = capacitor(ref)
+    ref_cap = device(decoupling)
+    cap = Placed(ref_cap, top, replica_x + cell_w - (ref_cap.bbox[2] - ref_cap.bbox[0]), decap_y)
+    plate = cap.pin("top")
+    assert plate[0] <= riser[2], "ref capacitor's top plate does not reach the riser"
+    rect(top, "tm1", (riser[0], plate[1], plate[0] + 1.0, plate[3]))
+    # the tie 10 um wide, clear of the riser's topmetal1
+    tie = (cap.bbox[2] - 14.0, cap.bbox[3] + 1.4, cap.bbox[2] - 4.0, cap.bbox[3] + 5.4)
+    assert strips[1][0] <= tie[1] and tie[3] <= strips[1][1], "ref capacitor's tie misses the middle strip"
+    rect(top, "m5", (tie[0], cap.bbox[3] - 0.1, tie[2], tie[3]))
+    stack(top, tie, "m5", "tm2")
+    places[decoupling] = center(cap.bbox)[0]
+    joints["vcc"].append(center(tie)[0])
+
+    # its load, half a termination bar turned as the back termination is, under the top strip:
+    # ref end left onto the riser, vcc end right up into the strip. It carries the replica's
+    # whole current.
+    r = Placed(device(ref_load), top, riser[2] + 3.2, strips[2][0] + 1.0, rotation=90)
+    near, far = ends(r, 0)
+    ref_pad = (near[0] - 2.2, near[1], near[2], near[3])
+    rect(top, "m1", ref_pad)
+    feeds("ref load, ref end", stack(top, (ref_pad[0], ref_pad[1], ref_pad[0] + 2.2, ref_pad[3]), "m1", "tm1"),
+          CELL_MA)
+    rect(top, "tm1", (riser[0], ref_pad[1], ref_pad[0] + 2.2, ref_pad[3]))
+    vcc_pad = (far[0], far[1], far[2] + 2.2, far[3])
+    rect(top, "m1", vcc_pad)
+    feeds("ref load, vcc end", stack(top, (vcc_pad[2] - 2.2, vcc_pad[1], vcc_pad[2], vcc_pad[3]), "m1", "tm2"),
+          CELL_MA)
+    carries("ref load contact", "m1", far[3] - far[1], CELL_MA)
+    places[ref_load] = center(r.bbox)[0]
+    joints["vcc"].append(vcc_pad[2] - 1.1)
+
+    # trim: the replica's base feed leaves its cell on metal3 and runs straight up the column's
+    # left side to the upper edge, with the plane kept off the run as for the control pins. The
+    # run passes under the vb bus on metal4 and the three vcc strips on topmetal2 and crosses
+    # nothing else. It keeps 13 um from the ref riser and 57 um from c4's pin, the nearest line
+    # tap, and 13 um from cell 4, the nearest cell input.
+    trim = spec[replica]["nodes"][2]
+    trim_feed = next(n for n, d in spec.items() if d["model"] == "rppd" and trim in d["nodes"][:2]
+                     and "vb" in d["nodes"][:2])
+    _, contact = at("vb", replica_x)
+    trim_x = center(contact)[0]
+    trim_run = (trim_x - 0.4, contact[1], trim_x + 0.4, height)
+    rect(top, "m3", trim_run)
+    ports[trim] = ("m3", (trim_run[0], height - EDGE, trim_run[2], height))
+    assert riser[0] - trim_run[2] >= 10.0, "trim too close to the ref riser"
+    assert trim_run[0] - (first + (len(cells) - 1) * pitch + cell_w) >= 10.0, "trim too close to the last cell"
+
+    # its resistor stands beside the run above the cell, vb end down onto the bus on metal4,
+    # trim end across onto the run on metal3
+    r = Placed(device(trim_feed), top, trim_run[2] + 1.0, vb_y + 1.5)
+    low, high = ends(r)
+    stack(top, (low[0], low[1] - 0.05, low[2], low[3] + 0.05), "m1", "m4")
+    rect(top, "m4", (low[0], vb_y - 0.5, low[2], low[3] + 0.05))
+    stack(top, (high[0], high[1] - 0.05, high[2], high[3] + 0.05), "m1", "m3")
+    rect(top, "m3", (trim_run[0], high[1] - 0.05, high[2], high[3] + 0.05))
+    places[trim_feed] = center(r.bbox)[0]
+
     # bias block, trunks facing the cells
     top.add(gdstk.Reference(bias.cell, (bias_x, bias_y)))
     add_seeds(bias.placed_seeds(bias_x, bias_y))
@@ -1308,9 +1423,10 @@ def draw_core(library, subckts, cascode, bias):
 
     # control pins: each trunk runs straight down to the lower edge on metal3, with the plane
     # kept off the run. The runs pass under the bias block's vb and vcas joins on metal4 (y 3.5
-    # and 13.1) and its vcc join of the switch row, cross the replica's vss join and the mirror
-    # rows' buses on metal2, and range and pd also pass under the switch row's metal4 joins.
-    # They stay 17 um clear of the base-line termination and meet no line tap or cell input.
+    # and 13.1) and its vcc join of the switch row, cross the bias block's replica's vss join and
+    # the mirror rows' buses on metal2, and range and pd also pass under the switch row's metal4
+    # joins. They stay 72 um clear of the base-line termination, with the replica cell's column
+    # between, and meet no line tap or cell input.
     runs = []
     for net in CONTROL:
         level, box = bias.ports[net]
@@ -1333,13 +1449,16 @@ def draw_core(library, subckts, cascode, bias):
     # y 125.7 to 218.5, carries the return, stitched to metal5 along both its edges and in
     # every neck. Cells tie in along their rail (y 60.8 to 63.1), their edge strap and the
     # far end of every degeneration resistor, dampers through the metal4 band under their
-    # own plates. Right of the cells the plane is solid but for its holes, about 210 wide on
-    # average, and 174 over the 17 um of the control pins' cut-outs, so the cell row's width
-    # stands for the whole rail within 3%. The vcc bus is three topmetal2 strips of 26.6 over
-    # the decoupling row and on over the bias block to the right edge, which every decoupling
-    # plate and collector-line capacitor joins through topvias.
+    # own plates. Right of the cells the plane is solid but for its holes, about 204 wide on
+    # average: 212 over the base-line termination's column, 178 over the replica's, where
+    # its capacitor's plate on vcc takes 40 of the height and the trim run's cut-out 5 more,
+    # 210 over the bias block and 174 over the 17 um of the control pins' cut-outs, so the
+    # cell row's width stands for the whole rail within 3%. The vcc bus is three topmetal2
+    # strips of 26.6 over the decoupling row and on over the replica's column and the bias
+    # block to the right edge, which every decoupling plate, collector-line capacitor and the
+    # replica's capacitor and load join through topvias.
     region = (0.0, 0.0, width, height)
-    upper = fill(top, "m5", region, seeds["m5"], clear=runs)
+    upper = fill(top, "m5", region, seeds["m5"], clear=runs + [trim_run])
     lower = fill(top, "m4", band, seeds["m4"])
     stitch(top, lower, upper)
     planes = [perforate(top, "m5", upper, [box for _, box in edges["vss"]]), perforate(top, "m4", lower)]

@@ -45,7 +45,7 @@ def main():
         shapes = PolyCollection([p.points for p in polygons], facecolors=color, edgecolors=color,
                                 linewidths=0.2, alpha=0.45, label=name)
         axes.add_collection(shapes)
-    ports = {"b1", "b2", "b3", "b4", "bt", "c1", "c2", "c3", "c4", "ct", "vcc", "vss", "iref", "range", "pd"}
+    ports = {"b1", "b2", "b3", "b4", "bt", "c1", "c2", "c3", "c4", "ct", "vcc", "vss", "iref", "range", "pd", "ref", "trim"}
     # labels closer than their own width stand upright, so close pins stay readable
     shown = [text for text in top.labels if text.text in ports]
     for text in shown:

@@ -391,3 +391,9 @@ def test_written_abstract_pins_can_be_wired():
 def test_written_abstract_supply_pins_carry_their_current():
     faults = supply_faults(written(), supply_ma())
     assert faults == [], "\n".join(f"{pin}: {reason}" for pin, reason in faults)
+
+
+def test_written_abstract_has_a_pin_for_every_port():
+    header = next(line.split() for line in (ROOT / "ip/gl_core.spice").read_text().splitlines()
+                  if line.split()[:2] == [".subckt", "gl_core"])
+    assert set(written().pins) == set(header[2:])

@@ -30,9 +30,97 @@ def test_timing():
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
 
 
-def test_include_is_up_to_date():
-    with open(os.path.join(ROOT, prbs.INCLUDE)) as stream:
-        assert stream.read() == prbs.include_text()
+def runs(pattern):
+    """(bit, length) of every run of equal bits."""
+    edges = np.nonzero(np.diff(pattern))[0] + 1
+    return [(pattern[start], stop - start) for start, stop in zip(np.r_[0, edges], np.r_[edges, len(pattern)])]
+
+
+def test_cid_pattern():
+    pattern = np.asarray(prbs.CID72.pattern)
+    assert len(pattern) == 3 * 127 + 2 * 72
+    assert prbs.CID72.stop == pytest.approx(2e-9 + 525 * 50e-12)
+    assert prbs.CID72.window == pytest.approx((2e-9 + 127 * 50e-12, 2e-9 + 525 * 50e-12))
+
+    # prbs7, 72 ones, prbs7, 72 zeros, prbs7, each block a turn of one whole period
+    blocks = [pattern[:127], pattern[127:199], pattern[199:326], pattern[326:398], pattern[398:]]
+    assert np.all(blocks[1] == 1) and np.all(blocks[3] == 0)
+    turns = [prbs.BITS[shift:] + prbs.BITS[:shift] for shift in range(127)]
+    for block in blocks[0], blocks[2], blocks[4]:
+        assert list(block) in turns
+
+    # exactly 72, then PRBS7's own runs of at most 7
+    lengths = runs(pattern)
+    assert sorted(length for _, length in lengths)[-3:] == [7, 72, 72]
+    assert (1, 72) in lengths and (0, 72) in lengths
+
+
+def test_rotation():
+    assert prbs.rotated([0, 0, 1, 1, 0], 1, 0) == [1, 1, 0, 0, 0]
+    assert prbs.rotated([0, 0, 1, 1, 0], 0, 1) == [0, 0, 0, 1, 1]
+    with pytest.raises(ValueError, match="no rotation"):
+        prbs.rotated([1, 1, 1], 0, 1)
+
+
+@pytest.mark.parametrize("stream", prbs.STREAMS.values(), ids=prbs.STREAMS)
+def test_include_is_up_to_date(stream):
+    with open(os.path.join(ROOT, stream.include)) as include:
+        assert include.read() == prbs.include_text(stream)
+
+
+def test_include_writer(tmp_path, capsys):
+    assert prbs.main(["--out", str(tmp_path)]) == 0
+    assert sorted(os.listdir(tmp_path)) == ["cid72_settled_20g.inc", "prbs7_20g.inc", "prbs7_settled_20g.inc"]
+    text = (tmp_path / "cid72_settled_20g.inc").read_text()
+    assert text == prbs.include_text(prbs.CID72_SETTLED)
+    assert "then from 102000 ps prbs7, 72 ones" in text and "last bit ends at 128250 ps" in text
+    assert ".subckt cid72_settled_20g p n" in text
+    assert "cid72_settled_20g.stop_ps = 128250" in capsys.readouterr().out
+
+
+def test_settled_stream_timing():
+    stream = prbs.PRBS7_SETTLED
+    assert stream.pattern == prbs.PRBS7.pattern
+    assert stream.start == pytest.approx(2e-9 + 50 * 2e-9)
+    assert stream.window == pytest.approx((stream.start + 127 * 50e-12, stream.start + 381 * 50e-12))
+    # a whole number of square-wave periods, so the wave is balanced and ends high
+    corners = stream.corners()
+    square = [level for time, level in corners if prbs.START_PS < time <= stream.start_ps]
+    assert square[0] == -1 and square[-1] == 1
+    assert prbs.PRBS7.corners() == prbs.corners()
+
+
+@pytest.mark.parametrize("stream", [prbs.CID72_SETTLED, prbs.PRBS7_SETTLED], ids=["cid72", "prbs7"])
+def test_settled_include_runs_in_ngspice(tmp_path, stream):
+    deck = tmp_path / "stream.sp"
+    deck.write_text("\n".join([
+        "settled include check",
+        f".include {os.path.join(ROOT, stream.include)}",
+        ".param amp=0.03",
+        f"xpattern p1 0 {stream.name}",
+        "rload p1 0 50",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 1p {stream.stop * 1e9 + 0.1:.2f}n 0 10p",
+        "wrdata stream.txt v(p1)",
+        ".endc",
+        ".end",
+        ""]))
+    result = subprocess.run(["ngspice", "-b", "stream.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    time, source = spicedata.read_vectors(str(tmp_path / "stream.txt"), ["time", "v(p1)"])
+
+    slots = np.arange(len(stream.pattern))
+    expected = np.where(np.asarray(stream.pattern) == 1, 0.03, -0.03)
+    assert np.allclose(np.interp(stream.start + (slots + 0.5) * prbs.UI, time, source), expected, atol=1e-9)
+    assert np.all(source[time < prbs.START] == 0.0)
+
+    # the square wave, low first, 1 ns a half
+    halves = np.arange(2 * stream.settle_periods)
+    levels = np.interp(prbs.START + (halves + 0.5) * 1e-9, time, source)
+    assert np.allclose(levels, np.where(halves % 2, 0.03, -0.03), atol=1e-9)
 
 
 def test_include_runs_in_ngspice(tmp_path):

@@ -17,7 +17,8 @@ GEOMETRY = {
     "places_um": {"x1": 40, "x2": 95, "x3": 150, "x4": 205, "xbias": 400, "xrshare": 10,
                   "xcb1": 40, "xcb2": 95, "xcb3": 150, "xcb4": 205, "xcc1": 40, "xcc2": 95, "xcc3": 150,
                   "xcc4": 205, "xrtb": 260, "xrtc": 10, "xcd1": 40, "xrd1": 40, "xcd2": 95, "xrd2": 95,
-                  "xcd3": 150, "xrd3": 150, "xcd4": 205, "xrd4": 205},
+                  "xcd3": 150, "xrd3": 150, "xcd4": 205, "xrd4": 205, "xrep": 310, "xrref": 290, "xcref": 320,
+                  "xrtrim": 300},
 }
 
 
@@ -73,6 +74,12 @@ def test_netlist_moves_every_rail_connection_to_its_node():
     assert devices["xcd4"][0] == "vccr"
     assert devices["xrtc"][1] == "vcc"
     assert devices["xbias"][:2] == ["vcc_5", "vss_6"]
+    # the replica's two vss connections both move, its collector and base feed stay on their ports
+    assert devices["xrep"] == ["vssr", "ref", "trim", "vcas", "vssr", "gl_cascode"]
+    assert devices["xrtrim"][:3] == ["vb", "trim", "vssr"]
+    assert devices["xrref"][:2] == ["vccr", "ref"]
+    assert devices["xcref"][:2] == ["ref", "vcc_5"]
+    assert ".subckt gl_core_rails b1 b2 b3 b4 bt c1 c2 c3 c4 ct vcc vss iref range pd ref trim vccr vssr scale=1" in text
     inductors = [fields for fields in lines if fields[0].startswith("l")]
     assert len([f for f in inductors if f[0].startswith("lvss")]) == 6
     assert len([f for f in inductors if f[0].startswith("lvcc")]) == 5
@@ -106,7 +113,7 @@ def test_every_drawn_pin_joins_the_port():
                     "rvcc_pin0": ["vcc_pin0", "vcc", "1m"], "rvcc_pin4": ["vcc_pin4", "vcc", "1m"],
                     "rvcc_pin5": ["vcc_pin5", "vcc", "1m"]}
     assert len([f for f in lines if f[0].startswith("lvcc")]) == 5
-    assert "gl_core_pins scale={scale}" in pins and ".subckt gielink_pins in out vcc vss iref range pd scale=1" in pins
+    assert "gl_core_pins scale={scale}" in pins and ".subckt gielink_pins in out vcc vss iref range pd ref trim scale=1" in pins
 
 
 def test_pins_model_needs_pins_on_both_rails():
@@ -126,7 +133,7 @@ def test_wire_load_on_every_tap_at_its_nearest_vss_node():
     loads = {fields[0]: fields[1:] for fields in (line.split() for line in core.splitlines())
              if fields and fields[0].startswith("cwire")}
     assert sorted(loads) == [f"cwire{line}{k}" for line in "bc" for k in range(1, 5)]
-    assert loads["cwireb2"] == ["b2", "vss_2", "54.5f"]
+    assert loads["cwireb2"] == ["b2", "vss_2", "54.3f"]
     assert loads["cwirec4"] == ["c4", "vss_4", "43.8f"]
     # a tap that lost its line capacitor has no place for its wire load
     broken = read(os.path.join(ROOT, "ip/gl_core.spice")).replace("xcb3 b3 vss", "xcb3 n3 vss")

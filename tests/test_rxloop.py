@@ -10,9 +10,8 @@ LIMITER = os.path.join(ROOT, "ip", "gl_limiter.spice")
 INCLUDES = ["gl_cml.spice", "gl_ocl.spice", "gl_lbias.spice"]
 
 
-def breaks(x, y):
-    return [f"lbreakp ocp {x} 1g", f"lbreakn ocn {y} 1g", "cbreakp ocp retp 1", "cbreakn ocn retn 1",
-            "vretp retp vcc 0", "vretn retn vcc 0", f"iinjp vcc {x} dc 0 ac 0.5", f"iinjn vcc {y} dc 0 ac -0.5"]
+def breaks(x):
+    return [f"lbreak oc {x} 1g", "cbreak oc ret 1", "vret ret vcc 0", f"iinj vcc {x} dc 0 ac 1"]
 
 
 def devices(lines):
@@ -47,10 +46,10 @@ def test_real_limiter_is_opened_at_the_offset_loop(tmp_path):
     assert header[2:] == source_header[2:]
 
     lines = devices(body)
-    at = lines.index("xocl outp outn ocp ocn vcc vss vt gl_ocl")
-    assert lines[at + 1:at + 9] == breaks("bp", "bn")
-    assert lines[:at] + lines[at + 9:] == [line for line in devices(source_body) if not line.startswith("xocl ")]
-    assert "i(vretn) - i(vretp)" in text
+    at = lines.index("xocl outp outn oc vcc vss vn gl_ocl")
+    assert lines[at + 1:at + 5] == breaks("trim")
+    assert lines[:at] + lines[at + 5:] == [line for line in devices(source_body) if not line.startswith("xocl ")]
+    assert "T = -i(vret) / 1 A" in text
 
 
 def test_includes_follow_a_moved_checkout(tmp_path, monkeypatch):
@@ -67,7 +66,7 @@ SMALL = """* small limiter
 .subckt gl_limiter in outp outn vcc vss gain=2
 rin in vss 50
 xg in ref outp outn vcc vss gl_gain g={gain}
-xocl outp outn ref sa vcc vss gl_ocl
+xocl outp outn ref vcc vss gl_ocl
 .ends gl_limiter
 """
 
@@ -85,33 +84,33 @@ def test_small_limiter(tmp_path):
     header, body = rails.subckt_body(text, "gl_limiter_loop")
     assert header[2:] == ["in", "outp", "outn", "vcc", "vss", "gain=2"]
     assert devices(body) == ["rin in vss 50", "xg in ref outp outn vcc vss gl_gain g={gain}",
-                             "xocl outp outn ocp ocn vcc vss gl_ocl"] + breaks("ref", "sa")
+                             "xocl outp outn oc vcc vss gl_ocl"] + breaks("ref")
 
 
 def test_continued_instance_line(tmp_path):
-    continued = SMALL.replace("xocl outp outn ref sa vcc vss gl_ocl",
-                              "XOCL outp outn\n+ ref sa vcc\n+ vss GL_OCL w=2")
+    continued = SMALL.replace("xocl outp outn ref vcc vss gl_ocl",
+                              "XOCL outp outn\n+ ref vcc\n+ vss GL_OCL w=2")
     _, text = generate(tmp_path, write_small(tmp_path, continued))
     _, body = rails.subckt_body(text, "gl_limiter_loop")
     lines = devices(body)
-    assert lines[2:] == ["XOCL outp outn ocp ocn vcc vss GL_OCL w=2"] + breaks("ref", "sa")
+    assert lines[2:] == ["XOCL outp outn oc vcc vss GL_OCL w=2"] + breaks("ref")
 
 
 def test_supply_port_keeps_its_spelling(tmp_path):
     upper = SMALL.replace("in outp outn vcc vss gain=2", "in outp outn VCC vss gain=2")
     _, text = generate(tmp_path, write_small(tmp_path, upper))
-    assert "vretp retp VCC 0" in text and "iinjn VCC sa dc 0 ac -0.5" in text
+    assert "vret ret VCC 0" in text and "iinj VCC ref dc 0 ac 1" in text
 
 
 @pytest.mark.parametrize("change, message", [
-    (("xocl outp outn ref sa vcc vss gl_ocl\n", ""), "holds no gl_ocl instance"),
-    (("xocl outp outn ref sa vcc vss gl_ocl\n",
-      "xocl outp outn ref sa vcc vss gl_ocl\nxocl2 outp outn ref sa vcc vss gl_ocl\n"),
+    (("xocl outp outn ref vcc vss gl_ocl\n", ""), "holds no gl_ocl instance"),
+    (("xocl outp outn ref vcc vss gl_ocl\n",
+      "xocl outp outn ref vcc vss gl_ocl\nxocl2 outp outn ref vcc vss gl_ocl\n"),
      r"2 gl_ocl instances \(xocl, xocl2\)"),
     (("in outp outn vcc vss gain=2", "in outp outn vdd vss gain=2"), "no port vcc"),
-    (("xocl outp outn ref sa vcc vss gl_ocl", "xocl outp outn ref gl_ocl"), "xocl has 3 nodes"),
+    (("xocl outp outn ref vcc vss gl_ocl", "xocl outp outn gl_ocl"), "xocl has 2 nodes"),
     ((".subckt gl_limiter ", ".subckt gl_amplifier "), "no subcircuit gl_limiter"),
-    (("rin in vss 50", "rin in ocn 50"), "already has the nodes ocn"),
+    (("rin in vss 50", "rin in ret 50"), "already has the nodes ret"),
 ])
 def test_bad_limiter_fails(tmp_path, capsys, change, message):
     path = write_small(tmp_path, SMALL.replace(*change))

@@ -24,8 +24,12 @@ settings for a high range near 11.3 dB and a low range near 4.0 dB.
 
 Each cell is four Nx = 4 npn13G2 common-emitter devices, each on its own
 rppd emitter resistor, under an Nx = 2 common-base device. The cell takes its
-signal from the base tap through a 2.47 pF cap_cmim into a 5 kohm rppd base
-resistor from vb. gl_bias mirrors IREF through sg13_hv devices into a replica
+signal from the base tap through a 2.47 pF cap_cmim into a 20 kohm rppd base
+feed from vb, two bars in series, which puts the coupling corner near 6 MHz.
+A fifth cell, the replica, sits beside the four on the same vcas with its
+input on vss and its base fed from vb through 500 ohm (pin trim). It drives
+100 ohm of rppd from vcc, the collector line's 25 ohm scaled by four, and so
+gives ref, the output's quiescent level, for the limiting stage. gl_bias mirrors IREF through sg13_hv devices into a replica
 of eight npn13G2 instances, which sets vb, and builds vcas from a VBE stack
 that also takes a share of the back-termination node's DC level. The
 high-range current leg has a reference diode of its own, and RANGE steers
@@ -143,34 +147,41 @@ line with 50 ohms of rppd to vcc, as the amplifier's load did, and is
 DC-coupled to it.
 
 ```
- in --[gielink]-- mid --+-- 50R -- vcc
-                        |
-            20k || 27p  |  20k, 27p to vcc
-                  +-----+-----+
-                  | input pair|--[gain]--[gain]--[followers]--[driver + cascode]--> outp, outn
-                  +--^-----^--+                                      |      50R to vcc each side
-                     |     |                                         |
-                     +-----+------ gl_ocl: 2 x 1M, 10.8p, nmos pair <-+
+ in --[gielink]-- mid ----------+-- 50R -- vcc (the amplifier's load)
+          |                     |
+          +--- ref --200R-- bn  |      ref: the replica's level, 100R and 2p to vcc
+          |                 |   |
+          |             +---v---v---+
+          |             | input pair|--[gain]--[gain]--[followers]--[driver + cascode]--> outp, outn
+          |             +-----------+                                     |     50R to vcc each side
+          |                                                               |
+          +--- trim <-- gl_ocl: 2 x 1M, 10.8p, preamplifier, ota <--------+
 ```
 
 | Block | File | Contents |
 |---|---|---|
-| gielink_rx | ip/gielink_rx.spice | gielink and gl_limiter |
-| gl_limiter | ip/gl_limiter.spice | input termination, DC reference of the input, input pair and two gain stages (each a gl_cml), emitter followers, the driver with its cascode and 50-ohm back terminations, offset loop, bias, damped decoupling |
-| gl_cml | ip/gl_cml.spice | one stage: 2 x Nx = 3 npn13G2 a side on 48-ohm rppd loads, 8.7 ohm with 600 fF of emitter degeneration, 43 fF of Miller cancellation, npn13G2 tails of 2.5 mA a side |
-| gl_ocl | ip/gl_ocl.spice | offset loop: rhigh low-pass of outp and outn, sg13_hv_nmos pair sinking its correction at the input pair's bases |
-| gl_lbias | ip/gl_lbias.spice | tail bias from IREFL: sg13_hv mirrors into an npn13G2 reference for the npn13G2 tails and an sg13_hv_nmos diode for the driver's 14 mA tail; power-down |
+| gielink_rx | ip/gielink_rx.spice | gielink and gl_limiter, joined by mid, ref and trim |
+| gl_limiter | ip/gl_limiter.spice | input termination, reference base, input pair and two gain stages (each a gl_cml), emitter followers, the driver with its cascode and 50-ohm back terminations, offset loop, bias, damped decoupling |
+| gl_cml | ip/gl_cml.spice | one stage: 2 x Nx npn13G2 a side on 48-ohm rppd loads, capacitive emitter degeneration, 43 fF of Miller cancellation, npn13G2 tails of 2.5 mA a side. The gain stages have Nx = 3 and 13 ohm with 600 fF, the input pair Nx = 5 and 8.7 ohm with 900 fF |
+| gl_ocl | ip/gl_ocl.spice | offset loop: rhigh low-pass of outp and outn, an sg13_hv_nmos preamplifier, and a symmetrical transconductor whose +/-40 uA drive trim |
+| gl_lbias | ip/gl_lbias.spice | tail bias from IREFL: sg13_hv mirrors into an npn13G2 reference for the npn13G2 tails and an sg13_hv_nmos diode for the driver's 14 mA and the offset loop's tails; power-down |
 
-Both bases of the input pair are fed from the input through 20 kohm, so the
-pair's base current drops the same voltage on each side. The signal side is
-bypassed by 27.3 pF and the reference side decoupled to vcc, so the pair
-sees the signal but not the range-dependent DC level. The offset loop
-divides the input pair's mismatch by its loop gain of about 11. Every stage
-is vcc-referenced and swings 0.24 V a side, so no base-collector junction is
+The input pair takes the signal base straight from the amplifier's output,
+with nothing in series and no capacitor plate on it. Its other base takes
+ref, the level of the amplifier's replica cell, through 200 ohm with 6 pF to
+vcc. The replica draws one cell's current on the cells' own vb and vcas, so
+ref follows a RANGE edge and a wake-up as the output does, and the data
+flows on. The offset loop corrects the replica's mismatch and the pair's
+offset by driving trim, the replica's base feed. A correction at the
+reference base itself is not possible, because in the low range that base
+sits 60 mV below vcc, where no current source can feed it. Every stage is
+vcc-referenced and swings 0.24 V a side, so no base-collector junction is
 forward-biased by more than 0.3 V. The driver's tail is an sg13_hv_nmos
 because the common emitter sits only 0.4 V above vss at cold and 2.375 V.
 gl_limiter is not drawn yet, so its rows run on its schematic with
-estimated wire loads (10 to 30 fF on the signal nets).
+estimated wire loads (10 to 30 fF on the signal nets) and the Metal5 bottom
+plate of every MIM (7.136 aF/um2 and 27.5 aF/um of edge, the typical values
+of the kit's Magic extraction rules).
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -182,8 +193,11 @@ estimated wire loads (10 to 30 fF on the signal nets).
 | range | input | CMOS level, high selects the amplifier's high range |
 | pd | input | CMOS level, high powers down both blocks |
 
-The locked corners carry one reference current parameter, iref, so the
-receive-path testbenches feed IREFL with the same PTAT value. Every
+The locked corners give iref and irefl, and every receive-path testbench
+takes both from the corner. The testbenches of the limiting stage alone
+take ref and trim from the amplifier in its high range, with its output
+loaded as in the receive path, and set the input port's level to that
+output's. Every
 testbench feeds the input port from 50 ohms, loads outp and outn with
 50 ohms each to the chip's vcc, drives range and pd through 1 kohm and
 includes the supply-grid model. The offset loop's gain comes from
@@ -512,6 +526,8 @@ signoff/pending, which CI prints.
 | iref | input | reference current, 100 uA at 27 C, proportional to absolute temperature | Metal3, lower edge |
 | range | input | CMOS level, high selects the high-gain range | Metal3, lower edge |
 | pd | input | CMOS level, high powers down; both ports stay terminated in 50 ohms | Metal3, lower edge |
+| ref | output | the replica's level, the output's quiescent level for the limiting stage's reference base; 100 ohm to vcc, decoupled to vcc by 2 pF | TopMetal1, upper edge |
+| trim | input | the replica's base feed behind 500 ohm from vb, driven by the limiting stage's offset loop with at most +/-40 uA; left open, the replica follows the cells uncorrected | Metal3, upper edge |
 
 The section Layout gives each pin's position and width.
 
