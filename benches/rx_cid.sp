@@ -1,7 +1,7 @@
 gielink-ladder receive path eye at 20 gb/s with 72 consecutive identical digits
 .include ../ip/gielink_rx.spice
 .include supply_grid.inc
-.include cid72_settled_20g.inc
+.include cid72_20g.inc
 .param vdd=2.5 iref=100u range_high=1
 .param irefl=100u
 
@@ -16,7 +16,7 @@ rrange rdrive range 1k
 vpd pdrive vss 0
 rpd pdrive pd 1k
 
-xcid p1 vss cid72_settled_20g
+xcid p1 vss cid72_20g
 rp1 p1 in 50
 rp2 vcc outp 50
 rp3 vcc outn 50
@@ -31,10 +31,7 @@ set wr_singlescale
 set wr_vecnames
 save v(p1) v(vss) v(outp) v(outn)
 option method=gear
-* the include's square wave settles the amplifier's coupling for 100 ns ahead of
-* the pattern, and only its last 2 ns are kept. A 10 ps step limit lets the square
-* wave run coarse, while the pattern's edges hold the step near 1 ps.
-tran 1p 128.3n 100n 10p
+tran 1p 28.3n 0 2p
 linearize v(outp) v(outn) v(p1) v(vss)
 wrdata rx_cid.txt v(outp,outn) v(p1,vss)
 .endc

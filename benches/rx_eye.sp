@@ -1,7 +1,7 @@
 gielink-ladder receive path prbs7 eye at 20 gb/s, with the headroom of the limiting stage
 .include ../ip/gielink_rx.spice
 .include supply_grid.inc
-.include prbs7_settled_20g.inc
+.include prbs7_20g.inc
 .param vdd=2.5 iref=100u range_high=1
 .param irefl=100u
 
@@ -16,7 +16,7 @@ rrange rdrive range 1k
 vpd pdrive vss 0
 rpd pdrive pd 1k
 
-xprbs p1 vss prbs7_settled_20g
+xprbs p1 vss prbs7_20g
 rp1 p1 in 50
 rp2 vcc outp 50
 rp3 vcc outn 50
@@ -31,10 +31,7 @@ set wr_singlescale
 set wr_vecnames
 save v(p1) v(vss) v(outn) v(outp) v(vcc) v(xdut.xlim.bn) v(xdut.mid) v(xdut.xlim.dcn) v(xdut.xlim.dcp) v(xdut.xlim.de) v(xdut.xlim.fn) v(xdut.xlim.fp) v(xdut.xlim.fcn) v(xdut.xlim.fcp) v(xdut.xlim.ftn) v(xdut.xlim.ftp) v(xdut.xlim.l1n) v(xdut.xlim.l1p) v(xdut.xlim.l2n) v(xdut.xlim.l2p) v(xdut.xlim.l3n) v(xdut.xlim.l3p) v(xdut.xlim.vcd) v(xdut.xlim.vt) v(xdut.xlim.xbias.er) v(xdut.xlim.xg1.en) v(xdut.xlim.xg1.ep) v(xdut.xlim.xg1.tn) v(xdut.xlim.xg1.tp) v(xdut.xlim.xg2.en) v(xdut.xlim.xg2.ep) v(xdut.xlim.xg2.tn) v(xdut.xlim.xg2.tp) v(xdut.xlim.xin.en) v(xdut.xlim.xin.ep) v(xdut.xlim.xin.tn) v(xdut.xlim.xin.tp)
 option method=gear
-* the include's square wave settles the amplifier's coupling for 100 ns ahead of
-* the pattern, and only its last 2 ns are kept. A 10 ps step limit lets the square
-* wave run coarse, while the pattern's edges hold the step near 1 ps.
-tran 1p 121.1n 100n 10p
+tran 1p 21.1n 0 2p
 linearize v(outp) v(outn) v(p1) v(vss)
 wrdata rx_eye.txt v(outp,outn) v(p1,vss)
 

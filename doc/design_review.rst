@@ -11,7 +11,10 @@ from the RANGE switching testbench of the drawn core, and findings 13, 14 and
 17 from the review of the drawn amplifier and of the plan for its
 power-down mode, and findings 15, 16, 18 and 19 from the review of the
 receive-path plan, whose figures come from ``signoff sim`` runs of the
-receive-path benches at every locked corner on commit a02452f. Findings 20 to 22 came from the review of the robust core,
+receive-path benches at every locked corner on commit a02452f. Findings 23 to
+27 came from the review of the receive path's first cut, and their figures
+after the fix come from ``signoff run`` in ``.ci/run`` on a clean clone of
+commit 2d4261c unless a row names another run. Findings 20 to 22 came from the review of the robust core,
 read from its layout, abstract and commands on a fresh clone. The figures of
 findings 12 to 17 without a commit come from the runs of ``make corners``,
 ``make switching``, ``make power-down``, ``make rails`` and
@@ -313,3 +316,61 @@ same targets on commit 6bfed66.
        command on a fresh clone with an empty HOME and a Python without
        the packages, on commit ba43755; ``.ci/run`` on a clean clone.
        Closed.
+   * - 23
+     - A large capacitor plate on the 25-ohm signal node. The 27.3 pF bypass
+       of the first cut's DC reference put 145 fF of Metal5 bottom plate
+       on the signal base, which no bench saw, and would have taken the
+       limiting stage to about 17 GHz and the path to about 12.5 GHz at
+       slow once drawn.
+     - high
+     - The signal base takes the amplifier's output with nothing in series
+       and no plate on it. The reference base takes ref, a replica cell in
+       gl_core (one cell's current on the same vb and vcas, its input on
+       vss, into 100 ohm from vcc), through 200 ohm. Both 20 kohm and both
+       27.3 pF are gone. The schematic of gl_limiter carries the bottom
+       plate of every MIM.
+     - Rows lim_bandwidth and rx_bandwidth with the bottom plates, every
+       locked corner. Closed for the schematic; the drawn stage is open.
+   * - 24
+     - Data lost after every RANGE edge and after wake-up, for 0.54 to
+       0.68 us at typical.
+     - high
+     - ref follows the cells, because the replica is a cell on their bias.
+       The offset loop corrects the replica through its base feed (pin
+       trim, 500 ohm from vb, +/-40 uA), because the reference base sits
+       60 mV below vcc in the low range, where a first cut of the loop that
+       fed it with a pmos source lost its balance at every RANGE edge
+       (Design failures, section Reference base out of headroom in the low
+       range).
+     - Rows rx_range_recovery and rx_wake_recovery, 15 mVpp of 64-bit runs,
+       both ranges, every locked corner. Closed.
+   * - 25
+     - The eye, jitter and swing rows at 200 mVpp were read 6 to 21 ns
+       after the operating point, before the path had settled.
+     - medium
+     - Nothing slow is left in the reference. The eye benches run a
+       100 ns square wave of the same amplitude ahead of the PRBS7 and
+       CID windows, which settles the amplifier's coupling capacitors to
+       the mean of a clipped wave, so every figure is read on a settled
+       path within one run.
+     - Rows rx_eye, rx_jitter, rx_swing, rx_cid_eye and rx_cid_jitter;
+       the comparison is in the README, section Receive path.
+   * - 26
+     - Headroom in overload: the headroom rows read the 40 mVpp eye only,
+       and at 200 mVpp VCE reached 1.50 V and VBC 0.36 V.
+     - medium
+     - Not taken up in this change.
+     - Open, with the receive path's crossings and mismatch.
+   * - 27
+     - Long runs of identical digits spread the zero crossings by 0.10 to
+       0.13 UI at 15 mVpp with the 72-bit CID pattern.
+     - medium
+     - The cells' base feed went from 5 to 20 kohm, which puts the
+       coupling corner near 6 MHz. The cells' low-frequency response is
+       the same on the extracted and the schematic core within 0.1 dB from
+       1 MHz to 1 GHz (a run of 2026-12-23 at typical, 15.7 and 15.8 MHz
+       corners before the change), so the drawn core's extra spread is not
+       its coupling corner. The limiting stage's thermal shelf is now
+       below 1 MHz (13 ohm in the gain stages).
+     - Rows rx_cid_eye and rx_cid_jitter at 15 and 40 mVpp, both ranges,
+       every locked corner. Closed.

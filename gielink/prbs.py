@@ -146,7 +146,7 @@ PRBS7_SETTLED = replace(PRBS7, name="prbs7_settled_20g", settle_periods=SETTLE_P
 CID72_SETTLED = replace(CID72, name="cid72_settled_20g", settle_periods=SETTLE_PERIODS,
                         notes=CID72.notes + (SETTLE_ABOUT,))
 
-STREAMS = {stream.name: stream for stream in (PRBS7, PRBS7_SETTLED, CID72_SETTLED)}
+STREAMS = {stream.name: stream for stream in (PRBS7, CID72, PRBS7_SETTLED, CID72_SETTLED)}
 
 INCLUDE = PRBS7.include
 SUBCIRCUIT = PRBS7.name

@@ -70,7 +70,7 @@ def test_include_is_up_to_date(stream):
 
 def test_include_writer(tmp_path, capsys):
     assert prbs.main(["--out", str(tmp_path)]) == 0
-    assert sorted(os.listdir(tmp_path)) == ["cid72_settled_20g.inc", "prbs7_20g.inc", "prbs7_settled_20g.inc"]
+    assert sorted(os.listdir(tmp_path)) == ["cid72_20g.inc", "cid72_settled_20g.inc", "prbs7_20g.inc", "prbs7_settled_20g.inc"]
     text = (tmp_path / "cid72_settled_20g.inc").read_text()
     assert text == prbs.include_text(prbs.CID72_SETTLED)
     assert "then from 102000 ps prbs7, 72 ones" in text and "last bit ends at 128250 ps" in text

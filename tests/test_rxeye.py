@@ -6,7 +6,7 @@ from conftest import figures
 from gielink import FigureError, eye, prbs, rxeye, spicedata
 
 FIGURES = {"opening_pct", "swing_mvpp", "eye_polarity", "eye_delay_ps", "dj_ui", "dj_ps", "crossings"}
-PRBS7, CID72 = prbs.PRBS7_SETTLED, prbs.CID72_SETTLED
+PRBS7, CID72 = prbs.PRBS7, prbs.CID72
 
 # the edges that end the blocks of 72 ones and of 72 zeros
 AFTER_ONES, AFTER_ZEROS = 199, 398
@@ -56,7 +56,7 @@ def measure(tmp_path, capsys, **record):
 
 def measure_cid(tmp_path, capsys, **record):
     write_stream(str(tmp_path / "rx_cid.txt"), CID72, **record)
-    assert rxeye.main(["--dir", str(tmp_path), "--pattern", "cid72_settled_20g"]) == 0
+    assert rxeye.main(["--dir", str(tmp_path), "--pattern", "cid72_20g"]) == 0
     return figures(capsys.readouterr().out)
 
 
@@ -114,7 +114,7 @@ def test_chatter_and_missing_transitions_fail():
         rxeye.jitter(time, np.sin(2 * np.pi * 1e9 * time))
 
 
-@pytest.mark.parametrize("stream", [PRBS7, CID72], ids=["prbs7", "cid72"])
+@pytest.mark.parametrize("stream", [prbs.PRBS7_SETTLED, prbs.CID72_SETTLED], ids=["prbs7", "cid72"])
 def test_timing_follows_the_settling_wave(stream):
     assert stream.start == pytest.approx(2e-9 + 50 * 2e-9)
     assert stream.window[0] == pytest.approx(stream.start + 127 * prbs.UI)
@@ -164,14 +164,14 @@ def test_wrong_pattern_fails(tmp_path):
     path = str(tmp_path / "rx_cid.txt")
     write_stream(path, CID72, amplitude=0.2, polarity=1, delay=80e-12)
     time, output, source = spicedata.read_vectors(path, rxeye.VECTORS)
-    with pytest.raises(FigureError, match="pattern prbs7_settled_20g"):
+    with pytest.raises(FigureError, match="pattern prbs7_20g"):
         rxeye.analyse(time, output, source, PRBS7)
 
 
-def test_unsettled_record_fails(tmp_path, capsys):
-    # a record of the plain PRBS7 source, as the bench wrote before the settling wave
+def test_unsettled_record_fails_as_settled(tmp_path, capsys):
+    # a record of the plain PRBS7 source, read as the settled pattern
     cases.write_rx_eye(str(tmp_path / "rx_eye.txt"), amplitude=0.2, polarity=1, delay=137e-12)
-    assert rxeye.main(["--dir", str(tmp_path)]) == 1
+    assert rxeye.main(["--dir", str(tmp_path), "--pattern", "prbs7_settled_20g"]) == 1
     assert "the pattern runs from 1.02e-07 to 1.2105e-07 s" in capsys.readouterr().err
 
 
@@ -179,7 +179,7 @@ def test_record_that_starts_late_fails(tmp_path, capsys):
     write_stream(str(tmp_path / "rx_eye.txt"), PRBS7, amplitude=0.2, polarity=1, delay=80e-12,
                  begin=PRBS7.start + 1e-9)
     assert rxeye.main(["--dir", str(tmp_path)]) == 1
-    assert "record covers 1.03e-07" in capsys.readouterr().err
+    assert "record covers 3e-09" in capsys.readouterr().err
 
 
 def test_coarse_step_in_window_fails(tmp_path):
@@ -217,5 +217,5 @@ def test_missing_record_fails(tmp_path, capsys):
 
 def test_missing_cid_record_fails(tmp_path, capsys):
     write_stream(str(tmp_path / "rx_eye.txt"), PRBS7, amplitude=0.2, polarity=1, delay=137e-12)
-    assert rxeye.main(["--dir", str(tmp_path), "--pattern", "cid72_settled_20g"]) == 1
+    assert rxeye.main(["--dir", str(tmp_path), "--pattern", "cid72_20g"]) == 1
     assert "rx_cid.txt: file not found" in capsys.readouterr().err
