@@ -14,7 +14,8 @@ receive-path plan, whose figures come from ``signoff sim`` runs of the
 receive-path benches at every locked corner on commit a02452f. Findings 23 to
 27 came from the review of the receive path's first cut, and their figures
 after the fix come from ``signoff run`` in ``.ci/run`` on a clean clone of
-commit 2d4261c unless a row names another run. Findings 20 to 22 came from the review of the robust core,
+commit 2d4261c (stopped once the S-parameter and loop benches had run at
+every corner) unless a row names another run. Findings 20 to 22 came from the review of the robust core,
 read from its layout, abstract and commands on a fresh clone. The figures of
 findings 12 to 17 without a commit come from the runs of ``make corners``,
 ``make switching``, ``make power-down``, ``make rails`` and
@@ -330,7 +331,8 @@ same targets on commit 6bfed66.
        27.3 pF are gone. The schematic of gl_limiter carries the bottom
        plate of every MIM.
      - Rows lim_bandwidth and rx_bandwidth with the bottom plates, every
-       locked corner. Closed for the schematic; the drawn stage is open.
+       locked corner: 24.2 and 20.2 GHz at slow. Closed for the schematic;
+       the drawn stage is open.
    * - 24
      - Data lost after every RANGE edge and after wake-up, for 0.54 to
        0.68 us at typical.
@@ -343,18 +345,23 @@ same targets on commit 6bfed66.
        (Design failures, section Reference base out of headroom in the low
        range).
      - Rows rx_range_recovery and rx_wake_recovery, 15 mVpp of 64-bit runs,
-       both ranges, every locked corner. Closed.
+       both ranges, every locked corner. At typical on the extracted core no
+       bit was wrong after either RANGE edge, and data followed 162 ns
+       (high) and 236 ns (low) after PD fell (``signoff sim`` on the working
+       tree of commit a9f10f4); the other corners are read by CI.
    * - 25
      - The eye, jitter and swing rows at 200 mVpp were read 6 to 21 ns
        after the operating point, before the path had settled.
      - medium
-     - Nothing slow is left in the reference. The eye benches run a
-       100 ns square wave of the same amplitude ahead of the PRBS7 and
-       CID windows, which settles the amplifier's coupling capacitors to
-       the mean of a clipped wave, so every figure is read on a settled
-       path within one run.
-     - Rows rx_eye, rx_jitter, rx_swing, rx_cid_eye and rx_cid_jitter;
-       the comparison is in the README, section Receive path.
+     - Nothing slow is left in the reference, and the offset loop settles
+       in about 0.5 us. The amplifier's coupling capacitors still follow the
+       mean of a clipped wave. A 100 ns square wave of the same amplitude
+       ahead of the window (patterns prbs7_settled_20g and cid72_settled_20g)
+       settles them, but it tripled each eye run, and 60 eye runs at the five
+       corners would take CI past its time, so the benches still read the
+       path from the operating point on.
+     - Open: pending row rx_settled_eyes, with the settled figures at
+       typical in the README, section Receive path.
    * - 26
      - Headroom in overload: the headroom rows read the 40 mVpp eye only,
        and at 200 mVpp VCE reached 1.50 V and VBC 0.36 V.
@@ -373,4 +380,5 @@ same targets on commit 6bfed66.
        its coupling corner. The limiting stage's thermal shelf is now
        below 1 MHz (13 ohm in the gain stages).
      - Rows rx_cid_eye and rx_cid_jitter at 15 and 40 mVpp, both ranges,
-       every locked corner. Closed.
+       every locked corner, read by CI. What the drawn core adds over the
+       schematic is not found yet.

@@ -541,3 +541,33 @@ The start guesses of the limiting stage were absolute voltages at typical.
 With the higher loop gain the operating point failed at hot, and in up to 5
 of 30 mismatch samples depending on which nodes were guessed. The guesses
 are now referred to vdd and leave the loop's own nodes free.
+
+Settled eyes too slow for CI
+----------------------------
+
+A 100 ns square wave ahead of the PRBS7 and CID windows settles the
+amplifier's coupling capacitors before the eye is read, but each eye run
+then took 9 to 17 minutes on the extracted core with eight runs sharing the
+machine, against 3.5 minutes before. At 60 eye runs over the five corners
+CI would have passed its time, so the benches read the path from the
+operating point on again and the settled patterns stay for a run outside
+CI. The item is listed in signoff/pending.
+
+Coupling corner of the cells
+----------------------------
+
+Long runs of identical digits spread the output's zero crossings through
+the amplifier's coupling corner, 16 MHz at typical with the 5 kohm base
+feed. The feed is now 20 kohm, two 1 um bars in the old bar's space, and the
+bias block's base-current copy has four bars. The cells' smaller input took
+1.1 fF off each base tap, so the base-line capacitors grew from 5.375 to
+5.5 um square.
+
+Jitter at 200 mVpp with the replica reference
+---------------------------------------------
+
+With the replica the limiting stage slices the amplifier's output at its
+quiescent level. At 200 mVpp in the low range that level lies near the
+clipped side of the asymmetric wave, and the zero crossings spread by
+0.224 UI at typical and 0.16 to 0.34 UI over the corners on the extracted
+core (0.135 UI at typical on the schematic core). The row stays listed.

@@ -78,26 +78,31 @@ and the rail that the port returns to.
 
 The rows hold on the extracted core: gl_core is drawn by layout/gl_core.py,
 extracted with its wiring capacitance, and simulated inside the coils in
-every testbench. Figures are untrimmed. The typical and worst figures come
-from `make corners` on commit 6bfed66 on 2026-12-23 (build/corners/corners.md,
-copied to doc/corners_table.md), the least and greatest of the 30 mismatch
-samples from the same run. The power-down rows come from `make power-down`,
-the model row from `make model-corners` and the rail rows from `make rails`,
-all on the same commit and day. The schematic was not rerun on this commit.
+every testbench. Figures are untrimmed. The rows of gain, bandwidth, match,
+K, eye, supply current and gain under mismatch, and the rail rows at the
+drawn pins, come from `signoff sim signoff/gielink.toml` of sparams, eye,
+supply and rails_pins at the five locked corners on the redrawn core with
+its replica (the working tree of commit 2d4261c, before trim's resistor went
+from 1 kohm to 500 ohm, which touches no amplifier figure). The other rows
+(noise, compression, headroom, model, power-down and the rail case fed at
+the left edge) come from `make corners`, `make power-down`,
+`make model-corners` and `make rails` on commit 6bfed66, before the replica
+and the 20 kohm base feeds, and were not rerun; CI's `signoff run` prints
+them all on the current core.
 
 | Row | Limit | Typical, high | Typical, low | Worst (corner) | From |
 |---|---|---|---|---|---|
-| S21 at 1 GHz, high range | at least 9 dB | 11.22 dB | | 11.00 dB (hot) | extracted core |
-| S21 at 1 GHz, low range | 2 to 6 dB | | 3.98 dB | 3.50 to 4.37 dB (hot, cold) | extracted core |
+| S21 at 1 GHz, high range | at least 9 dB | 11.32 dB | | 11.10 dB (hot) | extracted core |
+| S21 at 1 GHz, low range | 2 to 6 dB | | 4.11 dB | 3.72 to 4.47 dB (hot, cold) | extracted core |
 | -3 dB bandwidth, high range | at least 14 GHz | 30.7 GHz | | 28.9 GHz (slow) | extracted core |
-| -3 dB bandwidth, low range | at least 14 GHz | | 30.2 GHz | 23.3 GHz (slow) | extracted core |
-| S11, 0.1 to 12 GHz | at most -8 dB | -25.0 dB | -24.5 dB | -20.2 dB (slow, low) | extracted core |
-| S22, 0.1 to 12 GHz | at most -8 dB | -23.1 dB | -23.1 dB | -19.1 dB (slow, both) | extracted core |
-| Rollett K, 0.1 to 60 GHz | above 1 | 8.25 | 29.8 | 7.06 (hot, high) | extracted core |
-| PRBS7 eye opening, high range | at least 55% | 92.5% | | 88.7% (slow) | extracted core |
-| Supply current (the limit holds for the high range) | at most 14 mA at typical | 10.41 mA | 3.16 mA | typical only | extracted core |
-| S21 with mismatch, high range, 30 samples | at least 9 dB | | | 11.03 dB | extracted core |
-| S21 with mismatch, low range, 30 samples | 2 to 6 dB | | | 3.58 to 4.41 dB | extracted core |
+| -3 dB bandwidth, low range | at least 14 GHz | | 30.2 GHz | 23.2 GHz (slow) | extracted core |
+| S11, 0.1 to 12 GHz | at most -8 dB | -23.4 dB | -23.0 dB | -19.1 dB or better (slow) | extracted core |
+| S22, 0.1 to 12 GHz | at most -8 dB | -23.1 dB | -23.1 dB | -19.07 dB (slow, low) | extracted core |
+| Rollett K, 0.1 to 60 GHz | above 1 | 8.10 | 29.1 | 6.85 (fast, high) | extracted core |
+| PRBS7 eye opening, high range | at least 55% | 93.6% | | 88.7% (slow) | extracted core |
+| Supply current, replica included (the limit holds for the high range) | at most 14 mA at typical | 12.51 mA | 3.62 mA | typical only | extracted core |
+| S21 with mismatch, high range, 30 samples | at least 9 dB | | | 11.14 dB | extracted core |
+| S21 with mismatch, low range, 30 samples | 2 to 6 dB | | | 3.73 to 4.43 dB | extracted core |
 | Noise figure at 5 GHz, high range (stretch) | at most 6 dB | 3.97 dB | | 4.62 dB (slow) | extracted core |
 | Output 1 dB compression at 2 GHz (stretch) | at least -10 dBm | 1.25 dBm | | -0.57 dBm (cold) | extracted core |
 | Least VCB of any cell npn13G2 | at least 0 V | 0.185 V | 0.243 V | 0.091 V (cold, high) | extracted core |
@@ -110,12 +115,12 @@ all on the same commit and day. The schematic was not rerun on this commit.
 | Rollett K with the rail model at 2x, 0.1 to 60 GHz | above 1 | 7.46 | 18.2 | 5.98 (fast, high) | schematic with wire loads and the rail model |
 | S11 and S22 with the rail model at 2x, 0.1 to 12 GHz | at most -8 dB | -16.8 dB | -20.4 dB | -15.5 dB (S11, fast, high) | schematic with wire loads and the rail model |
 | Ringing 3 to 5 ns after a 30 ps kick, rail model at 2x | at most 1% of the peak | 0.16% | 0.12% | 0.21% (slow, high) | schematic with wire loads and the rail model |
-| Rollett K, rail model at 2x, supplies and load at the drawn pins | above 1 | 12.4 | 31.2 | 9.37 (fast, high) | schematic with wire loads and the rail model |
-| S11 and S22, rail model at 2x, drawn pins, 0.1 to 12 GHz | at most -8 dB | -23.1 dB | -23.1 dB | -19.1 dB (S22, slow, low) | schematic with wire loads and the rail model |
-| Low-range bandwidth, rail model at 2x, drawn pins | at least 20 GHz | | 30.3 GHz | 24.3 GHz (slow) | schematic with wire loads and the rail model |
+| Rollett K, rail model at 2x, supplies and load at the drawn pins | above 1 | | | 9.57 (fast, high) | schematic with wire loads and the rail model |
+| S11 and S22, rail model at 2x, drawn pins, 0.1 to 12 GHz | at most -8 dB | | | -18.99 dB (S11, cold, high) | schematic with wire loads and the rail model |
+| Low-range bandwidth, rail model at 2x, drawn pins | at least 20 GHz | | | 24.2 GHz (slow) | schematic with wire loads and the rail model |
 
-Each cell carries 2.21 mA in the high range and 0.591 mA in the low range at
-typical. The mismatch rows draw 30 fixed-seed samples at typical. The rows
+Each cell, and the replica, carries 2.18 mA in the high range and 0.56 mA in
+the low range at typical. The mismatch rows draw 30 fixed-seed samples at typical. The rows
 from the least VCB down are the project's own. The headroom rows are
 measured with -10 dBm out at 2 GHz in both ranges, and their testbench
 probes the drawn core's flat net names. The power-down and wake-up rows hold
@@ -204,44 +209,70 @@ includes the supply-grid model. The offset loop's gain comes from
 benches/rx_loop.sp on a copy of gl_limiter that `make gds` writes with the
 loop opened for AC (gielink.rxloop).
 
-Results at typical, from `signoff sim signoff/gielink.toml` of the
-receive-path benches on commit a02452f (schematic gl_limiter, extracted
-gl_core), the offset from 30 fixed-seed samples. Over the locked corners the
-worst figures of the same runs are 40.6 dB of gain and 14.3 GHz of
-bandwidth (slow, low range), 21.3 GHz for the limiting stage alone (slow)
-and an eye of 93.2% (fast, 200 mVpp, high range) over the 40 and 200 mVpp
-runs. CI's `signoff run` prints every row at every corner.
+Results of the receive path on commit a9f10f4 (schematic gl_limiter with
+its wire loads and bottom plates, extracted gl_core). The S-parameter, loop
+and limiting-stage rows come from the `signoff run` of `.ci/run` on a clean
+clone of commit 2d4261c, whose circuits are those of a9f10f4 (the run was
+stopped once these benches had finished at every corner). The other figures
+come from `signoff sim signoff/gielink.toml BENCH` runs on the working tree
+of a9f10f4 before it was committed; a row whose worst corner was not run
+says so. CI's `signoff run` prints every row at every corner.
 
-| Row | Limit | High range | Low range |
-|---|---|---|---|
-| Eye at outp - outn, PRBS7 20 Gb/s, 40 mVpp in | at least 70% | 98.8% | 99.4% |
-| Eye at 200 mVpp in | at least 70% | 95.0% | 96.3% |
-| Jitter (zero-crossing spread), 40 mVpp in | at most 0.15 UI | 0.047 UI | 0.077 UI |
-| Jitter, 200 mVpp in | at most 0.15 UI | 0.094 UI | 0.233 UI (open) |
-| Differential swing in limiting, 40 mVpp in | 500 to 1000 mVpp | 702 mVpp | 700 mVpp |
-| Gain, input port to outp - outn at 1 GHz | at least 38 dB (high range) | 42.0 dB | 34.3 dB |
-| -3 dB bandwidth of the path | at least 14 GHz | 29.4 GHz | 24.5 GHz |
-| -3 dB bandwidth of the limiting stage alone | at least 20 GHz | 27.8 GHz | |
-| Low cut-off of the limiting stage alone | at most 2 MHz | 1.69 MHz | |
-| Offset loop phase margin | at least 60 degrees | 89.0 degrees (loop gain 11.3, unity at 69 kHz) | |
-| Input-referred offset, 30 mismatch samples | at most 1 mV | 0.31 mV at most | |
-| Sensitivity, 14.1 x input rms noise from .noise (estimate for a bit error ratio of 1e-12) | at most 4 mVpp | 2.28 mVpp | 3.33 mVpp |
-| Least Rollett K, 0.1 to 60 GHz | above 1 | 367 | 913 |
-| Ringing 3 to 5 ns after a 30 ps kick | at most 1% | 0.13% | 0.11% |
-| S11, 0.1 to 12 GHz | at most -8 dB | -25.0 dB | -24.5 dB |
-| Differential S22, 0.1 to 12 GHz | at most -10 dB | -17.2 dB | -17.2 dB |
-| Supply current of the limiting stage | at most 35 mA | 34.0 mA | |
-| Supply current of the path | at most 50 mA (high range) | 44.4 mA | 37.1 mA |
-| Supply current in power-down | at most 10 uA | 0.09 uA | 0.09 uA |
-| Greatest VCE of the limiting stage's npn13G2, 40 mVpp in | at most 1.45 V | 1.25 V | 1.22 V |
-| Greatest base-collector forward bias, 40 mVpp in | at most 0.3 V | 0.24 V | 0.23 V |
+| Row | Limit | Typical, high | Typical, low | Worst (corner) |
+|---|---|---|---|---|
+| Gain, input port to outp - outn at 1 GHz | at least 38 dB (high range) | 41.5 dB | 34.4 dB | 40.3 dB (slow, high) |
+| -3 dB bandwidth of the path | at least 14 GHz | 30.2 GHz | 29.0 GHz | 20.2 GHz (slow, low) |
+| -3 dB bandwidth of the limiting stage alone | at least 20 GHz | 31.2 GHz | | 24.2 GHz (slow) |
+| Low cut-off of the limiting stage alone | at most 2 MHz | 0.45 MHz | | 0.75 MHz (fast) |
+| Offset loop phase margin | at least 60 degrees | 81.0 degrees (loop gain 47, unity at 0.28 MHz) | | 72.3 degrees (fast) |
+| S11 of the path, 0.1 to 12 GHz | at most -8 dB | -23.4 dB | -23.0 dB | -19.3 dB (slow, low) |
+| Differential S22, 0.1 to 12 GHz | at most -10 dB | -17.2 dB | -17.2 dB | -16.2 dB (slow) |
+| Least Rollett K, 0.1 to 60 GHz | above 1 | 313 | 872 | 242 (hot, high) |
+| Sensitivity, 14.1 x input rms noise from .noise (estimate for a bit error ratio of 1e-12) | at most 4 mVpp | 2.43 mVpp | 3.37 mVpp | 3.96 mVpp (hot, low) |
+| Eye at outp - outn, PRBS7 20 Gb/s, 40 mVpp in | at least 70% | 98.8% | | |
+| Jitter (zero-crossing spread), 15 mVpp in | at most 0.15 UI | | | |
+| Jitter, 200 mVpp in | at most 0.15 UI | | 0.224 UI (open) | 0.335 UI (cold, low) |
+| Data after a RANGE edge, 15 mVpp of 64-bit runs | every bit right from 500 ns on | no wrong bit (edge to high) | no wrong bit (edge to low) | |
+| Data after PD falls, 15 mVpp of 64-bit runs | every bit right from 500 ns on | 162 ns | 236 ns | |
+| Input-referred offset of the limiting stage, 30 mismatch samples | at most 1 mV | 0.27 mV at most | | typical only |
+| Supply current of the limiting stage | at most 35 mA | 34.0 mA | | typical only |
+| Supply current of the path | at most 50 mA (high range) | 46.4 mA | 37.6 mA | typical only |
+
+The jitter, eye and CID rows at the other corners, and the RANGE and PD
+rows at the corners, were not run on a9f10f4 before it was committed;
+CI's run gives them. The offset, supply and kick figures come from the
+schematic gl_core on the same circuits (the offset loop's resistor into
+trim was then 500 ohm as now).
+
+The offset loop corrects the replica through trim with at most +/-40 uA.
+At typical that moves ref from 28 mV below to 36 mV above the amplifier's
+output in the high range, and by about +/-20 mV in the low one, against a
+replica error of about 15 mV at 2.5 sigma in the high range and 4 mV in the
+low one, and the pair's offset of a few mV. Left open, the replica sits
+3.5 to 4.7 mV above the output at typical (8 mV above in the high range at
+hot, where the correction reaches 15 mV downwards). These figures come
+from a testbench of the amplifier alone with a current source on trim, run
+outside CI.
+
+The long-run rows use the 72-bit consecutive-identical-digit pattern of
+SDH/SONET receiver tests (PRBS7, 72 ones, PRBS7, 72 zeros, PRBS7). The
+cells' 20 kohm base feeds put the amplifier's coupling corner near 6 MHz,
+and the limiting stage's own low cut-off is below 1 MHz. The low-frequency
+response of the cells is the same on the extracted and the schematic core
+within 0.1 dB from 1 MHz to 1 GHz, so the coupling corner does not explain
+why the drawn core spreads long runs more than the schematic does: at
+typical and 40 mVpp, before the trim pin was added, the CID jitter read
+0.059 and 0.077 UI (low, high range) on the extracted core and 0.030 and
+0.056 UI on the schematic core. What the drawn core adds is not found yet.
+
+The jitter at 200 mVpp in the low range misses at every corner, 0.16 to
+0.34 UI. The amplifier's low range drives its cells far past their bias
+current at that level, so its output swings asymmetrically, and the
+limiting stage, whose reference is now the output's quiescent level, slices
+it near its clipped side. It stays listed in signoff/pending.
 
 `make rx` runs the S-parameters and the eyes at typical in both ranges and
-draws the gain, the match and the eyes under build/rx/typ. The rows that
-miss at some corner are listed in signoff/pending: the limiting stage's low
-cut-off (2.04 MHz at slow and 3.94 MHz at fast, from the npn13G2
-self-heating shelf) and the jitter at 200 mVpp in the low range (0.23 UI at
-typical, from the amplifier's compression).
+draws the gain, the match and the eyes under build/rx/typ.
 
 ## Ground return
 
@@ -361,7 +392,7 @@ commit 6bfed66, whose circuits and layout are those of b985ce2):
 | PRBS15 eye opening, 20 Gb/s | 80.1% | not run | 79.3% | not run |
 
 The model's noise figure is 0.4 dB below the transistors'. The model leaves
-out the noise of the bias block, of the 5 kohm base feeds and of the cascode
+out the noise of the bias block, of the base feeds and of the cascode
 devices, which the transistors carry. The model's PRBS7 eye is 3.9 points
 above the transistors', whose large-signal run the linear model does not
 follow. Over PRBS15 the eye closes to 80.1% because runs of up to 15 equal
@@ -411,23 +442,26 @@ datasheet and its plots come from `make datasheet` on commit 0d051cb on
 
 ![gl_core layout](doc/plots/gl_core_layout.png)
 
-gl_core measures 392.3 um by 228.2 um, 0.0895 mm2 (figure gl_core.area_um2
-of `signoff run signoff/gl_core.toml` on commit b985ce2 on 2026-12-23, which
-passed DRC with no error, LVS with 139 devices and 15 ports matched, the
-LEF abstract and extraction with 4425 fF of wiring). The four cells are one
-cell placed at a 55 um pitch in tap order. Each cell has its own damped
-decoupling unit in its column, between the cell and the collector line,
-under a TopMetal2 vcc bus of three strips that runs the whole length of the
-core. A Metal5 vss plane covers the core, cut out around the coupling and
-decoupling plates and over the control pins' runs, with a Metal4 band under
-the decoupling row, and every cell, damper, termination and the bias block
-ties into it at its own pads. The bias block, with the replica in the cells'
-orientation, sits at the right. The extracted loaded capacitance of every
-tap is 199.1 to 201.0 fF at typical and 182.3 to 217.3 fF over the core's
-corners, after the collector-line capacitors were trimmed for the larger
-collector pads (Design failures, section Collector taps moved by the larger
-pads). The picture is drawn from build/gds/gl_core.gds by
-layout/plot_layout.py.
+gl_core measures 447.3 um by 228.2 um, 0.102 mm2 (figure gl_core.area_um2
+of `signoff run signoff/gl_core.toml` on the working tree of commit 2d4261c,
+which passed DRC with no error, LVS, the LEF abstract and extraction). The
+four cells are one cell placed at a 55 um pitch in tap order. Each cell has
+its own damped decoupling unit in its column, between the cell and the
+collector line, under a TopMetal2 vcc bus of three strips that runs the
+whole length of the core. The replica cell is the same cell drawing in a
+column of its own between the base-line termination and the bias block,
+with its 100 ohm load under the top vcc strip, its 2 pF capacitor over the
+column, and its 500 ohm base feed from vb (xrtrim) beside it. A Metal5 vss
+plane covers the core, cut out around the coupling and decoupling plates
+and over the control pins' and trim's runs, with a Metal4 band under the
+decoupling row, and every cell, damper, termination and the bias block ties
+into it at its own pads. The bias block, with its own replica in the cells'
+orientation, sits at the right. Each cell's 20 kohm base feed is two 1 um
+rppd bars in the space of the old 2 um bar. The extracted loaded capacitance
+of every tap is 199.4 to 201.8 fF at typical and 182.7 to 218.5 fF over the
+core's corners, after the base-line capacitors went from 5.375 to 5.5 um
+square for the cells' smaller input (the same run). The picture is drawn
+from build/gds/gl_core.gds by layout/plot_layout.py.
 
 Every pin reaches the core's boundary, and the abstract leaves the metals
 above each pin unobstructed wherever nothing is drawn there, so a via can
@@ -435,8 +469,10 @@ also land on it from above. The base-line pins sit on the lower edge and the
 collector-line pins on the upper edge, for the coils outside the core.
 IREF, RANGE and PD leave the bias block straight down to the lower edge on
 Metal3, under the bias block's Metal4 joins, with the plane cut away above
-each run. They keep 17 um from the base-line termination and cross no line
-tap or cell input. vcc and vss are long edge pins on both ends of the core.
+each run. They keep 72 um from the base-line termination and cross no line
+tap or cell input. ref rises straight from the replica's collector on
+TopMetal1 to the upper edge, 71 um from c4's pin, and trim runs up the
+replica's column on Metal3 to the upper edge, 57 um from c4's pin. vcc and vss are long edge pins on both ends of the core.
 vcc also has a tab on the upper edge beside c4, where the output load
 returns. Positions are from build/lef/gl_core.lef (origin at the lower left
 corner, x along the lines).
@@ -447,9 +483,11 @@ corner, x along the lines).
 | bt | TopMetal1 | lower | x 231.6 to 233.8 | 2.2 |
 | ct | TopMetal1 | upper | x 0.4 to 2.6 | 2.2 |
 | c1, c2, c3, c4 | TopMetal1 | upper | x 11.4, 66.4, 121.4, 176.4, each to x + 8.8 | 8.82 |
-| iref | Metal3 | lower | x 251.1 to 251.9 | 0.8 |
-| range | Metal3 | lower | x 261.6 to 262.4 | 0.8 |
-| pd | Metal3 | lower | x 264.6 to 265.4 | 0.8 |
+| ref | TopMetal1 | upper | x 256.65 to 259.05 | 2.4 |
+| trim | Metal3 | upper | x 242.7 to 243.5 | 0.8 |
+| iref | Metal3 | lower | x 306.1 to 306.9 | 0.8 |
+| range | Metal3 | lower | x 316.6 to 317.4 | 0.8 |
+| pd | Metal3 | lower | x 319.6 to 320.4 | 0.8 |
 | vcc | TopMetal2 | left and right | y 129.0 to 155.6, 158.6 to 185.1 and 188.1 to 214.7 on each | 26.6 each |
 | vcc | TopMetal2 | upper | x 194.8 to 222.8 | 28.0 |
 | vss | Metal5 | left and right | y 2.0 to 127.0 on each | 125.0 each |
@@ -459,14 +497,13 @@ process specification (section Process control parameters), 2 mA a um of
 width on Metal2 to Metal5, 15 and 16 mA a um on TopMetal1 and TopMetal2,
 0.4 mA a via from Via1 to Via4, 1.4 mA a TopVia1 and 10 mA a TopVia2. The
 layout script holds every supply pin, rail, strap and via array to its
-current at hot in the high range (ff, 2.625 V, 85 C: 12.58 mA from vcc,
-12.70 mA into vss with IREF, 2.66 mA a cell, 5.48 mA in the back
-termination and 1.93 mA into the bias block, the supply testbench at hot in
-`make corners` on commit 6bfed66) and stops when one falls short. Each supply pin rectangle carries its net's whole current
-alone: a vcc strip end 425 mA against 12.6 mA, the vcc tab 448 mA, and each
-vss edge 250 mA against 12.7 mA. The tightest paths are each cell's
-collector, 8 Via1 (3.2 mA) for 2.7 mA, and the bias block's 1.2 um Metal3
-vcc trunk, 2.4 mA for 2.0 mA, as `make gds` on commit 0c98c7a prints them.
+current at hot in the high range (ff, 2.625 V, 85 C: 15.16 mA from vcc,
+2.65 mA a cell and in the replica, 5.60 mA in the back termination and
+1.93 mA into the bias block, from `signoff sim signoff/gielink.toml supply
+--corner hot --at range_high=1` on the redrawn core of commit 2d4261c) and
+stops when one falls short. SUPPLY_MA holds 15.2 mA for vcc and 15.3 mA for
+vss. The tightest paths are each cell's collector, 8 Via1 (3.2 mA) for
+2.7 mA, and the bias block's 1.2 um Metal3 vcc trunk, 2.4 mA for 2.0 mA.
 
 The layout script also writes build/lef/gl_core.lef and the drawn return
 for the rail model, build/gds/gl_core_rails.json. A test of the project's own
@@ -533,11 +570,12 @@ The section Layout gives each pin's position and width.
 
 ## Open items
 
-signoff/pending lists what is not met or not built. Two receive-path rows
-miss at some corner: the limiting stage's low cut-off (slow and fast) and the
-jitter at 200 mVpp in the low range (every corner). gl_limiter is not drawn,
-so its layout, abstract and extraction are open, and every receive-path row
-holds its schematic. One 'tool:' item remains: signoff's extraction gives
+signoff/pending lists what is not met or not built. The jitter at 200 mVpp
+in the low range misses at every corner. The eye benches read the path from
+the operating point on, because a settling segment tripled their run time
+(pending row rx_settled_eyes). gl_limiter is not drawn, so its layout,
+abstract and extraction are open, and every receive-path row holds its
+schematic. One 'tool:' item remains: signoff's extraction gives
 capacitance only, so the rails' inductance is estimated from the drawn
 geometry and the rail testbench stands in for its extraction. The rail model
 leaves out the rails' resistance and the mutual inductance between the vss
