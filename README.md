@@ -232,15 +232,19 @@ says so. CI's `signoff run` prints every row at every corner.
 | Eye at outp - outn, PRBS7 20 Gb/s, 40 mVpp in | at least 70% | 98.8% | | |
 | Jitter (zero-crossing spread), 15 mVpp in | at most 0.15 UI | | | |
 | Jitter, 200 mVpp in | at most 0.15 UI | | 0.224 UI (open) | 0.335 UI (cold, low) |
-| Data after a RANGE edge, 15 mVpp of 64-bit runs | every bit right from 500 ns on | no wrong bit (edge to high) | no wrong bit (edge to low) | |
-| Data after PD falls, 15 mVpp of 64-bit runs | every bit right from 500 ns on | 162 ns | 236 ns | |
+| Data after a RANGE edge, 15 mVpp of 64-bit runs | every bit right from 500 ns on | no wrong bit (edge to high) | no wrong bit (edge to low) | 50 ns (slow, edge to high) |
+| Long runs, 72-bit CID pattern, jitter at 15 and 40 mVpp | at most 0.15 UI | 0.092 / 0.065 UI | 0.070 / 0.051 UI | 0.152 UI (slow, high, 40 mVpp, open) |
+| Long runs, 72-bit CID pattern, eye | at least 70% | 99.2% | 96.6% | 93.1% (slow, low, 15 mVpp) |
+| Data after PD falls, 15 mVpp of 64-bit runs | every bit right from 500 ns on | 162 ns | 236 ns | 281 ns (cold, low) |
 | Input-referred offset of the limiting stage, 30 mismatch samples | at most 1 mV | 0.27 mV at most | | typical only |
 | Supply current of the limiting stage | at most 35 mA | 34.0 mA | | typical only |
 | Supply current of the path | at most 50 mA (high range) | 46.4 mA | 37.6 mA | typical only |
 
-The jitter, eye and CID rows at the other corners, and the RANGE and PD
-rows at the corners, were not run on a9f10f4 before it was committed;
-CI's run gives them. The offset, supply and kick figures come from the
+The RANGE, PD and CID rows at every corner come from `signoff sim
+signoff/gielink.toml rx_cid rx_wake rx_range` on commit e806c74's circuits
+(-j 8). The PRBS7 eye and jitter rows at the other corners were not run on
+the final circuits; CI's run gives them. The CID jitter misses at slow in
+the high range at 40 mVpp and is listed in signoff/pending. The offset, supply and kick figures come from the
 schematic gl_core on the same circuits (the offset loop's resistor into
 trim was then 500 ohm as now).
 
