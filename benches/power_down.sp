@@ -22,8 +22,9 @@ rp2 p2 out 50
 xdut in out vcc vss iref range pd ref trim gielink
 
 * start guess for the powered-down bias, since the operating point of a core
-* with its cells off stalled at the slow corner
-.nodeset v(xdut.xcore.vb)=0 v(xdut.xcore.vcas)={vdd}
+* with its cells off stalled at the slow corner; ref and trim too, since with
+* the replica off and trim open the high range stalled at typical
+.nodeset v(xdut.xcore.vb)=0 v(xdut.xcore.vcas)={vdd} v(ref)={vdd} v(trim)=0
 
 .control
 set num_threads=1
