@@ -1,7 +1,7 @@
 gielink-ladder receive path eye at 20 gb/s with 72 consecutive identical digits
 .include ../ip/gielink_rx.spice
 .include supply_grid.inc
-.include cid72_20g.inc
+.include cid72_settled_20g.inc
 .param vdd=2.5 iref=100u range_high=1
 .param irefl=100u
 
@@ -16,7 +16,7 @@ rrange rdrive range 1k
 vpd pdrive vss 0
 rpd pdrive pd 1k
 
-xcid p1 vss cid72_20g
+xcid p1 vss cid72_settled_20g
 rp1 p1 in 50
 rp2 vcc outp 50
 rp3 vcc outn 50
@@ -31,7 +31,9 @@ set wr_singlescale
 set wr_vecnames
 save v(p1) v(vss) v(outp) v(outn)
 option method=gear
-tran 1p 28.3n 0 2p
+* the square wave of cid72_settled_20g settles the path from 2 to 164.5 ns and
+* is not kept; steps of at most 15 ps as in rx_eye.sp
+tran 1p 190.85n 163.5n 15p
 linearize v(outp) v(outn) v(p1) v(vss)
 wrdata rx_cid.txt v(outp,outn) v(p1,vss)
 .endc

@@ -1,7 +1,7 @@
 gielink-ladder receive path prbs7 eye at 20 gb/s, with the headroom of the limiting stage
 .include ../ip/gielink_rx.spice
 .include supply_grid.inc
-.include prbs7_20g.inc
+.include prbs7_settled_20g.inc
 .param vdd=2.5 iref=100u range_high=1
 .param irefl=100u
 
@@ -16,7 +16,7 @@ rrange rdrive range 1k
 vpd pdrive vss 0
 rpd pdrive pd 1k
 
-xprbs p1 vss prbs7_20g
+xprbs p1 vss prbs7_settled_20g
 rp1 p1 in 50
 rp2 vcc outp 50
 rp3 vcc outn 50
@@ -31,11 +31,16 @@ set wr_singlescale
 set wr_vecnames
 save v(p1) v(vss) v(outn) v(outp) v(vcc) v(xdut.xlim.bn) v(xdut.mid) v(xdut.xlim.dcn) v(xdut.xlim.dcp) v(xdut.xlim.de) v(xdut.xlim.fn) v(xdut.xlim.fp) v(xdut.xlim.fcn) v(xdut.xlim.fcp) v(xdut.xlim.ftn) v(xdut.xlim.ftp) v(xdut.xlim.l1n) v(xdut.xlim.l1p) v(xdut.xlim.l2n) v(xdut.xlim.l2p) v(xdut.xlim.l3n) v(xdut.xlim.l3p) v(xdut.xlim.vcd) v(xdut.xlim.vt) v(xdut.xlim.xbias.er) v(xdut.xlim.xg1.en) v(xdut.xlim.xg1.ep) v(xdut.xlim.xg1.tn) v(xdut.xlim.xg1.tp) v(xdut.xlim.xg2.en) v(xdut.xlim.xg2.ep) v(xdut.xlim.xg2.tn) v(xdut.xlim.xg2.tp) v(xdut.xlim.xin.en) v(xdut.xlim.xin.ep) v(xdut.xlim.xin.tn) v(xdut.xlim.xin.tp)
 option method=gear
-tran 1p 21.1n 0 2p
+* the square wave of prbs7_settled_20g settles the path from 2 to 164.5 ns and
+* is not kept; the record starts 1 ns ahead of the pattern. Steps of at most
+* 15 ps, the pattern's edge, so that no step spans the start of an edge after
+* a long run (at 50 ps one did, in the cid bench at fast); 50 and 10 ps read
+* the same eye (a run outside ci at typical, 200 mvpp, low range: 0.0835 ui)
+tran 1p 177.3n 163.5n 15p
 linearize v(outp) v(outn) v(p1) v(vss)
 wrdata rx_eye.txt v(outp,outn) v(p1,vss)
 
-* headroom of every npn13g2 of the limiting stage, over the whole record
+* headroom of every npn13g2 of the limiting stage, over the whole record, settled
 setplot tran1
 let vce_max = -10
 let vbc_max = -10

@@ -353,15 +353,27 @@ same targets on commit 6bfed66.
      - The eye, jitter and swing rows at 200 mVpp were read 6 to 21 ns
        after the operating point, before the path had settled.
      - medium
-     - Nothing slow is left in the reference, and the offset loop settles
-       in about 0.5 us. The amplifier's coupling capacitors still follow the
-       mean of a clipped wave. A 100 ns square wave of the same amplitude
-       ahead of the window (patterns prbs7_settled_20g and cid72_settled_20g)
-       settles them, but it tripled each eye run, and 60 eye runs at the five
-       corners would take CI past its time, so the benches still read the
-       path from the operating point on.
-     - Open: pending row rx_settled_eyes, with the settled figures at
-       typical in the README, section Receive path.
+     - Nothing slow is left in the reference. The amplifier's coupling
+       capacitors follow the mean of a clipped wave with a time constant
+       near 46 ns at typical. Both eye benches now send 160 ns of a square
+       wave of the pattern's own levels (5 ns halves, 200 ps edges, ending
+       in the middle of a half) ahead of the pattern, leave the first
+       PRBS7 period unread, and read the second (patterns
+       prbs7_settled_20g and cid72_settled_20g of gielink.prbs). Compared
+       at typical, 200 mVpp, extracted core: low range 0.224 UI and 96.2%
+       from the operating point against 0.116 UI and 97.5% settled; high
+       range 0.087 UI and 95.0% against 0.080 UI and 95.6% (the former
+       from the old bench, ``signoff sim`` on the tree of commit 859d361 and
+       a copy of its deck in the high range, outside CI; the latter from
+       ``signoff sim signoff/gielink.toml rx_eye rx_cid`` on the tree of
+       this change). Two runs of 2 us outside CI read the same jitter
+       within 0.002 UI as 160 ns of the same wave, so the offset loop has
+       nothing left to settle that the eye sees.
+     - Closed: every eye bench reads a settled path within one run, in
+       2.7 to 6.3 minutes a run (eight sharing the machine). rx_jitter at
+       200 mVpp still misses at slow, fast and cold (worst 0.201 UI, fast, low range), listed in
+       signoff/pending with its analysis; the 15 and 40 mVpp figures are
+       at most 0.097 UI at every corner.
    * - 26
      - Headroom in overload: the headroom rows read the 40 mVpp eye only,
        and at 200 mVpp VCE reached 1.50 V and VBC 0.36 V.
@@ -380,5 +392,8 @@ same targets on commit 6bfed66.
        its coupling corner. The limiting stage's thermal shelf is now
        below 1 MHz (13 ohm in the gain stages).
      - Rows rx_cid_eye and rx_cid_jitter at 15 and 40 mVpp, both ranges,
-       every locked corner, read by CI. What the drawn core adds over the
-       schematic is not found yet.
+       every locked corner, read by CI from a settled path. The jitter
+       misses at slow in the high range (0.154 and 0.172 UI at 15 and
+       40 mVpp); everywhere else it is at most 0.139 UI. The PRBS7 block
+       after the 72 ones is read with a decaying threshold offset. Open,
+       listed in signoff/pending.

@@ -545,13 +545,38 @@ are now referred to vdd and leave the loop's own nodes free.
 Settled eyes too slow for CI
 ----------------------------
 
-A 100 ns square wave ahead of the PRBS7 and CID windows settles the
-amplifier's coupling capacitors before the eye is read, but each eye run
-then took 9 to 17 minutes on the extracted core with eight runs sharing the
-machine, against 3.5 minutes before. At 60 eye runs over the five corners
-CI would have passed its time, so the benches read the path from the
-operating point on again and the settled patterns stay for a run outside
-CI. The item is listed in signoff/pending.
+A 100 ns square wave with 1 ns halves ahead of the PRBS7 and CID windows
+settled the amplifier's coupling capacitors before the eye was read, but
+each eye run then took 9 to 17 minutes on the extracted core with eight runs
+sharing the machine, against 3.5 minutes before. The simulator's cost is in
+the edges, not in the flat tops: a square wave of 5 ns halves with 200 ps
+edges, steps of at most 15 ps, and a PRBS7 window of two periods rather
+than three now read a settled path in 2.7 to 6.3 minutes a run, eight
+runs sharing the machine.
+
+Settling wave that tilted the window
+------------------------------------
+
+The first cheap settling wave had 5 ns halves and ended on a whole high
+half. Each half tilts every coupled level (the amplifier's 6 MHz coupling,
+the limiting stage's thermal shelf) by a ramp, so the window opened on the
+top of a ramp: a threshold offset that decays over tens of ns. At slow the
+jitter at 40 mVpp in the high range read 0.154 UI against 0.085 UI, and the
+CID jitter 0.229 against 0.172 UI (``signoff sim`` runs of rx_eye and rx_cid
+at every corner, before and after the change). The wave now ends in the
+middle of a half, where the ramp crosses its mean, and the first PRBS7
+period is left for the rest of the path's memory. Two runs of 2 us of the
+old wave outside CI (typical, 200 mVpp, high range; slow, 40 mVpp, high
+range, CID) read the same jitter within 0.002 UI as its 160 ns, so the
+offset loop adds nothing measurable after 160 ns.
+
+Steps across an edge after a long run
+-------------------------------------
+
+With steps of up to 50 ps, one CID run at fast took a step across the start
+of the edge that ends the 72 ones, and the source read 1% short in the
+middle of the bit before it; rxeye refused the record. Steps are now at
+most 15 ps, the pattern's edge.
 
 Coupling corner of the cells
 ----------------------------
@@ -570,4 +595,20 @@ With the replica the limiting stage slices the amplifier's output at its
 quiescent level. At 200 mVpp in the low range that level lies near the
 clipped side of the asymmetric wave, and the zero crossings spread by
 0.224 UI at typical and 0.16 to 0.34 UI over the corners on the extracted
-core (0.135 UI at typical on the schematic core). The row stays listed.
+core (0.135 UI at typical on the schematic core). Read from a settled path
+it is 0.116 UI at typical and 0.16 to 0.20 UI at slow, fast and cold, most
+of it duty-cycle distortion (0.08 to 0.11 UI between the mean rising and
+the mean falling crossing) that the offset loop leaves in place. The row
+stays listed.
+
+Operating points lost in CI with the replica
+--------------------------------------------
+
+CI on commit aad9285 lost two operating points at typical: the power-down
+bench in the high range (the replica off and trim open) and mismatch sample
+27 of the limiting stage's offset bench. Both diverged through the
+self-heating model (a temperature of NaN). The power-down bench now also
+guesses ref at vdd and trim at 0 V, and the limiting stage's start guess
+guesses ref, trim and the amplifier's output (vdd - 0.22 V, 0.9 V and
+vdd - 0.22 V). Rerun with ``signoff sim``: power_down at every locked corner
+in both ranges, and lim_offset's 30 samples at typical, all solved.

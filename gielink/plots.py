@@ -76,12 +76,14 @@ def sparameter_plots(paths, folder, labels=LABELS):
     return written
 
 
-def eye_plot(path, folder, name="eye.png", dpi=90, size=(7, 4.5), vectors=eye.VECTORS, ylabel="v(out) less its mean (mV)"):
+def eye_plot(path, folder, name="eye.png", dpi=90, size=(7, 4.5), vectors=eye.VECTORS, ylabel="v(out) less its mean (mV)",
+             stream=prbs.PRBS7, analyse=eye.analyse):
+    """Folded eye of a record of ``stream``, drawn over the stream's window; ``analyse`` finds its eye."""
     time, output, source = spicedata.read_vectors(path, vectors)
-    found = eye.analyse(time, output, source)
+    found = analyse(time, output, source)
 
-    settled = time >= prbs.START + len(prbs.BITS) * prbs.UI
-    centre = prbs.START + found.delay
+    settled = (time >= stream.window[0]) & (time <= stream.window[1])
+    centre = stream.start + found.delay
     folded = np.mod(time[settled] - centre + prbs.UI, 2 * prbs.UI) - prbs.UI
     level = output[settled] - np.mean(output[settled])
 

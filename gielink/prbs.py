@@ -9,10 +9,20 @@ settling and the eye is read over the rest.  The eye readers take their timing f
 cannot disagree.
 
     prbs7_20g           three periods of PRBS7 (x^7 + x^6 + 1)
-    prbs7_settled_20g   the same behind a settling square wave
+    prbs7_settled_20g   two periods of PRBS7 behind a settling square wave
     cid72_settled_20g   PRBS7, 72 ones, PRBS7, 72 zeros, PRBS7, the consecutive
                         identical digit (CID) pattern of SDH/SONET receiver
                         tests, behind a settling square wave
+
+The square wave ahead of the settled patterns has the pattern's levels and a
+duty of one half, so the amplifier's coupling, whose level follows the mean of
+a clipped wave with a time constant near 46 ns at typical, reaches the level
+that the pattern holds it at.  Its halves are long and its edges slow,
+because the simulator's cost is in the edges, not in the flat tops.  Each
+half tilts a coupled level by a ramp, so the wave ends in the middle of a
+half, where the ramp crosses its mean: whole periods, low half first, then
+a low half of half length.  The pattern's first period is left for the
+rest of the path's memory to forget the wave.
 """
 import argparse
 import os
@@ -31,8 +41,9 @@ UI = UI_PS * 1e-12
 EDGE = EDGE_PS * 1e-12
 
 HOLD_PS = 1000000
-SETTLE_HALF_PS = 1000
-SETTLE_PERIODS = 50
+SETTLE_HALF_PS = 5000
+SETTLE_PERIODS = 16
+SETTLE_EDGE_PS = 200
 
 
 def prbs7(length=LENGTH):
@@ -82,6 +93,14 @@ class Stream:
     notes: tuple = ()
     settle_periods: int = 0
     settle_half_ps: int = SETTLE_HALF_PS
+    settle_edge_ps: int = SETTLE_EDGE_PS
+
+    @property
+    def settle_ps(self):
+        """Length of the settling square wave: whole periods and a last low half of half length."""
+        if not self.settle_periods:
+            return 0
+        return 2 * self.settle_periods * self.settle_half_ps + self.settle_half_ps // 2
 
     @property
     def include(self):
@@ -89,7 +108,7 @@ class Stream:
 
     @property
     def start_ps(self):
-        return START_PS + 2 * self.settle_periods * self.settle_half_ps
+        return START_PS + self.settle_ps
 
     @property
     def stop_ps(self):
@@ -111,10 +130,11 @@ class Stream:
         """PWL corners of the settling square wave and the pattern."""
         points = [(0, 0)]
         level = 0
-        for half in range(2 * self.settle_periods):
+        halves = 2 * self.settle_periods + 1 if self.settle_periods else 0
+        for half in range(halves):
             target = 1 if half % 2 else -1
             edge = START_PS + half * self.settle_half_ps
-            points += [(edge, level), (edge + EDGE_PS, target)]
+            points += [(edge, level), (edge + self.settle_edge_ps, target)]
             level = target
         return points + pattern_corners(self.pattern, self.start_ps, level)
 
@@ -139,14 +159,25 @@ CID72 = Stream(
 
 # the receive path's eye benches send a square wave of +/-amp ahead of the
 # pattern, so that its window sees the amplifier's coupling settled
-SETTLE_ABOUT = (f"a square wave of +/-amp with {SETTLE_HALF_PS} ps halves ahead of the pattern settles the "
-                "amplifier's coupling, whose level follows the mean of a clipped wave")
+SETTLE_ABOUT = (f"a square wave of +/-amp with {SETTLE_HALF_PS} ps halves and {SETTLE_EDGE_PS} ps edges, ending "
+                "in a half of half length, settles the amplifier's coupling, whose level follows the mean "
+                "of a clipped wave")
 
-PRBS7_SETTLED = replace(PRBS7, name="prbs7_settled_20g", settle_periods=SETTLE_PERIODS, notes=(SETTLE_ABOUT,))
+PRBS7_SETTLED = Stream(
+    name="prbs7_settled_20g",
+    pattern=tuple(BITS * 2),
+    lead=LENGTH,
+    about=PRBS7.about,
+    layout=f"2 periods of {LENGTH} bits",
+    notes=(SETTLE_ABOUT,),
+    settle_periods=SETTLE_PERIODS,
+)
 CID72_SETTLED = replace(CID72, name="cid72_settled_20g", settle_periods=SETTLE_PERIODS,
                         notes=CID72.notes + (SETTLE_ABOUT,))
 
-STREAMS = {stream.name: stream for stream in (PRBS7, CID72, PRBS7_SETTLED, CID72_SETTLED)}
+# the amplifier's own eye bench reads prbs7_20g from its operating point; the
+# receive path's read the settled patterns
+STREAMS = {stream.name: stream for stream in (PRBS7, PRBS7_SETTLED, CID72_SETTLED)}
 
 INCLUDE = PRBS7.include
 SUBCIRCUIT = PRBS7.name
@@ -172,8 +203,8 @@ def corners(pattern=PATTERN):
 def settle_text(stream):
     if not stream.settle_periods:
         return ""
-    return (f"{stream.settle_periods} periods of a square wave of {2 * stream.settle_half_ps} ps, "
-            f"then from {stream.start_ps} ps ")
+    return (f"{stream.settle_periods} periods of a square wave of {2 * stream.settle_half_ps} ps and a low half "
+            f"of {stream.settle_half_ps // 2} ps, then from {stream.start_ps} ps ")
 
 
 def include_text(stream=PRBS7):

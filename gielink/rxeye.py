@@ -1,15 +1,16 @@
 """Differential eye and deterministic jitter of the receive path gielink_rx.
 
-The eye benches drive the input from a pattern of gielink.prbs and write the
-vectors time, v(outp,outn) and v(p1,vss):
+The eye benches drive the input from a settled pattern of gielink.prbs and
+write the vectors time, v(outp,outn) and v(p1,vss):
 
     pattern             bench                 record
-    prbs7_20g           benches/rx_eye.sp     rx_eye.txt
-    cid72_20g           benches/rx_cid.sp     rx_cid.txt
+    prbs7_settled_20g   benches/rx_eye.sp     rx_eye.txt
+    cid72_settled_20g   benches/rx_cid.sp     rx_cid.txt
 
-The settled patterns (prbs7_settled_20g, cid72_settled_20g) run a square
-wave ahead of the same bits and write the same records, for the comparison
-with a settled path outside CI.
+Each pattern runs a square wave of its own levels ahead of its bits, so that
+the path's slow levels (the amplifier's coupling, which follows the mean of a
+clipped wave) have settled when its window opens; the eye is read in one run
+from a settled path.
 
 The source amplitude is a deck parameter and is not assumed here.  A record
 may begin anywhere before the pattern's first bit, since the benches keep
@@ -60,9 +61,8 @@ import numpy as np
 
 from . import FigureError, command, eye, parser, prbs, report, run_folder
 
-RECORDS = {"prbs7_20g": "rx_eye.txt", "cid72_20g": "rx_cid.txt",
-           "prbs7_settled_20g": "rx_eye.txt", "cid72_settled_20g": "rx_cid.txt"}
-FILE = RECORDS["prbs7_20g"]
+RECORDS = {"prbs7_settled_20g": "rx_eye.txt", "cid72_settled_20g": "rx_cid.txt"}
+FILE = RECORDS["prbs7_settled_20g"]
 VECTORS = ("time", "v(outp,outn)", "v(p1,vss)")
 
 WINDOW = prbs.PRBS7_SETTLED.window
@@ -173,8 +173,8 @@ def jitter(time, output, stream=prbs.PRBS7_SETTLED):
 
 def measure(argv=None):
     command = parser(__doc__.splitlines()[0])
-    command.add_argument("--pattern", choices=sorted(RECORDS), default="prbs7_20g",
-                         help="pattern of gielink.prbs that the bench sends (default prbs7_20g)")
+    command.add_argument("--pattern", choices=sorted(RECORDS), default="prbs7_settled_20g",
+                         help="pattern of gielink.prbs that the bench sends (default prbs7_settled_20g)")
     args = command.parse_args(argv)
     stream = prbs.STREAMS[args.pattern]
     time, output, source = eye.read(run_folder(args), RECORDS[args.pattern], VECTORS)

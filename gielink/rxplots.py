@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 import skrf  # noqa: E402
 
-from . import FigureError, command, plots, rxeye  # noqa: E402
+from . import FigureError, command, plots, prbs, rxeye  # noqa: E402
 
 
 def read_network(path):
@@ -77,7 +77,8 @@ def measure(argv=None):
         written += sparameter_plots(args.sparams, args.out)
     for name, path in eyes:
         written.append(plots.eye_plot(path, args.out, name=f"rx_eye_{name}.png", vectors=rxeye.VECTORS,
-                                      ylabel="v(outp,outn) less its mean (mV)"))
+                                      ylabel="v(outp,outn) less its mean (mV)", stream=prbs.PRBS7_SETTLED,
+                                      analyse=lambda *record: rxeye.analyse(*record, prbs.PRBS7_SETTLED)))
     for path in written:
         print(f"wrote {path}")
 

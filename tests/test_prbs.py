@@ -70,23 +70,24 @@ def test_include_is_up_to_date(stream):
 
 def test_include_writer(tmp_path, capsys):
     assert prbs.main(["--out", str(tmp_path)]) == 0
-    assert sorted(os.listdir(tmp_path)) == ["cid72_20g.inc", "cid72_settled_20g.inc", "prbs7_20g.inc", "prbs7_settled_20g.inc"]
+    assert sorted(os.listdir(tmp_path)) == ["cid72_settled_20g.inc", "prbs7_20g.inc", "prbs7_settled_20g.inc"]
     text = (tmp_path / "cid72_settled_20g.inc").read_text()
     assert text == prbs.include_text(prbs.CID72_SETTLED)
-    assert "then from 102000 ps prbs7, 72 ones" in text and "last bit ends at 128250 ps" in text
+    assert "then from 164500 ps prbs7, 72 ones" in text and "last bit ends at 190750 ps" in text
     assert ".subckt cid72_settled_20g p n" in text
-    assert "cid72_settled_20g.stop_ps = 128250" in capsys.readouterr().out
+    assert "cid72_settled_20g.stop_ps = 190750" in capsys.readouterr().out
 
 
 def test_settled_stream_timing():
     stream = prbs.PRBS7_SETTLED
-    assert stream.pattern == prbs.PRBS7.pattern
-    assert stream.start == pytest.approx(2e-9 + 50 * 2e-9)
-    assert stream.window == pytest.approx((stream.start + 127 * 50e-12, stream.start + 381 * 50e-12))
-    # a whole number of square-wave periods, so the wave is balanced and ends high
+    assert stream.pattern == tuple(prbs.BITS * 2)
+    # sixteen periods of 10 ns and a last low half of 2.5 ns
+    assert stream.start == pytest.approx(2e-9 + 16 * 10e-9 + 2.5e-9)
+    assert stream.window == pytest.approx((stream.start + 127 * 50e-12, stream.start + 254 * 50e-12))
+    # whole square-wave periods, balanced, then the low half of half length
     corners = stream.corners()
     square = [level for time, level in corners if prbs.START_PS < time <= stream.start_ps]
-    assert square[0] == -1 and square[-1] == 1
+    assert square[0] == -1 and square[-1] == -1
     assert prbs.PRBS7.corners() == prbs.corners()
 
 
@@ -117,10 +118,11 @@ def test_settled_include_runs_in_ngspice(tmp_path, stream):
     assert np.allclose(np.interp(stream.start + (slots + 0.5) * prbs.UI, time, source), expected, atol=1e-9)
     assert np.all(source[time < prbs.START] == 0.0)
 
-    # the square wave, low first, 1 ns a half
+    # the square wave, low first, 5 ns a half, then a low half of 2.5 ns
     halves = np.arange(2 * stream.settle_periods)
-    levels = np.interp(prbs.START + (halves + 0.5) * 1e-9, time, source)
+    levels = np.interp(prbs.START + (halves + 0.5) * 5e-9, time, source)
     assert np.allclose(levels, np.where(halves % 2, 0.03, -0.03), atol=1e-9)
+    assert np.interp(stream.start - 1e-9, time, source) == pytest.approx(-0.03, abs=1e-9)
 
 
 def test_include_runs_in_ngspice(tmp_path):

@@ -6,7 +6,8 @@ from conftest import figures
 from gielink import FigureError, eye, prbs, rxeye, spicedata
 
 FIGURES = {"opening_pct", "swing_mvpp", "eye_polarity", "eye_delay_ps", "dj_ui", "dj_ps", "crossings"}
-PRBS7, CID72 = prbs.PRBS7, prbs.CID72
+# the receive path's benches send the settled patterns
+PRBS7, CID72 = prbs.PRBS7_SETTLED, prbs.CID72_SETTLED
 
 # the edges that end the blocks of 72 ones and of 72 zeros
 AFTER_ONES, AFTER_ZEROS = 199, 398
@@ -56,7 +57,7 @@ def measure(tmp_path, capsys, **record):
 
 def measure_cid(tmp_path, capsys, **record):
     write_stream(str(tmp_path / "rx_cid.txt"), CID72, **record)
-    assert rxeye.main(["--dir", str(tmp_path), "--pattern", "cid72_20g"]) == 0
+    assert rxeye.main(["--dir", str(tmp_path), "--pattern", "cid72_settled_20g"]) == 0
     return figures(capsys.readouterr().out)
 
 
@@ -116,15 +117,17 @@ def test_chatter_and_missing_transitions_fail():
 
 @pytest.mark.parametrize("stream", [prbs.PRBS7_SETTLED, prbs.CID72_SETTLED], ids=["prbs7", "cid72"])
 def test_timing_follows_the_settling_wave(stream):
-    assert stream.start == pytest.approx(2e-9 + 50 * 2e-9)
-    assert stream.window[0] == pytest.approx(stream.start + 127 * prbs.UI)
+    assert stream.start == pytest.approx(2e-9 + 16 * 10e-9 + 2.5e-9)
+    assert stream.window[0] == pytest.approx(stream.start + stream.lead * prbs.UI)
     assert stream.stop == pytest.approx(stream.start + len(stream.pattern) * prbs.UI)
 
 
 def test_cid_window_transitions():
     # two edges a block of identical digits, and 63 inside each whole PRBS7 block
     assert rxeye.transitions(CID72) == 2 + 63 + 2 + 63
-    assert rxeye.transitions(PRBS7) == 128
+    # one whole period of PRBS7 in the settled window, two in the amplifier's
+    assert rxeye.transitions(PRBS7) == 64
+    assert rxeye.transitions(prbs.PRBS7) == 128
 
 
 @pytest.mark.parametrize("after_ones, after_zeros", [(3e-12, -1e-12), (1e-12, -3e-12)])
@@ -164,7 +167,7 @@ def test_wrong_pattern_fails(tmp_path):
     path = str(tmp_path / "rx_cid.txt")
     write_stream(path, CID72, amplitude=0.2, polarity=1, delay=80e-12)
     time, output, source = spicedata.read_vectors(path, rxeye.VECTORS)
-    with pytest.raises(FigureError, match="pattern prbs7_20g"):
+    with pytest.raises(FigureError, match="pattern prbs7_settled_20g"):
         rxeye.analyse(time, output, source, PRBS7)
 
 
@@ -172,14 +175,14 @@ def test_unsettled_record_fails_as_settled(tmp_path, capsys):
     # a record of the plain PRBS7 source, read as the settled pattern
     cases.write_rx_eye(str(tmp_path / "rx_eye.txt"), amplitude=0.2, polarity=1, delay=137e-12)
     assert rxeye.main(["--dir", str(tmp_path), "--pattern", "prbs7_settled_20g"]) == 1
-    assert "the pattern runs from 1.02e-07 to 1.2105e-07 s" in capsys.readouterr().err
+    assert "the pattern runs from 1.645e-07 to 1.772e-07 s" in capsys.readouterr().err
 
 
 def test_record_that_starts_late_fails(tmp_path, capsys):
     write_stream(str(tmp_path / "rx_eye.txt"), PRBS7, amplitude=0.2, polarity=1, delay=80e-12,
                  begin=PRBS7.start + 1e-9)
     assert rxeye.main(["--dir", str(tmp_path)]) == 1
-    assert "record covers 3e-09" in capsys.readouterr().err
+    assert "record covers 1.655e-07" in capsys.readouterr().err
 
 
 def test_coarse_step_in_window_fails(tmp_path):
@@ -194,7 +197,7 @@ def test_short_record_fails(tmp_path, capsys):
     path = tmp_path / "rx_eye.txt"
     write_stream(str(path), PRBS7, amplitude=0.2, polarity=1, delay=137e-12)
     lines = path.read_text().splitlines(keepends=True)
-    path.write_text("".join(lines[:15000]))
+    path.write_text("".join(lines[:6000]))
     assert rxeye.main(["--dir", str(tmp_path)]) == 1
     captured = capsys.readouterr()
     assert captured.out == "" and "record covers" in captured.err
@@ -217,5 +220,5 @@ def test_missing_record_fails(tmp_path, capsys):
 
 def test_missing_cid_record_fails(tmp_path, capsys):
     write_stream(str(tmp_path / "rx_eye.txt"), PRBS7, amplitude=0.2, polarity=1, delay=137e-12)
-    assert rxeye.main(["--dir", str(tmp_path), "--pattern", "cid72_20g"]) == 1
+    assert rxeye.main(["--dir", str(tmp_path), "--pattern", "cid72_settled_20g"]) == 1
     assert "rx_cid.txt: file not found" in capsys.readouterr().err

@@ -1,14 +1,15 @@
 import os
 
 import cases
-from gielink import rxplots, rxsparams, sparams
+from gielink import prbs, rxplots, rxsparams, sparams
 
 
 def test_rx_plots_written(tmp_path, capsys):
     cases.write_rx_sparams(str(tmp_path))
     assert rxsparams.main(["--dir", str(tmp_path)]) == 0
     touchstone = str(tmp_path / "gielink_rx.s3p")
-    cases.write_rx_eye(str(tmp_path / "rx_eye.txt"), amplitude=0.35, polarity=-1, delay=80e-12, shifts=(2e-12, -2e-12))
+    cases.write_rx_eye(str(tmp_path / "rx_eye.txt"), amplitude=0.35, polarity=-1, delay=80e-12, shifts=(2e-12, -2e-12),
+                       stream=prbs.PRBS7_SETTLED)
     out = tmp_path / "plots"
     assert rxplots.main(["--sparams", touchstone, touchstone, "--eye", f"40mvpp={tmp_path / 'rx_eye.txt'}",
                          "--out", str(out)]) == 0

@@ -162,20 +162,23 @@ def write_rx_sparams(folder, frequency=RX_FREQUENCY, swapped=False):
         write_wrdata(os.path.join(folder, f"rx_drive{driven + 1}.txt"), columns)
 
 
-def write_rx_eye(path, amplitude, polarity, delay, shifts=(0.0,), ramp=20e-12, source_amplitude=0.15, step=1e-12):
-    """Differential NRZ output whose edges follow the pattern after ``delay``.
+def write_rx_eye(path, amplitude, polarity, delay, shifts=(0.0,), ramp=20e-12, source_amplitude=0.15, step=1e-12,
+                 stream=prbs.PRBS7):
+    """Differential NRZ output whose edges follow the stream's pattern after ``delay``.
 
     Transition k is a linear ramp of ``ramp`` centred on its bit edge plus
     delay plus shifts[k % len(shifts)], so it crosses zero exactly there.
-    Returns the crossing times.
+    The record starts at 0, or 1 ns ahead of the pattern behind a settling
+    wave, as the benches keep it.  Returns the crossing times.
     """
-    time = np.arange(0.0, prbs.STOP + 200e-12, step)
-    corners = np.array(prbs.corners(), dtype=float)
+    begin = stream.start - 1e-9 if stream.settle_periods else 0.0
+    time = np.arange(begin, stream.stop + 200e-12, step)
+    corners = np.array(stream.corners(), dtype=float)
     source = source_amplitude * np.interp(time, corners[:, 0] * 1e-12, corners[:, 1])
 
-    levels = np.where(np.asarray(prbs.PATTERN) == 1, 1.0, -1.0)
+    levels = np.where(np.asarray(stream.pattern) == 1, 1.0, -1.0)
     edges = np.nonzero(np.diff(levels))[0] + 1
-    centres = prbs.START + edges * prbs.UI + delay + np.resize(np.asarray(shifts, dtype=float), len(edges))
+    centres = stream.start + edges * prbs.UI + delay + np.resize(np.asarray(shifts, dtype=float), len(edges))
     knots = np.stack([centres - ramp / 2, centres + ramp / 2], -1).ravel()
     values = np.stack([levels[edges - 1], levels[edges]], -1).ravel()
     output = polarity * amplitude * np.interp(time, knots, values)

@@ -210,7 +210,10 @@ benches/rx_loop.sp on a copy of gl_limiter that `make gds` writes with the
 loop opened for AC (gielink.rxloop).
 
 Results of the receive path on commit a9f10f4 (schematic gl_limiter with
-its wire loads and bottom plates, extracted gl_core). The S-parameter, loop
+its wire loads and bottom plates, extracted gl_core), with the PRBS7 eye,
+jitter and CID rows read from a settled path by the eye benches of the
+commit that carries this text (`signoff sim signoff/gielink.toml rx_eye
+rx_cid --samples 0 -j 8` on its tree, every locked corner, 2026-12-24). The S-parameter, loop
 and limiting-stage rows come from the `signoff run` of `.ci/run` on a clean
 clone of commit 2d4261c, whose circuits are those of a9f10f4 (the run was
 stopped once these benches had finished at every corner). The other figures
@@ -229,22 +232,22 @@ says so. CI's `signoff run` prints every row at every corner.
 | Differential S22, 0.1 to 12 GHz | at most -10 dB | -17.2 dB | -17.2 dB | -16.2 dB (slow) |
 | Least Rollett K, 0.1 to 60 GHz | above 1 | 313 | 872 | 242 (hot, high) |
 | Sensitivity, 14.1 x input rms noise from .noise (estimate for a bit error ratio of 1e-12) | at most 4 mVpp | 2.43 mVpp | 3.37 mVpp | 3.96 mVpp (hot, low) |
-| Eye at outp - outn, PRBS7 20 Gb/s, 40 mVpp in | at least 70% | 98.8% | | |
-| Jitter (zero-crossing spread), 15 mVpp in | at most 0.15 UI | | | |
-| Jitter, 200 mVpp in | at most 0.15 UI | | 0.224 UI (open) | 0.335 UI (cold, low) |
+| Eye at outp - outn, PRBS7 20 Gb/s, 40 mVpp in (worst over 15, 40 and 200 mVpp) | at least 70% | 98.9% | 99.4% | 93.8% (fast, high, 200 mVpp) |
+| Jitter (zero-crossing spread), 15 mVpp in | at most 0.15 UI | 0.055 UI | 0.055 UI | 0.096 UI (slow, high) |
+| Jitter, 40 mVpp in | at most 0.15 UI | 0.027 UI | 0.038 UI | 0.088 UI (slow, low) |
+| Jitter, 200 mVpp in | at most 0.15 UI | 0.080 UI | 0.116 UI | 0.201 UI (fast, low; open, also slow and cold) |
 | Data after a RANGE edge, 15 mVpp of 64-bit runs | every bit right from 500 ns on | no wrong bit (edge to high) | no wrong bit (edge to low) | 50 ns (slow, edge to high) |
-| Long runs, 72-bit CID pattern, jitter at 15 and 40 mVpp | at most 0.15 UI | 0.092 / 0.065 UI | 0.070 / 0.051 UI | 0.152 UI (slow, high, 40 mVpp, open) |
-| Long runs, 72-bit CID pattern, eye | at least 70% | 99.2% | 96.6% | 93.1% (slow, low, 15 mVpp) |
+| Long runs, 72-bit CID pattern, jitter at 15 and 40 mVpp | at most 0.15 UI | 0.099 / 0.083 UI | 0.083 / 0.058 UI | 0.172 UI (slow, high, 40 mVpp; open, also 0.154 UI at 15 mVpp) |
+| Long runs, 72-bit CID pattern, eye | at least 70% | 99.2% | 96.8% | 92.8% (slow, low, 15 mVpp) |
 | Data after PD falls, 15 mVpp of 64-bit runs | every bit right from 500 ns on | 162 ns | 236 ns | 281 ns (cold, low) |
 | Input-referred offset of the limiting stage, 30 mismatch samples | at most 1 mV | 0.27 mV at most | | typical only |
 | Supply current of the limiting stage | at most 35 mA | 34.0 mA | | typical only |
 | Supply current of the path | at most 50 mA (high range) | 46.4 mA | 37.6 mA | typical only |
 
-The RANGE, PD and CID rows at every corner come from `signoff sim
-signoff/gielink.toml rx_cid rx_wake rx_range` on commit e806c74's circuits
-(-j 8). The PRBS7 eye and jitter rows at the other corners were not run on
-the final circuits; CI's run gives them. The CID jitter misses at slow in
-the high range at 40 mVpp and is listed in signoff/pending. The offset, supply and kick figures come from the
+The RANGE and PD rows at every corner come from `signoff sim
+signoff/gielink.toml rx_wake rx_range` on commit e806c74's circuits (-j 8).
+The CID jitter misses at slow in the high range and is listed in
+signoff/pending. The offset, supply and kick figures come from the
 schematic gl_core on the same circuits (the offset loop's resistor into
 trim was then 500 ohm as now).
 
@@ -258,22 +261,30 @@ hot, where the correction reaches 15 mV downwards). These figures come
 from a testbench of the amplifier alone with a current source on trim, run
 outside CI.
 
+The eye benches read a settled path. Ahead of each pattern the source sends
+160 ns of a square wave of the pattern's own levels (5 ns halves, 200 ps
+edges, ending in the middle of a half, where the coupled levels that each
+half tilts cross their mean), so the amplifier's coupling capacitors, which
+follow the mean of a clipped wave with a time constant near 46 ns at
+typical, have settled when the window opens. The first PRBS7 period is left
+unread and the second is read. Runs of 2 us outside CI read the same jitter
+within 0.002 UI, so the offset loop has nothing left to settle that the eye
+sees. Read from the operating point, as before, the jitter at 200 mVpp at
+typical was 0.224 UI (low range) and 0.087 UI (high range).
+
 The long-run rows use the 72-bit consecutive-identical-digit pattern of
 SDH/SONET receiver tests (PRBS7, 72 ones, PRBS7, 72 zeros, PRBS7). The
 cells' 20 kohm base feeds put the amplifier's coupling corner near 6 MHz,
-and the limiting stage's own low cut-off is below 1 MHz. The low-frequency
-response of the cells is the same on the extracted and the schematic core
-within 0.1 dB from 1 MHz to 1 GHz, so the coupling corner does not explain
-why the drawn core spreads long runs more than the schematic does: at
-typical and 40 mVpp, before the trim pin was added, the CID jitter read
-0.059 and 0.077 UI (low, high range) on the extracted core and 0.030 and
-0.056 UI on the schematic core. What the drawn core adds is not found yet.
+and the limiting stage's own low cut-off is below 1 MHz. At slow in the
+high range the PRBS7 block after the 72 ones is read with a threshold
+offset that decays over tens of ns, and the jitter reaches 0.154 and
+0.172 UI at 15 and 40 mVpp; its source is not confirmed yet.
 
-The jitter at 200 mVpp in the low range misses at every corner, 0.16 to
-0.34 UI. The amplifier's low range drives its cells far past their bias
-current at that level, so its output swings asymmetrically, and the
-limiting stage, whose reference is now the output's quiescent level, slices
-it near its clipped side. It stays listed in signoff/pending.
+The jitter at 200 mVpp misses at slow (both ranges), fast (low range) and
+cold (both ranges), 0.164 to 0.201 UI. Most of it is duty-cycle distortion,
+0.08 to 0.11 UI between the mean rising and the mean falling crossing, with
+the amplifier's output clipped asymmetrically at that level; the offset
+loop leaves it in place. It stays listed in signoff/pending.
 
 `make rx` runs the S-parameters and the eyes at typical in both ranges and
 draws the gain, the match and the eyes under build/rx/typ.
@@ -361,7 +372,11 @@ until every cell's current is within 1% of its final value.
 
 The power-down current is at most 1.9 nA (hot) and the wake-up at most
 179 ns (cold, low range) over the locked corners, from `make power-down` on
-commit 6bfed66. RANGE switching settles within 1% in 89 to 111 ns to the
+commit 6bfed66. With the replica cell and the 20 kohm base feeds the
+wake-up is slower: at most 432 ns (cold, low range; 266 and 363 ns at
+typical), the power-down current at most 2.0 nA (hot) and S11 in power-down
+at most -15.2 dB (fast), from `signoff sim signoff/gielink.toml power_down`
+at every locked corner on commit 859d361. RANGE switching settles within 1% in 89 to 111 ns to the
 high range and 56 to 77 ns to the low range, and the cell current never moves
 back against the step by more than 0.27% of it (`make switching`, same
 commit).
@@ -575,9 +590,8 @@ The section Layout gives each pin's position and width.
 ## Open items
 
 signoff/pending lists what is not met or not built. The jitter at 200 mVpp
-in the low range misses at every corner. The eye benches read the path from
-the operating point on, because a settling segment tripled their run time
-(pending row rx_settled_eyes). gl_limiter is not drawn, so its layout,
+misses at slow, fast and cold, and the CID jitter at slow in the high
+range. gl_limiter is not drawn, so its layout,
 abstract and extraction are open, and every receive-path row holds its
 schematic. One 'tool:' item remains: signoff's extraction gives
 capacitance only, so the rails' inductance is estimated from the drawn
