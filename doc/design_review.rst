@@ -366,14 +366,19 @@ same targets on commit 6bfed66.
        from the old bench, ``signoff sim`` on the tree of commit 859d361 and
        a copy of its deck in the high range, outside CI; the latter from
        ``signoff sim signoff/gielink.toml rx_eye rx_cid`` on the tree of
-       this change). Two runs of 2 us outside CI read the same jitter
-       within 0.002 UI as 160 ns of the same wave, so the offset loop has
-       nothing left to settle that the eye sees.
-     - Closed: every eye bench reads a settled path within one run, in
-       2.7 to 6.3 minutes a run (eight sharing the machine). rx_jitter at
-       200 mVpp still misses at slow, fast and cold (worst 0.201 UI, fast, low range), listed in
-       signoff/pending with its analysis; the 15 and 40 mVpp figures are
-       at most 0.097 UI at every corner.
+       this change). Two runs of 2 us of the same wave outside CI read
+       the same jitter within 0.002 UI as 160 ns of it. The wave's few
+       edges leave the offset loop near its operating point, though: under
+       PRBS7 the duty-cycle error at 200 mVpp moves the output's mean by
+       about 20 mV, which the loop would correct over microseconds, so the
+       200 mVpp figures are read before the loop has acted on that.
+     - Every eye bench reads the path with the amplifier's coupling
+       settled, within one run, in 2.7 to 6.3 minutes a run (eight sharing
+       the machine); the offset loop's answer to PRBS7 traffic is not
+       settled in the window, and stays open with rx_jitter. rx_jitter at
+       200 mVpp still misses at slow, fast and cold (worst 0.201 UI, fast,
+       low range), listed in signoff/pending with its analysis; the 15 and
+       40 mVpp figures are at most 0.097 UI at every corner.
    * - 26
      - Headroom in overload: the headroom rows read the 40 mVpp eye only,
        and at 200 mVpp VCE reached 1.50 V and VBC 0.36 V.

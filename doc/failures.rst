@@ -567,8 +567,9 @@ at every corner, before and after the change). The wave now ends in the
 middle of a half, where the ramp crosses its mean, and the first PRBS7
 period is left for the rest of the path's memory. Two runs of 2 us of the
 old wave outside CI (typical, 200 mVpp, high range; slow, 40 mVpp, high
-range, CID) read the same jitter within 0.002 UI as its 160 ns, so the
-offset loop adds nothing measurable after 160 ns.
+range, CID) read the same jitter within 0.002 UI as its 160 ns. The
+wave's few edges leave the offset loop near its operating point, so this
+says nothing of what the loop does under PRBS7.
 
 Steps across an edge after a long run
 -------------------------------------
@@ -598,7 +599,8 @@ clipped side of the asymmetric wave, and the zero crossings spread by
 core (0.135 UI at typical on the schematic core). Read from a settled path
 it is 0.116 UI at typical and 0.16 to 0.20 UI at slow, fast and cold, most
 of it duty-cycle distortion (0.08 to 0.11 UI between the mean rising and
-the mean falling crossing) that the offset loop leaves in place. The row
+the mean falling crossing), read before the offset loop, which settles
+over microseconds, has acted on the mean that it gives under PRBS7. The row
 stays listed.
 
 Operating points lost in CI with the replica
