@@ -370,12 +370,14 @@ same targets on commit 6bfed66.
        the same jitter within 0.002 UI as 160 ns of it. The wave's few
        edges leave the offset loop near its operating point, though: under
        PRBS7 the duty-cycle error at 200 mVpp moves the output's mean by
-       about 20 mV, which the loop would correct over microseconds, so the
-       200 mVpp figures are read before the loop has acted on that.
+       about 20 mV. A run outside CI with the loop's filter capacitor cut
+       tenfold and 150 ns of PRBS7 (fast, low range) still read 0.198 UI
+       and the same -17.7 mV mean, so whether the loop removes this error
+       in traffic is not known yet.
      - Every eye bench reads the path with the amplifier's coupling
        settled, within one run, in 2.7 to 6.3 minutes a run (eight sharing
        the machine); the offset loop's answer to PRBS7 traffic is not
-       settled in the window, and stays open with rx_jitter. rx_jitter at
+       known, and stays open with rx_jitter. rx_jitter at
        200 mVpp still misses at slow, fast and cold (worst 0.201 UI, fast,
        low range), listed in signoff/pending with its analysis; the 15 and
        40 mVpp figures are at most 0.097 UI at every corner.

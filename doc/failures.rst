@@ -599,9 +599,10 @@ clipped side of the asymmetric wave, and the zero crossings spread by
 core (0.135 UI at typical on the schematic core). Read from a settled path
 it is 0.116 UI at typical and 0.16 to 0.20 UI at slow, fast and cold, most
 of it duty-cycle distortion (0.08 to 0.11 UI between the mean rising and
-the mean falling crossing), read before the offset loop, which settles
-over microseconds, has acted on the mean that it gives under PRBS7. The row
-stays listed.
+the mean falling crossing). It moves the output's mean under PRBS7 by
+about 20 mV, but a run with the offset loop's filter capacitor cut tenfold
+and 150 ns of PRBS7 left it in place (0.198 UI at fast, low range); why the
+loop does not act on it is not found yet. The row stays listed.
 
 Operating points lost in CI with the replica
 --------------------------------------------

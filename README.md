@@ -270,8 +270,10 @@ typical, have settled when the window opens. The first PRBS7 period is left
 unread and the second is read. Runs of 2 us of the wave outside CI read the
 same jitter within 0.002 UI. The wave's few edges leave the offset loop near
 its operating point, though, and under PRBS7 the duty-cycle error at
-200 mVpp moves the output's mean by about 20 mV, which the loop would
-correct over microseconds; the 200 mVpp figures are read before it has. Read from the operating point, as before, the jitter at 200 mVpp at
+200 mVpp moves the output's mean by about 20 mV. A run outside CI with the
+loop's filter capacitor cut tenfold and 150 ns of PRBS7 (fast, low range)
+read 0.198 UI and the same mean, so the loop did not act on it there
+either; why is not found yet. Read from the operating point, as before, the jitter at 200 mVpp at
 typical was 0.224 UI (low range) and 0.087 UI (high range).
 
 The long-run rows use the 72-bit consecutive-identical-digit pattern of
@@ -285,9 +287,9 @@ offset that decays over tens of ns, and the jitter reaches 0.154 and
 The jitter at 200 mVpp misses at slow (both ranges), fast (low range) and
 cold (both ranges), 0.164 to 0.201 UI. Most of it is duty-cycle distortion,
 0.08 to 0.11 UI between the mean rising and the mean falling crossing, with
-the amplifier's output clipped asymmetrically at that level; the bench
-reads it before the offset loop has acted on it (see above). It stays
-listed in signoff/pending.
+the amplifier's output clipped asymmetrically at that level, which the
+offset loop has not removed in any run so far (see above). It stays listed
+in signoff/pending.
 
 `make rx` runs the S-parameters and the eyes at typical in both ranges and
 draws the gain, the match and the eyes under build/rx/typ.
