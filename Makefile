@@ -57,7 +57,11 @@ rx: gds
 
 # signoff sim exits 1 on a missed row as well as on a failed run. Its status is
 # kept until the table is written, and the table fails by itself on a run
-# folder that is missing or incomplete.
+# folder that is missing or incomplete. The supply runs are the exception: they
+# give the datasheet every corner and range, while their row supply_current_high
+# holds at typical in the high range only and signoff sim judges it at every
+# corner and range that it runs (the high range draws more than 14 mA at
+# slow and hot), so their status is not kept; signoff run judges that row.
 corners: gds
 	rm -rf $(CORNERS)
 	@status=0; \
@@ -65,7 +69,8 @@ corners: gds
 	$(SIM) $(CONFIG) sparams eye noise compression headroom --corner $$corners --samples 0 \
 		-j $(JOBS) --out $(CORNERS)/benches || status=1; \
 	$(SIM) $(CONFIG) supply --corner $$corners --at range_high=0,1 --samples 0 \
-		-j $(JOBS) --out $(CORNERS)/supply || status=1; \
+		-j $(JOBS) --out $(CORNERS)/supply || \
+		echo "make corners: status of the supply runs not kept, their row holds at typical only"; \
 	$(SIM) $(CONFIG) sparams --corner typical --samples $(SAMPLES) -j $(JOBS) --out $(CORNERS)/mismatch || status=1; \
 	for corner in $$(echo $$corners | tr , ' '); do \
 		cp $(CORNERS)/benches/spec/sparams/$${corner}_range_high_1/gielink.s2p $(CORNERS)/$${corner}_high.s2p || exit 1; \

@@ -28,7 +28,10 @@ save v(p1) v(out) v(vcc) v(vss)
 
 * available input power -25 dbm for the small-signal gain, then -13 to -1 dbm
 * in 2 db steps, which brackets the compression point at every corner
-* each level settles three coupling time constants (30 ns) before the last 10 ns are kept
+* each level runs 40 ns from the operating point and its last 10 ns are kept. That
+* is not settled: the cells' rectified base current charges each coupling capacitor
+* through its 20 kohm base feed and keeps lowering the gain for about 100 ns more, so
+* the compression figures lie above the settled compression point
 alter @vp1[sin] = [ 0 0.0356 2e9 ]
 tran 10p 40n 0 10p
 linearize v(p1) v(out) v(vcc) v(vss)

@@ -97,9 +97,10 @@ same targets on commit 6bfed66.
        to 38 minutes a corner.
      - medium
      - The compression bench runs eight input levels (-25 dBm, then -13 to
-       -1 dBm in 2 dB steps), each settled 30 ns (three coupling time
-       constants) at a 10 ps maximum step, and takes the fundamental from the
-       last whole periods of the final 10 ns.
+       -1 dBm in 2 dB steps), each for 40 ns from the operating point at a
+       10 ps maximum step, and takes the fundamental from the last whole
+       periods of the final 10 ns. Since the 20 kohm base feeds that is not
+       settled (finding 33).
      - CI wall time printed by .ci/run: 102 s on a clean clone of commit
        7718bbc on 2026-12-22.
    * - 8
@@ -404,3 +405,10 @@ same targets on commit 6bfed66.
        40 mVpp); everywhere else it is at most 0.139 UI. The PRBS7 block
        after the 72 ones is read with a decaying threshold offset. Open,
        listed in signoff/pending.
+   * - 33
+     - The compression bench reads each level 30 to 40 ns into its tone,
+       one coupling time constant since the 20 kohm feeds, so its figures
+       lie high.
+     - medium
+     - Comment restated; figures withdrawn from the documents.
+     - Open: settle each level.

@@ -59,8 +59,6 @@ FIGURES = {
     ),
     "compression": (
         ("gain_small_db", "Gain at 2 GHz, -25 dBm in", "dB", ".2f"),
-        ("ip1db_dbm", "Input 1 dB compression at 2 GHz", "dBm", ".2f"),
-        ("op1db_dbm", "Output 1 dB compression at 2 GHz", "dBm", ".2f"),
     ),
     "supply": (
         ("idd_ma", "Supply current, IREF not included", "mA", ".2f"),
@@ -84,8 +82,18 @@ BENCH_RANGES = {
     "headroom": RANGES,
 }
 
-# the supply testbench's own measures in A, which it prints again as the mA figures
-SKIPPED = {"supply": {"idd_avg", "il0", "il1", "il2", "il3", "il4"}}
+# the supply testbench's own measures in A, which it prints again as the mA figures, and
+# the compression points, which the compression testbench reads before each level has
+# settled (COMPRESSION_WORDS)
+SKIPPED = {"supply": {"idd_avg", "il0", "il1", "il2", "il3", "il4"},
+           "compression": {"ip1db_dbm", "op1db_dbm"}}
+COMPRESSION_WORDS = [
+    "The compression points at 2 GHz are not given. The compression testbench reads each input level",
+    "30 to 40 ns after its tone starts, while the cells' rectified base current still charges the",
+    "coupling capacitors through the 20 kohm base feeds and lowers the gain, so its figures lie above",
+    "the settled compression point. The README, section Results, says how the stretch row on the output",
+    "1 dB compression point (at least -10 dBm) stands and names the run that shows it.",
+    ""]
 
 MODEL_FIGURES = {
     "model": (
@@ -589,12 +597,10 @@ def corner_data(folder, config, wanted):
     noise_runs = run_paths(benches, "noise", config, wanted)
     noise_files = [(corner, need_file(os.path.join(noise_runs[(corner, "high")], "noise.txt")),
                     float(config["corner_table"][corner]["temp"]) + 273.15) for corner in wanted]
-    compression_run = run_paths(benches, "compression", config, wanted)[(TYPICAL, "high")]
     eye_file = need_file(os.path.join(run_paths(benches, "eye", config, wanted)[(TYPICAL, "high")], "eye.txt"))
     jobs = [
         lambda out: plots.corner_sparameter_plots(touchstones, wanted, out),
         lambda out: plots.noise_plot(noise_files, out),
-        lambda out: plots.compression_plot(compression_run, out),
         lambda out: plots.eye_plot(eye_file, out, "eye_prbs7.png", plots.DATASHEET_DPI, (6, 3.6)),
     ]
     return ranges, spread, jobs, logged, sources
@@ -962,7 +968,8 @@ def render(sheet):
         "gielink-ladder is a 50-ohm distributed amplifier for the receive path of an optical-link chip in",
         "IHP SG13G2. Four cascode npn13G2 cells sit on two lumped artificial lines, and the RANGE pin",
         "switches the cell current between a high-gain and a low-gain range. The core gl_core holds the",
-        "cells, the bias block and the supply decoupling, and the line coils are placed outside it.",
+        "cells, a replica cell that gives the output's quiescent level on ref, the bias block and the",
+        "supply decoupling, and the line coils are placed outside it.",
         "", "::", ""]
     text += [("   " + line).rstrip() for line in sheet["diagram"]] + [""]
 
@@ -987,6 +994,8 @@ def render(sheet):
     for label in RANGES:
         text += heading(f"{label.capitalize()} range", "~")
         text += corner_table(sheet["ranges"][label], wanted)
+        if label == "high":
+            text += COMPRESSION_WORDS
 
     text += heading("Mismatch", "~")
     samples = sheet["spread"][0][1]["samples"]
@@ -1022,8 +1031,6 @@ def render(sheet):
     text += figure_lines("sparams_k.png", "Rollett K of both ranges at every locked corner.")
     text += figure_lines("noise_figure.png", "Noise figure of the high range at every locked corner, "
                          "against a 290 K source.")
-    text += figure_lines("compression.png", "Output against available input power at 2 GHz, high range, "
-                         "typical corner.")
     text += figure_lines("eye_prbs7.png", "PRBS7 eye at 20 Gb/s and 40 mVpp in, high range, typical corner.")
 
     text += sheet["switching"]

@@ -8,7 +8,9 @@ unit interval around the sampling instant that gielink.eye finds.
 
 The datasheet draws its plots with the functions below the command's own:
 S-parameters and K of both ranges at every corner, the noise figure at every
-corner, the compression sweep and the eye, each into a small PNG.
+corner and the eye, each into a small PNG. compression_plot draws the sweep of
+one compression run folder; the datasheet leaves it out while the compression
+testbench reads each level before it has settled.
 """
 import argparse
 import os

@@ -19,7 +19,8 @@ settings for a high range near 11.3 dB and a low range near 4.0 dB.
  vcc --50R-- ct ---LLL---+---LLL---+---LLL---+---LLL---+---LLL---- out
         0.25n     0.5n      0.5n      0.5n     0.25n
 
- iref, range, pd --> gl_bias --> vb, vcas (to every cell)
+ iref, range, pd --> gl_bias --> vb, vcas (to every cell and the replica)
+ vb, vcas, trim --> replica cell --> ref (the output's quiescent level)
 ```
 
 Each cell is four Nx = 4 npn13G2 common-emitter devices, each on its own
@@ -78,17 +79,18 @@ and the rail that the port returns to.
 
 The rows hold on the extracted core: gl_core is drawn by layout/gl_core.py,
 extracted with its wiring capacitance, and simulated inside the coils in
-every testbench. Figures are untrimmed. The rows of gain, bandwidth, match,
-K, eye, supply current and gain under mismatch, and the rail rows at the
-drawn pins, come from `signoff sim signoff/gielink.toml` of sparams, eye,
-supply and rails_pins at the five locked corners on the redrawn core with
-its replica (the working tree of commit 2d4261c, before trim's resistor went
-from 1 kohm to 500 ohm, which touches no amplifier figure). The other rows
-(noise, compression, headroom, model, power-down and the rail case fed at
-the left edge) come from `make corners`, `make power-down`,
-`make model-corners` and `make rails` on commit 6bfed66, before the replica
-and the 20 kohm base feeds, and were not rerun; CI's `signoff run` prints
-them all on the current core.
+every testbench. Figures are untrimmed. The rows from S21 down to the
+wake-up come from `make corners`, `make power-down` and
+`make model-corners`, run by `make datasheet` on 2026-12-24 on the working
+tree of the commit that carries this text, whose circuits, layout and
+testbenches are those of commit c2e72ca but for a comment in the
+compression testbench. The rail rows at the drawn pins come from
+`signoff sim signoff/gielink.toml rails_pins` at the five locked corners on
+the redrawn core with its replica (the working tree of commit 2d4261c,
+before trim's resistor went from 1 kohm to 500 ohm), and the rail rows fed
+at the left edge from `make rails` on commit 6bfed66, before the replica
+and the 20 kohm base feeds; neither was rerun. CI's `signoff run` prints
+every row on the current core.
 
 | Row | Limit | Typical, high | Typical, low | Worst (corner) | From |
 |---|---|---|---|---|---|
@@ -96,22 +98,22 @@ them all on the current core.
 | S21 at 1 GHz, low range | 2 to 6 dB | | 4.11 dB | 3.72 to 4.47 dB (hot, cold) | extracted core |
 | -3 dB bandwidth, high range | at least 14 GHz | 30.7 GHz | | 28.9 GHz (slow) | extracted core |
 | -3 dB bandwidth, low range | at least 14 GHz | | 30.2 GHz | 23.2 GHz (slow) | extracted core |
-| S11, 0.1 to 12 GHz | at most -8 dB | -23.4 dB | -23.0 dB | -19.1 dB or better (slow) | extracted core |
+| S11, 0.1 to 12 GHz | at most -8 dB | -23.4 dB | -23.0 dB | -19.3 dB (slow, low) | extracted core |
 | S22, 0.1 to 12 GHz | at most -8 dB | -23.1 dB | -23.1 dB | -19.07 dB (slow, low) | extracted core |
 | Rollett K, 0.1 to 60 GHz | above 1 | 8.10 | 29.1 | 6.85 (fast, high) | extracted core |
-| PRBS7 eye opening, high range | at least 55% | 93.6% | | 88.7% (slow) | extracted core |
-| Supply current, replica included (the limit holds for the high range) | at most 14 mA at typical | 12.51 mA | 3.62 mA | typical only | extracted core |
+| PRBS7 eye opening, high range | at least 55% | 93.5% | | 88.8% (slow) | extracted core |
+| Supply current, replica included (the limit holds for the high range) | at most 14 mA at typical | 12.48 mA | 3.62 mA | typical only | extracted core |
 | S21 with mismatch, high range, 30 samples | at least 9 dB | | | 11.14 dB | extracted core |
 | S21 with mismatch, low range, 30 samples | 2 to 6 dB | | | 3.73 to 4.43 dB | extracted core |
-| Noise figure at 5 GHz, high range (stretch) | at most 6 dB | 3.97 dB | | 4.62 dB (slow) | extracted core |
-| Output 1 dB compression at 2 GHz (stretch) | at least -10 dBm | 1.25 dBm | | -0.57 dBm (cold) | extracted core |
-| Least VCB of any cell npn13G2 | at least 0 V | 0.185 V | 0.243 V | 0.091 V (cold, high) | extracted core |
-| Greatest VCE of any cell npn13G2 | at most 1.45 V | 1.272 V | 1.275 V | 1.391 V (fast, low) | extracted core |
-| Model S21 against transistors, 0.1 to 10 GHz | within 0.5 dB | 0.052 dB | 0.084 dB | 0.120 dB (slow, low) | model against the extracted core |
-| Supply current in power-down, IREF excluded | at most 10 uA | 0.13 nA | 0.13 nA | 1.9 nA (hot) | extracted core |
-| S11 in power-down, 0.1 to 12 GHz | at most -8 dB | -20.1 dB | -20.1 dB | -15.3 dB (fast) | extracted core |
+| Noise figure at 5 GHz, high range (stretch) | at most 6 dB | 3.91 dB | | 4.56 dB (slow) | extracted core |
+| Output 1 dB compression at 2 GHz (stretch) | at least -10 dBm | holds, no figure (see below) | | above -7.0 dBm at every corner | extracted core |
+| Least VCB of any cell npn13G2 | at least 0 V | 0.182 V | 0.239 V | 0.094 V (cold, high) | extracted core |
+| Greatest VCE of any cell npn13G2 | at most 1.45 V | 1.276 V | 1.275 V | 1.391 V (fast, low) | extracted core |
+| Model S21 against transistors, 0.1 to 10 GHz | within 0.5 dB | 0.037 dB | 0.078 dB | 0.114 dB (slow, low) | model against the extracted core |
+| Supply current in power-down, IREF excluded | at most 10 uA | 0.16 nA | 0.16 nA | 2.0 nA (hot) | extracted core |
+| S11 in power-down, 0.1 to 12 GHz | at most -8 dB | -20.1 dB | -20.1 dB | -15.2 dB (fast) | extracted core |
 | S22 in power-down, 0.1 to 12 GHz | at most -8 dB | -23.0 dB | -23.0 dB | -19.0 dB (slow) | extracted core |
-| Wake-up, PD falling to every cell within 1% | at most 500 ns | 118.5 ns | 145 ns | 179 ns (cold, low) | extracted core |
+| Wake-up, PD falling to every cell within 1% | at most 500 ns | 266 ns | 363 ns | 432 ns (cold, low) | extracted core |
 | Rollett K with the rail model at 2x, 0.1 to 60 GHz | above 1 | 7.46 | 18.2 | 5.98 (fast, high) | schematic with wire loads and the rail model |
 | S11 and S22 with the rail model at 2x, 0.1 to 12 GHz | at most -8 dB | -16.8 dB | -20.4 dB | -15.5 dB (S11, fast, high) | schematic with wire loads and the rail model |
 | Ringing 3 to 5 ns after a 30 ps kick, rail model at 2x | at most 1% of the peak | 0.16% | 0.12% | 0.21% (slow, high) | schematic with wire loads and the rail model |
@@ -128,20 +130,37 @@ in both ranges. The rail rows come from the schematic core with the
 estimated wire load of every tap and the estimated rail model of the section
 Ground return, not from the extraction.
 
+The compression testbench reads each input level 30 to 40 ns after its
+tone starts. The cells' rectified base current then still charges the
+coupling capacitors through the 20 kohm base feeds and lowers the gain for
+about 100 ns more, so the testbench's compression figures, which CI prints,
+lie above the settled compression point and are not given here. The row
+holds: in a copy of the testbench's deck from the `make corners` run
+folders above, the tone held at -17 dBm of available power for 160 ns
+(run outside CI on 2026-12-24, every locked corner), the gain over the last 10 ns lies
+0.19 dB (hot) to 0.38 dB (cold) below the testbench's own gain at -25 dBm,
+and it moved by at most 0.003 dB between 120 and 160 ns. The gain is then
+less than 1 dB down at -17 dBm in, so the output 1 dB compression point
+lies above -17 dBm plus the small-signal gain less 1 dB, at least -7.0 dBm
+(slow), at every corner.
+
 The low-range bandwidth is least at slow, where the rppd terminations stand
 15% above the loaded line impedance, so S21 falls from its 1 GHz value by
 about 2 dB between 2 and 8 GHz. Returning the collector-line capacitors to
 vcc took the supply loop out of the collector line's shunt path and raised
 the figure from 15.7 to 23.3 GHz (Design failures, section Low-range
 bandwidth at slow). The crossings of the corners, with their mismatch runs
-and the eye at every crossing, are in doc/crossings.rst.
+and the eye at every crossing, are in doc/crossings.rst from a run on
+commit 6bfed66, before the replica and the 20 kohm base feeds. The
+datasheet's section Crossings of the corners gives the worst crossings of
+the current core, from `make crossings` in the same `make datasheet` run.
 
 ![S21 of both ranges at typical](doc/plots/s21.png)
 ![PRBS7 eye at 20 Gb/s, high range, typical](doc/plots/eye.png)
 
 The plots of S21, K and the eye are copied from the output of `make typ` on
-commit b985ce2 on 2026-12-23 (extracted core), which writes them with
-`python3 -m gielink.plots`.
+2026-12-24 on the same working tree as the rows above (extracted core),
+which writes them with `python3 -m gielink.plots`.
 
 ## Receive path
 
@@ -371,20 +390,20 @@ until every cell's current is within 1% of its final value.
 
 | Mode | RANGE | PD | Supply current at typical |
 |---|---|---|---|
-| High range | high | low | 10.41 mA |
-| Low range | low | low | 3.16 mA |
-| Power-down | either | high | 0.13 nA |
+| High range | high | low | 12.48 mA |
+| Low range | low | low | 3.62 mA |
+| Power-down | either | high | 0.16 nA |
 
-The power-down current is at most 1.9 nA (hot) and the wake-up at most
-179 ns (cold, low range) over the locked corners, from `make power-down` on
-commit 6bfed66. With the replica cell and the 20 kohm base feeds the
-wake-up is slower: at most 432 ns (cold, low range; 266 and 363 ns at
-typical), the power-down current at most 2.0 nA (hot) and S11 in power-down
-at most -15.2 dB (fast), from `signoff sim signoff/gielink.toml power_down`
-at every locked corner on commit 859d361. RANGE switching settles within 1% in 89 to 111 ns to the
-high range and 56 to 77 ns to the low range, and the cell current never moves
-back against the step by more than 0.27% of it (`make switching`, same
-commit).
+Over the locked corners the power-down current is at most 2.0 nA (hot),
+S11 in power-down at most -15.2 dB (fast), and the wake-up at most 432 ns
+(cold, low range; 266 ns in the high range and 363 ns in the low range at
+typical). The supply currents come from `make corners` and the rest from
+`make power-down`, both in the `make datasheet` run of the section Results.
+RANGE switching, read as the time until the collector line's current stays
+within 1% of its final value, takes 127 to 188 ns to the high range and 156
+to 209 ns to the low range (164 and 188 ns at typical), and the current
+never moves back against the step by more than 0.10% of it
+(`make switching` in the same run, every locked corner).
 
 ## Model
 
@@ -402,32 +421,32 @@ the worst S21 difference up to 10 GHz.
 
 `make model RANGE=hi PRBS=15` runs the bench at typical (CORNER= picks
 another locked corner) and prints the model's figures. At typical, from
-`make model RANGE=hi PRBS=15` on commit b985ce2 (the low range and the
-model's PRBS7 eye from `python3 -m gielink.model` on the same run folder,
-the transistors' S-parameters, noise figure and eye from `make corners` on
-commit 6bfed66, whose circuits and layout are those of b985ce2):
+`python3 -m gielink.model` with each range and with PRBS7 and PRBS15 on the
+typical run folder of `make model-corners` (the same post-processing that
+`make model` runs), and the transistors' figures from the same run folder
+and from `make corners`, all in the `make datasheet` run of the section
+Results:
 
 | Figure | Model, high | Transistors, high | Model, low | Transistors, low |
 |---|---|---|---|---|
-| S21 at 1 GHz | 11.19 dB | 11.22 dB | 3.97 dB | 3.98 dB |
-| -3 dB bandwidth | 31.0 GHz | 30.7 GHz | 30.4 GHz | 30.2 GHz |
-| Noise figure at 5 GHz | 3.59 dB | 3.97 dB | 4.73 dB | not run |
-| PRBS7 eye opening, 20 Gb/s | 96.5% | 92.5% | not run | not run |
-| PRBS15 eye opening, 20 Gb/s | 80.1% | not run | 79.3% | not run |
+| S21 at 1 GHz | 11.28 dB | 11.32 dB | 4.10 dB | 4.11 dB |
+| -3 dB bandwidth | 30.9 GHz | 30.7 GHz | 30.3 GHz | 30.2 GHz |
+| Noise figure at 5 GHz | 3.59 dB | 3.91 dB | 4.72 dB | not run |
+| PRBS7 eye opening, 20 Gb/s | 93.3% | 93.5% | 93.8% | not run |
+| PRBS15 eye opening, 20 Gb/s | 82.8% | not run | 86.1% | not run |
 
-The model's noise figure is 0.4 dB below the transistors'. The model leaves
+The model's noise figure is 0.3 dB below the transistors'. The model leaves
 out the noise of the bias block, of the base feeds and of the cascode
-devices, which the transistors carry. The model's PRBS7 eye is 3.9 points
-above the transistors', whose large-signal run the linear model does not
-follow. Over PRBS15 the eye closes to 80.1% because runs of up to 15 equal
-bits droop on the cells' coupling corner, which the 127-bit pattern of the
-transistor eye testbench does not reach.
+devices, which the transistors carry. The model's PRBS7 eye lies 0.2 points
+below the transistors'. Over PRBS15 the eye closes to 82.8% because
+runs of up to 15 equal bits droop on the cells' coupling corner, which the
+127-bit pattern of the transistor eye testbench does not reach.
 
-In the sweep that the same `make model RANGE=hi` run prints, the
+In the sweep that the same run prints for the high range, the
 gain-bandwidth product of the model grows with the number of identical cells
-up to about 200 GHz at ten to eleven cells and then falls, because the loss
+up to about 200 GHz at nine to eleven cells and then falls, because the loss
 of the base line grows with every section and its cells' input resistance.
-Four cells give 112.5 GHz (the transistors 111.8 GHz). The datasheet holds
+Four cells give 113.2 GHz (the transistors 112.9 GHz). The datasheet holds
 the sweep, its plot and the model at every corner.
 
 ## Planted faults
@@ -457,10 +476,10 @@ of `make corners`, `make crossings`, `make model-corners`, `make switching`
 and `make power-down`, and from the abstract, and stops with an error when
 any of them is missing or a pin can't be wired. `make datasheet` runs first
 each of those targets whose folder holds no table yet. The committed
-datasheet and its plots come from `make datasheet` on commit 0d051cb on
-2026-12-23, reading the run folders that those targets wrote on commit
-6bfed66 the same day, whose circuits, layout and testbenches are those of
-0d051cb.
+datasheet and its plots come from the `make datasheet` run of the section
+Results (2026-12-24, the circuits, layout and testbenches of commit
+c2e72ca). It gives no compression point, for the reason that section
+states.
 
 ## Layout
 
@@ -598,7 +617,10 @@ signoff/pending lists what is not met or not built. The jitter at 200 mVpp
 misses at slow, fast and cold, and the CID jitter at slow in the high
 range. gl_limiter is not drawn, so its layout,
 abstract and extraction are open, and every receive-path row holds its
-schematic. One 'tool:' item remains: signoff's extraction gives
+schematic. The compression testbench reads each level before it has
+settled (design review, finding 33), so its compression figures stay
+withdrawn until it settles each level; the stretch row holds (section
+Results). One 'tool:' item remains: signoff's extraction gives
 capacitance only, so the rails' inductance is estimated from the drawn
 geometry and the rail testbench stands in for its extraction. The rail model
 leaves out the rails' resistance and the mutual inductance between the vss
