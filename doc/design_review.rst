@@ -340,7 +340,7 @@ same targets on commit 6bfed66.
      - high
      - ref follows the cells, because the replica is a cell on their bias.
        The offset loop corrects the replica through its base feed (pin
-       trim, 500 ohm from vb, +/-40 uA), because the reference base sits
+       trim, 410 ohm from vb, +/-40 uA), because the reference base sits
        60 mV below vcc in the low range, where a first cut of the loop that
        fed it with a pmos source lost its balance at every RANGE edge
        (Design failures, section Reference base out of headroom in the low

@@ -987,7 +987,8 @@ def render(sheet):
         "supply-grid model and the coils. The Source column names the netlist of gl_core and the run",
         "folder. Against a one-sided limit the Over corners column holds the worst value and its",
         "corner, and otherwise the least and the greatest. A stretch limit is a goal that does not gate",
-        "sign-off. The figures are untrimmed.", ""]
+        "sign-off. The figures are untrimmed. The README, section Datasheet, names the commit and the",
+        "date of the runs that wrote these folders.", ""]
     text += ["The PD and RANGE pins set three modes. The supply current excludes IREF:", ""]
     text += list_table(["Mode", "PD", "RANGE", "Supply current at typical", "Greatest over the locked corners"],
                        sheet["modes"])

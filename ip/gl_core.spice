@@ -18,10 +18,11 @@ xbias vcc vss iref range pd vb vcas gl_bias
 * exactly as the cells do. Its 100 ohm is the collector line's 25 ohm (back
 * termination and load) scaled by four, drawn as half of one termination bar.
 xrep vss ref trim vcas vss gl_cascode
-* 500 ohm, through which the limiting stage's offset loop moves the replica's
-* base by up to +/-20 mV with +/-40 uA, which moves ref by about -28 to +36 mV
-* in the high range and +/-20 mV in the low one at typical. trim sits near vb,
-* where a current can be fed both ways.
+* 410 ohm at typical (372 to 447 ohm over the res corners, by the kit's model),
+* through which the limiting stage's offset loop moves the replica's base with
+* up to +/-40 uA, which moves ref by about -28 to +36 mV in the high range and
+* +/-20 mV in the low one at typical. trim sits near vb, where a current can be
+* fed both ways; the current returns through vb, which it moves as well.
 xrtrim vb trim vss rppd w=2e-6 l=2.9e-6
 xrref vcc ref vss rppd w=10e-6 l=3.58e-6
 * 2 pF with its bottom plate on vcc, so ref follows vcc as the output does

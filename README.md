@@ -28,7 +28,7 @@ rppd emitter resistor, under an Nx = 2 common-base device. The cell takes its
 signal from the base tap through a 2.47 pF cap_cmim into a 20 kohm rppd base
 feed from vb, two bars in series, which puts the coupling corner near 6 MHz.
 A fifth cell, the replica, sits beside the four on the same vcas with its
-input on vss and its base fed from vb through 500 ohm (pin trim). It drives
+input on vss and its base fed from vb through 410 ohm of rppd (pin trim). It drives
 100 ohm of rppd from vcc, the collector line's 25 ohm scaled by four, and so
 gives ref, the output's quiescent level, for the limiting stage. gl_bias mirrors IREF through sg13_hv devices into a replica
 of eight npn13G2 instances, which sets vb, and builds vcas from a VBE stack
@@ -81,16 +81,11 @@ The rows hold on the extracted core: gl_core is drawn by layout/gl_core.py,
 extracted with its wiring capacitance, and simulated inside the coils in
 every testbench. Figures are untrimmed. The rows from S21 down to the
 wake-up come from `make corners`, `make power-down` and
-`make model-corners`, run by `make datasheet` on 2026-12-24 on the working
-tree of the commit that carries this text, whose circuits, layout and
-testbenches are those of commit c2e72ca but for a comment in the
-compression testbench. The rail rows at the drawn pins come from
-`signoff sim signoff/gielink.toml rails_pins` at the five locked corners on
-the redrawn core with its replica (the working tree of commit 2d4261c,
-before trim's resistor went from 1 kohm to 500 ohm), and the rail rows fed
-at the left edge from `make rails` on commit 6bfed66, before the replica
-and the 20 kohm base feeds; neither was rerun. CI's `signoff run` prints
-every row on the current core.
+`make model-corners`, run by `make datasheet` on 2026-12-24 on a working
+tree whose circuits, layout and testbenches are those of commit c2e72ca
+but for comments. The rail rows come from `make rails` on the same
+working tree and day. CI's `signoff run` prints every row on the current
+core.
 
 | Row | Limit | Typical, high | Typical, low | Worst (corner) | From |
 |---|---|---|---|---|---|
@@ -114,9 +109,9 @@ every row on the current core.
 | S11 in power-down, 0.1 to 12 GHz | at most -8 dB | -20.1 dB | -20.1 dB | -15.2 dB (fast) | extracted core |
 | S22 in power-down, 0.1 to 12 GHz | at most -8 dB | -23.0 dB | -23.0 dB | -19.0 dB (slow) | extracted core |
 | Wake-up, PD falling to every cell within 1% | at most 500 ns | 266 ns | 363 ns | 432 ns (cold, low) | extracted core |
-| Rollett K with the rail model at 2x, 0.1 to 60 GHz | above 1 | 7.46 | 18.2 | 5.98 (fast, high) | schematic with wire loads and the rail model |
-| S11 and S22 with the rail model at 2x, 0.1 to 12 GHz | at most -8 dB | -16.8 dB | -20.4 dB | -15.5 dB (S11, fast, high) | schematic with wire loads and the rail model |
-| Ringing 3 to 5 ns after a 30 ps kick, rail model at 2x | at most 1% of the peak | 0.16% | 0.12% | 0.21% (slow, high) | schematic with wire loads and the rail model |
+| Rollett K with the rail model at 2x, 0.1 to 60 GHz | above 1 | 7.21 | 17.6 | 5.86 (fast, high) | schematic with wire loads and the rail model |
+| S11 and S22 with the rail model at 2x, 0.1 to 12 GHz | at most -8 dB | -16.1 dB | -19.3 dB | -15.0 dB (S11, fast, high) | schematic with wire loads and the rail model |
+| Ringing 3 to 5 ns after a 30 ps kick, rail model at 2x | at most 1% of the peak | 0.08% | 0.05% | 0.14% (slow, high) | schematic with wire loads and the rail model |
 | Rollett K, rail model at 2x, supplies and load at the drawn pins | above 1 | | | 9.57 (fast, high) | schematic with wire loads and the rail model |
 | S11 and S22, rail model at 2x, drawn pins, 0.1 to 12 GHz | at most -8 dB | | | -18.99 dB (S11, cold, high) | schematic with wire loads and the rail model |
 | Low-range bandwidth, rail model at 2x, drawn pins | at least 20 GHz | | | 24.2 GHz (slow) | schematic with wire loads and the rail model |
@@ -267,8 +262,8 @@ The RANGE and PD rows at every corner come from `signoff sim
 signoff/gielink.toml rx_wake rx_range` on commit e806c74's circuits (-j 8).
 The CID jitter misses at slow in the high range and is listed in
 signoff/pending. The offset, supply and kick figures come from the
-schematic gl_core on the same circuits (the offset loop's resistor into
-trim was then 500 ohm as now).
+schematic gl_core on the same circuits (the resistor into trim was then as
+now).
 
 The offset loop corrects the replica through trim with at most +/-40 uA.
 At typical that moves ref from 28 mV below to 36 mV above the amplifier's
@@ -336,13 +331,16 @@ the mutual inductance between the plane and the bus are left out.
 
 | Rail | Drawn as | One 55 um cell pitch | Whole rail, edge to edge |
 |---|---|---|---|
-| vss | Metal5 plane with a Metal4 band under the decoupling row, 179.6 um effective width, 0.49 um thick | 8.3 pH | 164.8 pH |
-| vcc | three TopMetal2 strips, 79.7 um in all, 3.0 um thick | 13.1 pH | 219.4 pH |
+| vss | Metal5 plane with a Metal4 band under the decoupling row, 179.6 um effective width, 0.49 um thick | 8.3 pH | 198.2 pH |
+| vcc | three TopMetal2 strips, 79.7 um in all, 3.0 um thick | 13.1 pH | 261.3 pH |
 
-The width of the vss plane is its average over the cell row. Over the bias
-block the plane averages about 210 um, and 174 um over the 17 um where it is
-cut away above the control pins, so the one width holds for the whole rail
-within 3%. The schematic lacks the drawn wiring of each tap, so the rail
+The whole-rail figures are the sums of the inductance matrices over the
+445.3 um between the edge pins, as `make gds` prints them. The width of the
+vss plane is its average over the cell row. Right of the cells the plane
+averages about 212 um over the base-line termination's column, 178 um over
+the replica's, 210 um over the bias block and 174 um over the 17 um where it
+is cut away above the control pins, so the one width holds for the whole
+rail within 3%. The schematic lacks the drawn wiring of each tap, so the rail
 netlist adds it as an estimated wire load from the tap to the vss node
 beside it, 54.5 fF on a base tap and 43.8 fF on a collector tap. These are
 the extracted loaded capacitance at typical in the high range less the
@@ -366,16 +364,16 @@ DC solution ngspice can't find otherwise.
 
 | Figure, rail model at 2x, every locked corner and both ranges | Limit | Feed at the left edge | Drawn pins |
 |---|---|---|---|
-| Least Rollett K, 0.1 to 60 GHz | above 1 | 5.98 (fast, high) | 9.37 (fast, high) |
-| Worst S11, 0.1 to 12 GHz | at most -8 dB | -15.5 dB (fast, high) | -20.2 dB (slow, low) |
+| Least Rollett K, 0.1 to 60 GHz | above 1 | 5.86 (fast, high) | 9.57 (fast, high) |
+| Worst S11, 0.1 to 12 GHz | at most -8 dB | -15.0 dB (fast, high) | -19.0 dB (cold, high) |
 | Worst S22, 0.1 to 12 GHz | at most -8 dB | -18.7 dB (fast, low) | -19.1 dB (slow, low) |
-| Low-range bandwidth at slow | at least 20 GHz (drawn pins) | 24.3 GHz | 24.3 GHz |
-| Ringing 3 to 5 ns after a 30 ps kick | at most 1% of the peak (feed at the left edge) | 0.21% (slow, high) | 0.20% (slow, high) |
+| Low-range bandwidth at slow | at least 20 GHz (drawn pins) | 24.1 GHz | 24.2 GHz |
+| Ringing 3 to 5 ns after a 30 ps kick | at most 1% of the peak (feed at the left edge) | 0.14% (slow, high) | 0.13% (slow, high) |
 
-At four times the estimate (`make rails`) the least K is 2.60 with the feed
-at the left edge and 4.14 at the drawn pins, both at fast in the high range,
-and S11 reaches -11.3 and -19.0 dB. The figures come from `make rails` on
-commit 6bfed66. signoff/pending keeps the missing inductance extraction as a
+At four times the estimate the least K is 2.53 with the feed at the left
+edge and 3.93 at the drawn pins, both at fast in the high range, and S11
+reaches -10.9 and -17.3 dB. The figures come from `make rails` on
+2026-12-24, on the working tree of the section Results. signoff/pending keeps the missing inductance extraction as a
 'tool:' item.
 
 ## Power-down
@@ -494,7 +492,7 @@ collector line, under a TopMetal2 vcc bus of three strips that runs the
 whole length of the core. The replica cell is the same cell drawing in a
 column of its own between the base-line termination and the bias block,
 with its 100 ohm load under the top vcc strip, its 2 pF capacitor over the
-column, and its 500 ohm base feed from vb (xrtrim) beside it. A Metal5 vss
+column, and its 410 ohm base feed from vb (xrtrim) beside it. A Metal5 vss
 plane covers the core, cut out around the coupling and decoupling plates
 and over the control pins' and trim's runs, with a Metal4 band under the
 decoupling row, and every cell, damper, termination and the bias block ties
@@ -607,7 +605,7 @@ signoff/pending, which CI prints.
 | range | input | CMOS level, high selects the high-gain range | Metal3, lower edge |
 | pd | input | CMOS level, high powers down; both ports stay terminated in 50 ohms | Metal3, lower edge |
 | ref | output | the replica's level, the output's quiescent level for the limiting stage's reference base; 100 ohm to vcc, decoupled to vcc by 2 pF | TopMetal1, upper edge |
-| trim | input | the replica's base feed behind 500 ohm from vb, driven by the limiting stage's offset loop with at most +/-40 uA; left open, the replica follows the cells uncorrected | Metal3, upper edge |
+| trim | input | the replica's base feed behind 410 ohm of rppd from vb (372 to 447 ohm over the corners), driven by the limiting stage's offset loop with at most +/-40 uA; left open, the replica follows the cells uncorrected | Metal3, upper edge |
 
 The section Layout gives each pin's position and width.
 
@@ -617,7 +615,11 @@ signoff/pending lists what is not met or not built. The jitter at 200 mVpp
 misses at slow, fast and cold, and the CID jitter at slow in the high
 range. gl_limiter is not drawn, so its layout,
 abstract and extraction are open, and every receive-path row holds its
-schematic. The compression testbench reads each level before it has
+schematic. Also not built yet: the integrating offset loop on a replica leg
+of its own that holds its state through power-down, the headroom rows at
+200 mVpp, rows on the amplifier's flatness, the receive path at the
+crossings and under mismatch with its circuit fault, and the receive path's
+model and datasheet. The compression testbench reads each level before it has
 settled (design review, finding 33), so its compression figures stay
 withdrawn until it settles each level; the stretch row holds (section
 Results). One 'tool:' item remains: signoff's extraction gives
