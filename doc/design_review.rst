@@ -20,7 +20,8 @@ read from its layout, abstract and commands on a fresh clone. The figures of
 findings 12 to 17 without a commit come from the runs of ``make corners``,
 ``make switching``, ``make power-down``, ``make rails`` and
 ``make crossings`` on commit 5e92ba4, those of findings 20 to 22 from the
-same targets on commit 6bfed66.
+same targets on commit 6bfed66. Finding 34 came from a reading of the drawn
+core against the kit's recommended layout rules.
 
 .. list-table::
    :header-rows: 1
@@ -412,3 +413,19 @@ same targets on commit 6bfed66.
      - medium
      - Comment restated; figures withdrawn from the documents.
      - Open: settle each level.
+   * - 34
+     - The vcc bus's three TopMetal2 strips, 26.6 um wide, ran the core's
+       whole 447 um 3.0 um apart, against the kit's recommended space
+       beside a TopMetal2 line wider than 5 um over a parallel run of more
+       than 50 um, 5.0 um (TM2.bR): two runs, at y 157.05 and 186.63 um.
+       The kit's KLayout deck, which signoff's drc runs, finds no TM2.bR
+       marker for two wide lines side by side (its check pairs the layer
+       with its own wide part), so the core passed signoff.
+     - medium
+     - The strips stand 5.0 um apart (STRIP_SPACE in the layout script),
+       25.2 um wide each, 75.7 um in all. Their ends are the vcc edge pins.
+     - A KLayout space check on TopMetal2 with a 50 um projection limit,
+       kept to pairs beside a line wider than 5 um, run outside CI on
+       build/gds/gl_core.gds: none on the current layout. No check in CI
+       reads this rule. `signoff run signoff/gl_core.toml` passed on the
+       current layout (DRC, LVS, LEF, extraction, tap capacitance). Closed.

@@ -615,3 +615,14 @@ guesses ref at vdd and trim at 0 V, and the limiting stage's start guess
 guesses ref, trim and the amplifier's output (vdd - 0.22 V, 0.9 V and
 vdd - 0.22 V). Rerun with ``signoff sim``: power_down at every locked corner
 in both ranges, and lim_offset's 30 samples at typical, all solved.
+
+vcc strips too close for a wide line
+------------------------------------
+
+The vcc bus was three TopMetal2 strips of 26.6 um, each under the 30 um
+width that needs slits, 3.0 um apart over the core's whole length. The
+kit's recommended space beside a TopMetal2 line wider than 5 um over a
+parallel run of more than 50 um is 5.0 um (TM2.bR), and the kit's KLayout
+deck does not report it for two wide lines side by side, so DRC passed. The
+strips now stand 5.0 um apart and are 25.2 um wide. The vcc rail's
+whole-rail inductance estimate rose from 261.3 to 265.4 pH (``make gds``).

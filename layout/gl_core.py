@@ -1,5 +1,6 @@
 import hashlib
 import json
+import math
 import os
 import re
 import subprocess
@@ -30,6 +31,8 @@ CELL_MA = 2.7
 TERMINATION_MA = 5.7
 BIAS_MA = 2.0
 VSS_TRUNK_MA = 0.8
+# topmetal2 space beside a line wider than 5 um over a parallel run of more than 50 um (TM2.bR)
+STRIP_SPACE = 5.0
 
 # metal stack, lowest first
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
@@ -1162,10 +1165,14 @@ def draw_core(library, subckts, cascode, bias):
     height = max(c_cap_y + c_cap.bbox[3] - c_cap.bbox[1] + 0.5, bias_y + bias.bbox[3] + 0.5)
     band = (0.5, band_low, right + column - 0.5, decap_top + 2.6)
 
-    # vcc bus: three topmetal2 strips over the decoupling plates, each under the 30 um slit limit
+    # vcc bus: three topmetal2 strips over the decoupling plates, each under the 30 um slit
+    # limit, 5.0 apart: the kit's space beside a topmetal2 line wider than 5 um over a parallel
+    # run of more than 50 um (TM2.bR), which the strips' whole-length run needs
     plate_low, plate_high = decap_y + 0.78 + 0.4, decap_top - 0.78 - 0.4
-    strip_h = (plate_high - plate_low - 2 * 3.0) / 3
-    strips = [(plate_low + i * (strip_h + 3.0), plate_low + i * (strip_h + 3.0) + strip_h) for i in range(3)]
+    # each strip's width rounded down to the 5 nm grid
+    strip_h = round(math.floor((plate_high - plate_low - 2 * STRIP_SPACE) / 3 / 0.005) * 0.005, 3)
+    strips = [(plate_low + i * (strip_h + STRIP_SPACE), plate_low + i * (strip_h + STRIP_SPACE) + strip_h)
+              for i in range(3)]
     ports = {}
 
     def at(key, x):
@@ -1454,9 +1461,9 @@ def draw_core(library, subckts, cascode, bias):
     # its capacitor's plate on vcc takes 40 of the height and the trim run's cut-out 5 more,
     # 210 over the bias block and 174 over the 17 um of the control pins' cut-outs, so the
     # cell row's width stands for the whole rail within 3%. The vcc bus is three topmetal2
-    # strips of 26.6 over the decoupling row and on over the replica's column and the bias
-    # block to the right edge, which every decoupling plate, collector-line capacitor and the
-    # replica's capacitor and load join through topvias.
+    # strips of 25.2, 5.0 apart, over the decoupling row and on over the replica's column and
+    # the bias block to the right edge, which every decoupling plate, collector-line capacitor
+    # and the replica's capacitor and load join through topvias.
     region = (0.0, 0.0, width, height)
     upper = fill(top, "m5", region, seeds["m5"], clear=runs + [trim_run])
     lower = fill(top, "m4", band, seeds["m4"])

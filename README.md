@@ -81,10 +81,9 @@ The rows hold on the extracted core: gl_core is drawn by layout/gl_core.py,
 extracted with its wiring capacitance, and simulated inside the coils in
 every testbench. Figures are untrimmed. The rows from S21 down to the
 wake-up come from `make corners`, `make power-down` and
-`make model-corners`, run by `make datasheet` on 2026-12-24 on a working
-tree whose circuits, layout and testbenches are those of commit c2e72ca
-but for comments. The rail rows come from `make rails` on the same
-working tree and day. CI's `signoff run` prints every row on the current
+`make model-corners`, run by `make datasheet` on 2026-12-25 on the
+circuits, layout and testbenches of the commit that carries this text. The
+rail rows come from `make rails` on the same tree and day. CI's `signoff run` prints every row on the current
 core.
 
 | Row | Limit | Typical, high | Typical, low | Worst (corner) | From |
@@ -95,24 +94,24 @@ core.
 | -3 dB bandwidth, low range | at least 14 GHz | | 30.2 GHz | 23.2 GHz (slow) | extracted core |
 | S11, 0.1 to 12 GHz | at most -8 dB | -23.4 dB | -23.0 dB | -19.3 dB (slow, low) | extracted core |
 | S22, 0.1 to 12 GHz | at most -8 dB | -23.1 dB | -23.1 dB | -19.07 dB (slow, low) | extracted core |
-| Rollett K, 0.1 to 60 GHz | above 1 | 8.10 | 29.1 | 6.85 (fast, high) | extracted core |
-| PRBS7 eye opening, high range | at least 55% | 93.5% | | 88.8% (slow) | extracted core |
+| Rollett K, 0.1 to 60 GHz | above 1 | 8.10 | 29.1 | 6.84 (fast, high) | extracted core |
+| PRBS7 eye opening, high range | at least 55% | 93.6% | | 88.8% (slow) | extracted core |
 | Supply current, replica included (the limit holds for the high range) | at most 14 mA at typical | 12.48 mA | 3.62 mA | typical only | extracted core |
-| S21 with mismatch, high range, 30 samples | at least 9 dB | | | 11.14 dB | extracted core |
-| S21 with mismatch, low range, 30 samples | 2 to 6 dB | | | 3.73 to 4.43 dB | extracted core |
-| Noise figure at 5 GHz, high range (stretch) | at most 6 dB | 3.91 dB | | 4.56 dB (slow) | extracted core |
+| S21 with mismatch, high range, 30 samples | at least 9 dB | | | 11.16 dB | extracted core |
+| S21 with mismatch, low range, 30 samples | 2 to 6 dB | | | 3.72 to 4.41 dB | extracted core |
+| Noise figure at 5 GHz, high range (stretch) | at most 6 dB | 3.91 dB | | 4.57 dB (slow) | extracted core |
 | Output 1 dB compression at 2 GHz (stretch) | at least -10 dBm | holds, no figure (see below) | | above -7.0 dBm at every corner | extracted core |
 | Least VCB of any cell npn13G2 | at least 0 V | 0.182 V | 0.239 V | 0.094 V (cold, high) | extracted core |
 | Greatest VCE of any cell npn13G2 | at most 1.45 V | 1.276 V | 1.275 V | 1.391 V (fast, low) | extracted core |
-| Model S21 against transistors, 0.1 to 10 GHz | within 0.5 dB | 0.037 dB | 0.078 dB | 0.114 dB (slow, low) | model against the extracted core |
+| Model S21 against transistors, 0.1 to 10 GHz | within 0.5 dB | 0.037 dB | 0.078 dB | 0.113 dB (slow, low) | model against the extracted core |
 | Supply current in power-down, IREF excluded | at most 10 uA | 0.16 nA | 0.16 nA | 2.0 nA (hot) | extracted core |
 | S11 in power-down, 0.1 to 12 GHz | at most -8 dB | -20.1 dB | -20.1 dB | -15.2 dB (fast) | extracted core |
 | S22 in power-down, 0.1 to 12 GHz | at most -8 dB | -23.0 dB | -23.0 dB | -19.0 dB (slow) | extracted core |
 | Wake-up, PD falling to every cell within 1% | at most 500 ns | 266 ns | 363 ns | 432 ns (cold, low) | extracted core |
-| Rollett K with the rail model at 2x, 0.1 to 60 GHz | above 1 | 7.21 | 17.6 | 5.86 (fast, high) | schematic with wire loads and the rail model |
+| Rollett K with the rail model at 2x, 0.1 to 60 GHz | above 1 | 7.14 | 17.5 | 5.81 (fast, high) | schematic with wire loads and the rail model |
 | S11 and S22 with the rail model at 2x, 0.1 to 12 GHz | at most -8 dB | -16.1 dB | -19.3 dB | -15.0 dB (S11, fast, high) | schematic with wire loads and the rail model |
 | Ringing 3 to 5 ns after a 30 ps kick, rail model at 2x | at most 1% of the peak | 0.08% | 0.05% | 0.14% (slow, high) | schematic with wire loads and the rail model |
-| Rollett K, rail model at 2x, supplies and load at the drawn pins | above 1 | | | 9.57 (fast, high) | schematic with wire loads and the rail model |
+| Rollett K, rail model at 2x, supplies and load at the drawn pins | above 1 | | | 9.60 (fast, high) | schematic with wire loads and the rail model |
 | S11 and S22, rail model at 2x, drawn pins, 0.1 to 12 GHz | at most -8 dB | | | -18.99 dB (S11, cold, high) | schematic with wire loads and the rail model |
 | Low-range bandwidth, rail model at 2x, drawn pins | at least 20 GHz | | | 24.2 GHz (slow) | schematic with wire loads and the rail model |
 
@@ -132,7 +131,7 @@ about 100 ns more, so the testbench's compression figures, which CI prints,
 lie above the settled compression point and are not given here. The row
 holds: in a copy of the testbench's deck from the `make corners` run
 folders above, the tone held at -17 dBm of available power for 160 ns
-(run outside CI on 2026-12-24, every locked corner), the gain over the last 10 ns lies
+(run outside CI on 2026-12-25, every locked corner), the gain over the last 10 ns lies
 0.19 dB (hot) to 0.38 dB (cold) below the testbench's own gain at -25 dBm,
 and it moved by at most 0.003 dB between 120 and 160 ns. The gain is then
 less than 1 dB down at -17 dBm in, so the output 1 dB compression point
@@ -154,7 +153,7 @@ the current core, from `make crossings` in the same `make datasheet` run.
 ![PRBS7 eye at 20 Gb/s, high range, typical](doc/plots/eye.png)
 
 The plots of S21, K and the eye are copied from the output of `make typ` on
-2026-12-24 on the same working tree as the rows above (extracted core),
+2026-12-25 on the same tree as the rows above (extracted core),
 which writes them with `python3 -m gielink.plots`.
 
 ## Receive path
@@ -225,9 +224,9 @@ loop opened for AC (gielink.rxloop).
 
 Results of the receive path on commit a9f10f4 (schematic gl_limiter with
 its wire loads and bottom plates, extracted gl_core), with the PRBS7 eye,
-jitter and CID rows read from a settled path by the eye benches of the
-commit that carries this text (`signoff sim signoff/gielink.toml rx_eye
-rx_cid --samples 0 -j 8` on its tree, every locked corner, 2026-12-24). The S-parameter, loop
+jitter and CID rows read from a settled path by the eye benches of commit
+3c7af3e (`signoff sim signoff/gielink.toml rx_eye rx_cid --samples 0 -j 8`
+on its tree, every locked corner, 2026-12-24). The S-parameter, loop
 and limiting-stage rows come from the `signoff run` of `.ci/run` on a clean
 clone of commit 2d4261c, whose circuits are those of a9f10f4 (the run was
 stopped once these benches had finished at every corner). The other figures
@@ -332,7 +331,7 @@ the mutual inductance between the plane and the bus are left out.
 | Rail | Drawn as | One 55 um cell pitch | Whole rail, edge to edge |
 |---|---|---|---|
 | vss | Metal5 plane with a Metal4 band under the decoupling row, 179.6 um effective width, 0.49 um thick | 8.3 pH | 198.2 pH |
-| vcc | three TopMetal2 strips, 79.7 um in all, 3.0 um thick | 13.1 pH | 261.3 pH |
+| vcc | three TopMetal2 strips 5.0 um apart, 75.7 um in all, 3.0 um thick | 13.4 pH | 265.4 pH |
 
 The whole-rail figures are the sums of the inductance matrices over the
 445.3 um between the edge pins, as `make gds` prints them. The width of the
@@ -364,16 +363,16 @@ DC solution ngspice can't find otherwise.
 
 | Figure, rail model at 2x, every locked corner and both ranges | Limit | Feed at the left edge | Drawn pins |
 |---|---|---|---|
-| Least Rollett K, 0.1 to 60 GHz | above 1 | 5.86 (fast, high) | 9.57 (fast, high) |
+| Least Rollett K, 0.1 to 60 GHz | above 1 | 5.81 (fast, high) | 9.60 (fast, high) |
 | Worst S11, 0.1 to 12 GHz | at most -8 dB | -15.0 dB (fast, high) | -19.0 dB (cold, high) |
 | Worst S22, 0.1 to 12 GHz | at most -8 dB | -18.7 dB (fast, low) | -19.1 dB (slow, low) |
 | Low-range bandwidth at slow | at least 20 GHz (drawn pins) | 24.1 GHz | 24.2 GHz |
 | Ringing 3 to 5 ns after a 30 ps kick | at most 1% of the peak (feed at the left edge) | 0.14% (slow, high) | 0.13% (slow, high) |
 
-At four times the estimate the least K is 2.53 with the feed at the left
-edge and 3.93 at the drawn pins, both at fast in the high range, and S11
+At four times the estimate the least K is 2.51 with the feed at the left
+edge and 3.86 at the drawn pins, both at fast in the high range, and S11
 reaches -10.9 and -17.3 dB. The figures come from `make rails` on
-2026-12-24, on the working tree of the section Results. signoff/pending keeps the missing inductance extraction as a
+2026-12-25, on the tree of the section Results. signoff/pending keeps the missing inductance extraction as a
 'tool:' item.
 
 ## Power-down
@@ -430,13 +429,13 @@ Results:
 | S21 at 1 GHz | 11.28 dB | 11.32 dB | 4.10 dB | 4.11 dB |
 | -3 dB bandwidth | 30.9 GHz | 30.7 GHz | 30.3 GHz | 30.2 GHz |
 | Noise figure at 5 GHz | 3.59 dB | 3.91 dB | 4.72 dB | not run |
-| PRBS7 eye opening, 20 Gb/s | 93.3% | 93.5% | 93.8% | not run |
-| PRBS15 eye opening, 20 Gb/s | 82.8% | not run | 86.1% | not run |
+| PRBS7 eye opening, 20 Gb/s | 93.5% | 93.6% | 93.8% | not run |
+| PRBS15 eye opening, 20 Gb/s | 83.0% | not run | 86.1% | not run |
 
 The model's noise figure is 0.3 dB below the transistors'. The model leaves
 out the noise of the bias block, of the base feeds and of the cascode
-devices, which the transistors carry. The model's PRBS7 eye lies 0.2 points
-below the transistors'. Over PRBS15 the eye closes to 82.8% because
+devices, which the transistors carry. The model's PRBS7 eye lies 0.1 points
+below the transistors'. Over PRBS15 the eye closes to 83.0% because
 runs of up to 15 equal bits droop on the cells' coupling corner, which the
 127-bit pattern of the transistor eye testbench does not reach.
 
@@ -444,7 +443,7 @@ In the sweep that the same run prints for the high range, the
 gain-bandwidth product of the model grows with the number of identical cells
 up to about 200 GHz at nine to eleven cells and then falls, because the loss
 of the base line grows with every section and its cells' input resistance.
-Four cells give 113.2 GHz (the transistors 112.9 GHz). The datasheet holds
+Four cells give 113.2 GHz (the transistors 113.0 GHz). The datasheet holds
 the sweep, its plot and the model at every corner.
 
 ## Planted faults
@@ -475,8 +474,8 @@ and `make power-down`, and from the abstract, and stops with an error when
 any of them is missing or a pin can't be wired. `make datasheet` runs first
 each of those targets whose folder holds no table yet. The committed
 datasheet and its plots come from the `make datasheet` run of the section
-Results (2026-12-24, the circuits, layout and testbenches of commit
-c2e72ca). It gives no compression point, for the reason that section
+Results (2026-12-25, the circuits, layout and testbenches of the commit
+that carries this text). It gives no compression point, for the reason that section
 states.
 
 ## Layout
@@ -484,12 +483,15 @@ states.
 ![gl_core layout](doc/plots/gl_core_layout.png)
 
 gl_core measures 447.3 um by 228.2 um, 0.102 mm2 (figure gl_core.area_um2
-of `signoff run signoff/gl_core.toml` on the working tree of commit 2d4261c,
-which passed DRC with no error, LVS, the LEF abstract and extraction). The
-four cells are one cell placed at a 55 um pitch in tap order. Each cell has
-its own damped decoupling unit in its column, between the cell and the
-collector line, under a TopMetal2 vcc bus of three strips that runs the
-whole length of the core. The replica cell is the same cell drawing in a
+of `signoff run signoff/gl_core.toml` on the working tree of the commit that
+carries this text, 2026-12-25, which passed DRC with no error, LVS, the LEF
+abstract and extraction). The four cells are one cell placed at a 55 um
+pitch in tap order. Each cell has its own damped decoupling unit in its
+column, between the cell and the collector line, under a TopMetal2 vcc bus
+of three strips that runs the whole length of the core. The strips are
+25.2 um wide, under the 30 um above which TopMetal2 needs slits, and 5.0 um
+apart, the kit's space beside a TopMetal2 line wider than 5 um over a
+parallel run of more than 50 um (rule TM2.bR). The replica cell is the same cell drawing in a
 column of its own between the base-line termination and the bias block,
 with its 100 ohm load under the top vcc strip, its 2 pF capacitor over the
 column, and its 410 ohm base feed from vb (xrtrim) beside it. A Metal5 vss
@@ -499,10 +501,10 @@ decoupling row, and every cell, damper, termination and the bias block ties
 into it at its own pads. The bias block, with its own replica in the cells'
 orientation, sits at the right. Each cell's 20 kohm base feed is two 1 um
 rppd bars in the space of the old 2 um bar. The extracted loaded capacitance
-of every tap is 199.4 to 201.8 fF at typical and 182.7 to 218.5 fF over the
-core's corners, after the base-line capacitors went from 5.375 to 5.5 um
-square for the cells' smaller input (the same run). The picture is drawn
-from build/gds/gl_core.gds by layout/plot_layout.py.
+of every tap is 199.2 to 201.8 fF at typical and 182.7 to 218.5 fF over the
+core's corners (the same run), with base-line capacitors 5.5 um square for
+the cells' input. The picture is drawn from build/gds/gl_core.gds by
+layout/plot_layout.py.
 
 Every pin reaches the core's boundary, and the abstract leaves the metals
 above each pin unobstructed wherever nothing is drawn there, so a via can
@@ -529,7 +531,7 @@ corner, x along the lines).
 | iref | Metal3 | lower | x 306.1 to 306.9 | 0.8 |
 | range | Metal3 | lower | x 316.6 to 317.4 | 0.8 |
 | pd | Metal3 | lower | x 319.6 to 320.4 | 0.8 |
-| vcc | TopMetal2 | left and right | y 129.0 to 155.6, 158.6 to 185.1 and 188.1 to 214.7 on each | 26.6 each |
+| vcc | TopMetal2 | left and right | y 129.0 to 154.2, 159.2 to 184.5 and 189.5 to 214.7 on each | 25.2 each |
 | vcc | TopMetal2 | upper | x 194.8 to 222.8 | 28.0 |
 | vss | Metal5 | left and right | y 2.0 to 127.0 on each | 125.0 each |
 
